@@ -1,0 +1,57 @@
+# jiaport build and checks. `make` builds what the benches include; `make test` runs the
+# measurement tests; `make signoff` runs the whole sign-off.
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+KITLIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIB_TT   := $(KITLIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+export TMPDIR := /tmp
+
+CTRL_SP  := build/ctrl/jiaport_ctrl.spice
+GEN      := cells/gen/array.spice cells/gen/array_crit.spice cells/gen/jiaport.spice cells/gen/jiaport_crit.spice
+STIM     := benches/gen/func_tt.stim.spice benches/gen/func_corners.stim.spice
+
+.PHONY: all ctrl netlists stim test signoff clean ci func
+all: ctrl netlists stim
+
+ctrl: $(CTRL_SP)
+
+# Synthesis of the ports' registers onto sky130_fd_sc_hd at typical.
+SYNTH := read_slang rtl/jiaport_ctrl.sv; hierarchy -top jiaport_ctrl; synth -top jiaport_ctrl -flatten; \
+  dfflibmap -liberty $(LIB_TT); abc -liberty $(LIB_TT); opt_clean; stat -liberty $(LIB_TT); \
+  write_json build/ctrl/jiaport_ctrl.json
+
+build/ctrl/jiaport_ctrl.json: rtl/jiaport_ctrl.sv
+	mkdir -p build/ctrl
+	yosys -q -l build/ctrl/synth.log -p '$(SYNTH)' 
+
+$(CTRL_SP): build/ctrl/jiaport_ctrl.json scripts/ctrl_spice.py
+	$(PYTHON) scripts/ctrl_spice.py $< $(KITLIB)/spice/sky130_fd_sc_hd.spice $@ sky130_fd_sc_hd__inv_1
+
+# Generated netlists and stimuli are committed with their generators; these rules remake them.
+netlists: scripts/gen_array.py
+	$(PYTHON) scripts/gen_array.py cells/gen
+
+stim: scripts/gen_stim.py
+	mkdir -p benches/gen
+	rm -f benches/gen/*
+	$(PYTHON) scripts/gen_stim.py benches/gen
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/jiaport.toml
+
+clean:
+	rm -rf build
+
+# The test command of CI (README): measurement tests, the whole sign-off, the open items.
+ci: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/jiaport.toml
+	@echo "---- signoff/pending (open items, printed by CI) ----"
+	@cat signoff/pending
+
+# The main job: the whole macro at typical, full pattern.
+func: all
+	signoff sim signoff/jiaport.toml func_tt --corner tt

@@ -1,0 +1,26 @@
+* leakage: standby current of the whole macro. Both ports write a checkerboard into every row
+* (8 cycles), then the clocks stop; after 50 ns of idle the currents are averaged over the next
+* 50 ns (170 to 220 ns, gen/leakage.expect): i_array_ua on VDDAR (cells, bitline precharge, dummy
+* columns), i_macro_ua on VDD and VDDAR together (adds the periphery, the logic and the sense bias).
+.include ../cells/bitcell.spice
+.include ../cells/col_periph.spice
+.include ../cells/gen/array.spice
+.include ../cells/gen/jiaport.spice
+.include ../build/ctrl/jiaport_ctrl.spice
+.include gen/dut.spice
+.include gen/leakage.stim.spice
+VDD vdd 0 {vdd}
+VDDAR vddar 0 {vdd}
+* steps up to 0.5 ns: the writes' edges set finer steps, the idle tail needs none
+.tran 0.5n {t_end}
+.control
+save i(vdd) i(vddar)
+run
+meas tran iar avg i(vddar) from=170n to=220n
+meas tran idd avg i(vdd) from=170n to=220n
+let i_array_ua = -iar * 1e6
+let i_macro_ua = -(iar + idd) * 1e6
+echo "i_array_ua = $&i_array_ua"
+echo "i_macro_ua = $&i_macro_ua"
+.endc
+.end

@@ -1,0 +1,233 @@
+* sa_icmr: the sense amplifier's input common-mode margin against the bitline's run in a read
+* Netlist: precharge_eq on one bitline pair (port A of a column: 16 bitcells, 50 fF each line),
+* the sense_amp on that pair, its sa_bias; a write emulated by the write driver's devices (an NMOS
+* pull-down on one line and a PMOS pull-up on the other, kit devices, gates through 1 kOhm).
+* Figure margin_mv (mV) = the least of
+*   upper: VCM,max - V_idle, with V_idle the pair's idle level from the operating point with PRE
+*          on (the NMOS precharge creeps up while idle: the highest the inputs sit);
+*   lower: V_low - VCM,min, with V_low = the lowest bitline level at the end of the precharge
+*          phases of 100 MHz cycling (reads and writes; 5 ns of precharge each), less
+*          (180 mV split at SAE + the droop while WL falls) / 2.
+* VCM,min and VCM,max come from a DC sweep of the common mode with balanced inputs (node
+* voltages, so the method holds in any sign-off run): the tail is saturated while its VDS
+* v(t) >= VDSAT_TAIL (t: the tail's drain, under the series switch on SAE, so VCM,min includes
+* the switch's I*R); the pair while v(d) - v(s) >= VDSAT_PAIR and v(x) - v(s) >= VDSAT_PAIR.
+* The two Vdsat are the kit model's, from scripts/gmid.py (cells' sizes and currents), taken as
+* the largest over the five corners, so the window is never read wider than it is.
+* Inputs: ideal pulses with 100 ps edges through 1 kOhm. Time: 17 to 20 s a corner (one thread).
+.param twl = 1.3n
+VDD vdd 0 {vdd}
+VDDAR vddar 0 {vdd}
+XB vbn vdd 0 sa_bias
+* ---- DC part: a second sense_amp on balanced inputs, SAE high ----
+VFR fr 0 0.5
+ECM cmd 0 fr 0 {vdd}
+RCD cmd cmdi 1k
+XSD cmdi cmdi vdd vbn outd vdd 0 sense_amp
+COD outd 0 3f
+* ---- transient part: 10 ns cycles: precharge 0 to 5 ns, access 5 to 10 ns ----
+* cycle order (from 10 ns): read, write bl=0, read, write bln=0, read, read
+XPE bla blan pre pren vddar 0 precharge_eq
+CBL bla 0 50f
+CBLN blan 0 50f
+* the column: 16 cells, each two bitcell_half as in cells/bitcell.spice (port B's lines held at VDDAR)
+XC0a q0 qb0 bla vddar wl0 0 vddar 0 bitcell_half
+XC0b qb0 q0 blan vddar wl0 0 vddar 0 bitcell_half
+XC1a q1 qb1 bla vddar wl1 0 vddar 0 bitcell_half
+XC1b qb1 q1 blan vddar wl1 0 vddar 0 bitcell_half
+XC2a q2 qb2 bla vddar wl2 0 vddar 0 bitcell_half
+XC2b qb2 q2 blan vddar wl2 0 vddar 0 bitcell_half
+XC3a q3 qb3 bla vddar wl3 0 vddar 0 bitcell_half
+XC3b qb3 q3 blan vddar wl3 0 vddar 0 bitcell_half
+XC4a q4 qb4 bla vddar wl4 0 vddar 0 bitcell_half
+XC4b qb4 q4 blan vddar wl4 0 vddar 0 bitcell_half
+XC5a q5 qb5 bla vddar wl5 0 vddar 0 bitcell_half
+XC5b qb5 q5 blan vddar wl5 0 vddar 0 bitcell_half
+XC6a q6 qb6 bla vddar wl6 0 vddar 0 bitcell_half
+XC6b qb6 q6 blan vddar wl6 0 vddar 0 bitcell_half
+XC7a q7 qb7 bla vddar wl7 0 vddar 0 bitcell_half
+XC7b qb7 q7 blan vddar wl7 0 vddar 0 bitcell_half
+XC8a q8 qb8 bla vddar wl8 0 vddar 0 bitcell_half
+XC8b qb8 q8 blan vddar wl8 0 vddar 0 bitcell_half
+XC9a q9 qb9 bla vddar wl9 0 vddar 0 bitcell_half
+XC9b qb9 q9 blan vddar wl9 0 vddar 0 bitcell_half
+XC10a q10 qb10 bla vddar wl10 0 vddar 0 bitcell_half
+XC10b qb10 q10 blan vddar wl10 0 vddar 0 bitcell_half
+XC11a q11 qb11 bla vddar wl11 0 vddar 0 bitcell_half
+XC11b qb11 q11 blan vddar wl11 0 vddar 0 bitcell_half
+XC12a q12 qb12 bla vddar wl12 0 vddar 0 bitcell_half
+XC12b qb12 q12 blan vddar wl12 0 vddar 0 bitcell_half
+XC13a q13 qb13 bla vddar wl13 0 vddar 0 bitcell_half
+XC13b qb13 q13 blan vddar wl13 0 vddar 0 bitcell_half
+XC14a q14 qb14 bla vddar wl14 0 vddar 0 bitcell_half
+XC14b qb14 q14 blan vddar wl14 0 vddar 0 bitcell_half
+XC15a q15 qb15 bla vddar wl15 0 vddar 0 bitcell_half
+XC15b qb15 q15 blan vddar wl15 0 vddar 0 bitcell_half
+* wordline of cell 0 in the access phase: a read holds it for twl, the time to a 180 mV split
+* at this corner (found by a first run, since SAE drops WL at about that split); a write 2.5 ns
+VW0s wl0s 0 pwl 0 0 15.2n 0 15.3n {vdd} {15.3n+twl} {vdd} {15.4n+twl} 0 25.2n 0 25.3n {vdd} 27.7n {vdd} 27.8n 0
++ 35.2n 0 35.3n {vdd} {35.3n+twl} {vdd} {35.4n+twl} 0 45.2n 0 45.3n {vdd} 47.7n {vdd} 47.8n 0
++ 55.2n 0 55.3n {vdd} {55.3n+twl} {vdd} {55.4n+twl} 0 65.2n 0 65.3n {vdd} {65.3n+twl} {vdd} {65.4n+twl} 0
+RW0 wl0s wl0 1k
+VW1 wl1 0 0
+VW2 wl2 0 0
+VW3 wl3 0 0
+VW4 wl4 0 0
+VW5 wl5 0 0
+VW6 wl6 0 0
+VW7 wl7 0 0
+VW8 wl8 0 0
+VW9 wl9 0 0
+VW10 wl10 0 0
+VW11 wl11 0 0
+VW12 wl12 0 0
+VW13 wl13 0 0
+VW14 wl14 0 0
+VW15 wl15 0 0
+VPRE pres 0 pulse {vdd} 0 15n 100p 100p 4.9n 10n
+RPRE pres pre 1k
+VPREN prens 0 pulse 0 {vdd} 15n 100p 100p 4.9n 10n
+RPREN prens pren 1k
+VSAE saes 0 pwl 0 0 {15.2n+twl} 0 {15.3n+twl} {vdd} {16.3n+twl} {vdd} {16.4n+twl} 0
++ {35.2n+twl} 0 {35.3n+twl} {vdd} {36.3n+twl} {vdd} {36.4n+twl} 0
++ {55.2n+twl} 0 {55.3n+twl} {vdd} {56.3n+twl} {vdd} {56.4n+twl} 0
++ {65.2n+twl} 0 {65.3n+twl} {vdd} {66.3n+twl} {vdd} {66.4n+twl} 0
+RSAE saes sae 1k
+XSA bla blan sae vbn out vdd 0 sense_amp
+CO out 0 3f
+* write emulation: cycle at 20 ns writes 0 (bla low, blan high), at 40 ns writes 1
+VWN1s wn1s 0 pwl 0 0 25.2n 0 25.3n {vdd} 27.9n {vdd} 28n 0
+RWN1 wn1s wn1 1k
+XWN1 bla wn1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VWP1s wp1s 0 pwl 0 {vdd} 25.2n {vdd} 25.3n 0 27.9n 0 28n {vdd}
+RWP1 wp1s wp1 1k
+XWP1 blan wp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+VWN2s wn2s 0 pwl 0 0 45.2n 0 45.3n {vdd} 47.9n {vdd} 48n 0
+RWN2 wn2s wn2 1k
+XWN2 blan wn2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VWP2s wp2s 0 pwl 0 {vdd} 45.2n {vdd} 45.3n 0 47.9n 0 48n {vdd}
+RWP2 wp2s wp2 1k
+XWP2 bla wp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ic v(q0)={vdd} v(qb0)=0 v(q1)=0 v(qb1)={vdd} v(q2)=0 v(qb2)={vdd} v(q3)=0 v(qb3)={vdd} v(q4)=0 v(qb4)={vdd} v(q5)=0 v(qb5)={vdd} v(q6)=0 v(qb6)={vdd} v(q7)=0 v(qb7)={vdd} v(q8)=0 v(qb8)={vdd} v(q9)=0 v(qb9)={vdd} v(q10)=0 v(qb10)={vdd} v(q11)=0 v(qb11)={vdd} v(q12)=0 v(qb12)={vdd} v(q13)=0 v(qb13)={vdd} v(q14)=0 v(qb14)={vdd} v(q15)=0 v(qb15)={vdd}
+.control
+save v(xsd.s) v(xsd.t) v(xsd.d) v(xsd.x) v(cmd) v(bla) v(blan) v(wl0) v(sae) v(out) v(vbn)
+* ---- ICMR edges: DC sweep of the common mode (as a share of VDD), balanced inputs ----
+dc VFR 0.15 1.0 0.0025
+let vds_tail = v(xsd.t)
+let vsw = v(xsd.s) - v(xsd.t)
+let vds_pd = v(xsd.d) - v(xsd.s)
+let vds_px = v(xsd.x) - v(xsd.s)
+let vds_pair = vds_pd
+let k = 0
+while k < length(vds_pd)
+  if vds_px[k] < vds_pd[k]
+    let vds_pair[k] = vds_px[k]
+  end
+  let k = k + 1
+end
+* Vdsat of the tail (nfet_01v8 6/0.15 at 44 uA, 7.3 uA/um): 63 to 94 mV over the corners; 94 mV
+* is used. Vdsat of a pair device (nfet_01v8_lvt 8/0.35 at 22 uA, 2.75 uA/um): 72 to 109 mV; 109 mV.
+* edges by a scan of the sweep (no meas, so no failed measure): VCM,min at the first rise of the
+* tail's VDS through its Vdsat; VCM,max at the last fall of the pair's VDS through its Vdsat,
+* or the top of the sweep (VDD, which the bitlines never pass) if the pair stays saturated
+let vc = v(cmd)
+let n = length(vc)
+let vcm_min = -1
+let vcm_max = vc[n-1]
+let k = 1
+while k < n
+  if vds_tail[k-1] < 0.094
+    if vds_tail[k] >= 0.094
+      if vcm_min < 0
+        let vcm_min = vc[k-1] + (vc[k]-vc[k-1]) * (0.094-vds_tail[k-1]) / (vds_tail[k]-vds_tail[k-1])
+      end
+    end
+  end
+  if vds_pair[k-1] >= 0.109
+    if vds_pair[k] < 0.109
+      let vcm_max = vc[k-1] + (vc[k]-vc[k-1]) * (vds_pair[k-1]-0.109) / (vds_pair[k-1]-vds_pair[k])
+    end
+  end
+  let k = k + 1
+end
+* the tail never saturating is a failure: vcm_min stays -1 and the margin reads hugely negative
+if vcm_min < 0
+  let vcm_min = 99
+end
+set vcmmin = $&vcm_min
+let kk = 0
+let swdrop = 0
+while kk < n
+  if vc[kk] <= vcm_min
+    let swdrop = vsw[kk] * 1000
+  end
+  let kk = kk + 1
+end
+set swdropv = $&swdrop
+set vcmmax = $&vcm_max
+* ---- idle level: operating point with PRE on, WL off ----
+op
+let vi = v(bla)
+if v(blan) > vi
+  let vi = v(blan)
+end
+set vidle = $&vi
+* ---- first run: time to a 180 mV split in a read from the idle level ----
+tran 5p 17.5n
+let split = abs(v(bla) - v(blan))
+meas tran twl0 when v(wl0)=0.9 rise=1
+meas tran t180 when split=0.18 rise=1 from=15n
+let tw = t180 - twl0 + 0.05n
+set twlx = $&tw
+alterparam twl = $twlx
+reset
+* ---- 100 MHz cycling: read, write 0, read, write 1, read, read ----
+tran 5p 68n
+* end of each precharge phase after an access (reads at 15, 35, 55 ns; writes at 25, 45 ns)
+meas tran pr1a find v(bla) at=25n
+meas tran pr1b find v(blan) at=25n
+meas tran pw1a find v(bla) at=35n
+meas tran pw1b find v(blan) at=35n
+meas tran pr2a find v(bla) at=45n
+meas tran pr2b find v(blan) at=45n
+meas tran pw2a find v(bla) at=55n
+meas tran pw2b find v(blan) at=55n
+meas tran pr3a find v(bla) at=65n
+meas tran pr3b find v(blan) at=65n
+* split when SAE rises (WL starts falling then), and its peak: the droop while WL falls
+let split = abs(v(bla) - v(blan))
+meas tran tsae when v(sae)=0.9 rise=4
+meas tran s_sae find split when v(sae)=0.9 rise=4
+meas tran s_pk max split from=65n to=67.9n
+let vp = pr1a
+foreach p $&pr1b $&pw1a $&pw1b $&pr2a $&pr2b $&pw2a $&pw2b $&pr3a $&pr3b
+  if $p < vp
+    let vp = $p
+  end
+end
+let droop = s_pk - s_sae
+if droop < 0
+  let droop = 0
+end
+let v_low = vp - (0.18 + droop) / 2
+let up_mv = ($vcmmax - $vidle) * 1000
+let lo_mv = (v_low - $vcmmin) * 1000
+let margin = up_mv
+if lo_mv < up_mv
+  let margin = lo_mv
+end
+let droopmv = droop * 1000
+let twlns = $twlx * 1e9
+echo "vcm_min_v = $vcmmin"
+echo "switch_drop_mv = $swdropv"
+echo "vcm_max_v = $vcmmax"
+echo "v_idle_v = $vidle"
+echo "read_wl_ns = $&twlns"
+echo "v_pre_min_v = $&vp"
+echo "droop_mv = $&droopmv"
+echo "v_low_v = $&v_low"
+echo "upper_margin_mv = $&up_mv"
+echo "lower_margin_mv = $&lo_mv"
+echo "margin_mv = $&margin"
+.endc
+.end

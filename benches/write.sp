@@ -1,0 +1,26 @@
+* write: write time on jiaport_crit. Each port in turn writes the critical row (columns 15 and 14
+* take opposite bits, so both polarities at once) while the other port reads that row, on the
+* same edge and with the reader's edge 0.5 ns earlier (benches/gen/write.expect).
+* benches/write_post.py prints t_write_ns: wordline 50% to both storage nodes within 10% of rails.
+.include ../cells/bitcell.spice
+.include ../cells/col_periph.spice
+.include ../cells/gen/array_crit.spice
+.include ../cells/gen/jiaport_crit.spice
+.include ../build/ctrl/jiaport_ctrl.spice
+.include gen/dut_crit.spice
+.include gen/write.stim.spice
+.include gen/write.ic.spice
+VDD vdd 0 {vdd}
+VDDAR vddar 0 {vdd}
+* every time point is written (no linearize): the measures interpolate between them
+.tran 0.1n {t_end}
+.control
+save v(xdut.wla15) v(xdut.wlb15) v(xdut.xarr.x_r15_c15.q) v(xdut.xarr.x_r15_c15.qb)
++ v(xdut.xarr.x_r15_c14.q) v(xdut.xarr.x_r15_c14.qb)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata write.txt v(xdut.wla15) v(xdut.wlb15) v(xdut.xarr.x_r15_c15.q) v(xdut.xarr.x_r15_c15.qb)
++ v(xdut.xarr.x_r15_c14.q) v(xdut.xarr.x_r15_c14.qb)
+.endc
+.end

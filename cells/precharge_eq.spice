@@ -1,0 +1,16 @@
+* precharge_eq: one bitline pair's precharge and equalizer.
+* pre high: two NMOS from vddar pull bl and bln up to VDDAR - Vtn (with body effect);
+* pren low: a PMOS joins bl and bln.
+* Port vss: the precharge NMOS's body (substrate); it carries no current.
+* Junction areas: ad = as = W * 0.29 um, pd = ps = 2 (W + 0.29) um (single finger).
+.subckt precharge_eq bl bln pre pren vddar vss
+* precharge: nfet_01v8_lvt, not regular Vt: at fs, -40 C, 1.62 V a regular NMOS (Vt about 0.1 V
+* higher in scripts/gmid.py's tables; not simulated here) would leave the bitline about 0.1 V
+* lower, at the sense pair's floor (0.67 V) once split/2 and the WL droop are taken off; with lvt, sa_icmr reads 0.91 V at the end of 5 ns of precharge at fs (idle level 1.14 V:
+* the source follower's tail is slow) and 102 mV of margin. W 1, L 0.15: minimum L for drive,
+* W kept small since the creep to the idle level sets the top of the run (ff: 10 mV under VDD)
+XMP1 vddar pre bl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 vddar pre bln vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* equalizer: shares a write's full swing in about 0.1 ns (about 3 kOhm into 25 fF)
+XME bl pren bln vddar sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends precharge_eq

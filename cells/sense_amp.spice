@@ -1,0 +1,51 @@
+* sense_amp: current-mirror-loaded NMOS differential pair with a switched tail, then one inverter.
+* out = 1 when v(inp) > v(inn) with sae high; out = 0 while sae is low (a PMOS holds the mirror's
+* output node x at VDD, so the inverter draws no current between reads).
+* Connected as inp = BL, inn = BLN.
+* The tail's gate sits on the static, decoupled vbn (sa_bias) permanently; an NMOS switch on sae
+* in series with the tail turns its current on and off. Not switched at the gate: a gate-switched
+* tail draws the tails' gate charge from vbn on every read (simulated 80 to 110 fC a read for 16
+* tails, about 10 uA on average at 100 MHz, as much as the whole bias current), which the static
+* bias cannot supply at 100 MHz: vbn sat 3 to 5% low and the tails lost 40 to 60% of ISS.
+* Sizes from scripts/gmid.py (tt 25 C, |VDS| 0.4 V), scripts/budget_offset.py, scripts/budget_cm.py.
+* Junction areas: ad = as = W * 0.29 um, pd = ps = 2 (W + 0.29) um (single finger).
+.subckt sense_amp inp inn sae vbn out vdd vss
+* input pair, lvt for the common-mode floor at fs -40 C: ID = ISS/2 = 20 to 22 uA, ID/W 2.5 uA/um at
+* L 0.35 gives Vov 56 mV, gm/ID 17.7 /V at tt (Vdsat 70 to 105 mV over the corners); W L = 2.8 um^2
+* keeps the pair sigma at 5.456 mV um * sqrt(2 / 2.8) = 4.6 mV; gate load on each bitline about
+* 2/3 * 2.8 um^2 * 8.4 fF/um^2 + overlap, near 18 fF
+XMIP x inp s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMIN d inn s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* mirror load, pfet lvt (a regular-Vt load leaves no window at -40 C): 20 uA at W 12, L 0.5
+* (1.7 uA/um, moderate inversion): W L = 6 um^2 gives 10.89 mV um * sqrt(2 / 6) = 6.3 mV, times
+* gm_load / gm_pair (scripts/budget_offset.py) at the input. W 12, not 6: W 6 (3.3 uA/um) raised
+* VSG and left sa_icmr at sf 14 mV short of the idle level (1.47 V), and halving the drain on x did
+* not speed x (simulated slope 1.9 V/ns both): the output inverter's gates and the pair's drain
+* dominate x's capacitance
+XMLD d d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLX x d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* tail switch, above the tail (between the common source s and the tail's drain t), not below it:
+* above, the tail's VGS never changes (source on vss, gate on vbn), so a read moves only t (0 to
+* about 0.1 V) under the tail's gate-drain overlap; below, the tail's source would swing by
+* VBN - Vt on every read and its channel charge would again come from vbn. Above, the switch's
+* source t sits near 0.1 V, so its VGS is nearly VDD. W 4, L 0.15: on-resistance about 0.2 kOhm,
+* the I*R it adds to VCM,min (sa_icmr prints v(s) - v(t)): 4.4 to 5.5 mV simulated; regular Vt,
+* since with VGS near VDD an lvt device lowers R by about a tenth only
+XMS s sae t vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail: 4 x the sa_bias diode W 1.5, L 0.15; simulated 44 uA at tt (the narrow diode gives more
+* than 4 x its 9.2 uA), 25 to 28 uA at ss; W 6 at 7.3 uA/um keeps Vdsat under 100 mV (W 4,
+* 10 uA/um, Vdsat to 104 mV, left sa_icmr 5 mV short at fs); always on, its gate never moves
+XMT t vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* common-source keeper: a long copy of the bias diode (0.42/4 against 1/0.15: about 0.2 uA) holds s
+* near 0.63 V at tt while the switch is off, instead of the 0.99 V it floats to with none, so the
+* tail discharges less of s before the pair steers
+XMSL s vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold: x at VDD while sae is low (no crowbar in the inverter between reads); minimum, since it
+* only has to beat leakage, and its drain adds under 1 fF to x
+XMH x sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* output inverter: pfet lvt 1.5/0.35 and a weak NMOS 0.42/1 put the trip point high, so x falls
+* less before out rises: at ss 1.04 ns SAE to out against 1.11 ns with a regular 1.5/0.15 PMOS and
+* an NMOS 0.42/0.5 (unit bench, 16 amplifiers); gates on x about 5 fF; drives one dout_latch input
+XMOP out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMON out x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends sense_amp

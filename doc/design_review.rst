@@ -1,0 +1,112 @@
+Design review of jiaport
+========================
+
+The plan was reviewed before design work by reviewers who had no part in it (faults R1 to R10,
+read from the plan, the specification and the kit's files, with no simulation). A second reading
+of the plan and the specification found four more cases (S1 to S4), also without simulation. Each
+row gives the failing case, its severity, the fix or the reason for none, and the bench and row (or
+test) that covers it. "Still to come" marks a case whose covering part is not built yet; it stands
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A long-L regular-Vt pfet load leaves the sense amplifier no common-mode window at -40 C,
+       1.62 V (about 0.15 V wide, while the bitline runs below it).
+     - high
+     - pfet_01v8_lvt mirror load at long L; tail Vdsat near 70 mV; pair in moderate inversion;
+       WL dropped at SAE; lvt precharge NMOS chosen on the floor at fs, -40 C.
+     - sa_icmr, row sa_common_mode, every corner; the planted fault
+       ``tests/faults/sa_load_regular_vt.patch`` (regular-Vt load) fails that row.
+   * - R2
+     - A VBN switched on from zero at each read cannot settle in the 0.5 ns budgeted.
+     - high
+     - VBN static per port and decoupled by a kit MOS capacitor; each tail switched at its own gate
+       between VBN and VSS. The bias is not stopped by reset (see S3).
+     - read (row read_access: first access after reset), energy (row read_energy).
+   * - R3
+     - The kit's sf and fs sections are skewed opposite to their names' reading; write and SNM
+       corners were on the easy side.
+     - high
+     - Corners set by effect in the locked limits: sf (fast N, slow P) 85 C for read stability, fs
+       (slow N, fast P) -40 C for write and the precharge floor.
+     - every row at every corner (signoff runs all five).
+   * - R4
+     - The sense output floats between reads; the next inverter draws 5 to 40 uA.
+     - high
+     - A PMOS holds the mirror's output node at VDD while SAE is low; LE closes before SAE falls.
+     - energy (read_energy), leakage (i_macro_ua printed beside standby_leakage), func_tt.
+   * - R5
+     - A wordline start timed from the CLK pin ignores the registers' clock-tree delay: the previous
+       row's wordline pulses at each access.
+     - high
+     - START is the edge of a toggle flop clocked with the address registers; WLEN follows after a
+       delay matched to the predecoder with margin.
+     - read prints ``wl_unaddressed_peak_mv``, the peak of every unaddressed wordline of the
+       reading port during each access; func_tt.
+   * - R6
+     - A write on one port couples into the other port's read split in the same column.
+     - medium
+     - Track order BLA BLAN VSS BLB BLBN with a VSS shield at each column boundary (see S2);
+       coupling capacitors from the kit's sidewall values in the array netlist.
+     - read, row bitline_split: cases where the other port writes opposing data to another row of
+       the column (and its neighbours), its edge 0.5 ns before and after the reader's.
+   * - R7
+     - Reset during a write moves the wordline to row 0; an unsynchronised release can leave EN or
+       ADDR metastable.
+     - medium
+     - RST_N into each timing block (forces WLEN, RWL, SAE, LE, WDEN low, PRE on); reset clears EN
+       (the toggle flop), WE and the output latches, not ADDR or DIN; release through two flops per
+       port.
+     - Still to come: the Icarus reset test (logic_reset) and a reset-during-write case in the logic
+       bench (logic_bench). The read bench pulses RST_N and reads after release.
+   * - R8
+     - The CPU budget was low by about 1.8 times.
+     - medium
+     - Read and write run on jiaport_crit; each bench's measured time is recorded and its
+       ``minutes`` set from it.
+     - the run times recorded in the README.
+   * - R9
+     - With WL held until LE the bitline swing, and so the energy, was under-budgeted.
+     - medium
+     - SAE drops WLEN.
+     - energy (read_energy), sa_icmr (the droop while WL falls is in the low level).
+   * - R10
+     - The read figures could not fail on a swapped polarity.
+     - medium
+     - The split is signed by the stored bit and its least value is the figure; access counts only a
+       DOUT edge in the expected direction that settles at the expected level.
+     - pytest (``tests/test_measure.py``: sign-swapped waveform, wrong-direction edge); read rows
+       bitline_split and read_access.
+   * - S1
+     - sa_common_mode took the bitline's low level from idle, about 0.3 V above its level in
+       continuous 100 MHz use at fs, -40 C.
+     - high
+     - The upper level comes from idle (PRE on); the lower from the end of the shortest precharge in
+       steady 100 MHz cycling after reads and writes, less half the split and the droop.
+     - sa_icmr, row sa_common_mode, every corner.
+   * - S2
+     - Repeating BLA BLAN VSS BLB BLBN puts column i's BLBN beside column i+1's BLA with no shield.
+     - medium
+     - A VSS shield track at every column boundary (and at the array's edge).
+     - array netlist (no coupling capacitor between ports' bitlines); read, row bitline_split, with
+       opposing writes in the column and its neighbours.
+   * - S3
+     - Reads were accepted after reset before the sense bias had restarted.
+     - high
+     - The bias is not stopped by reset: VBN stays charged through any RST_N pulse. After power-up
+       RST_N is held low for the VBN settling time stated in the README.
+     - read: RST_N pulsed low for 10 ns, a read of a one on the first permitted edge after release.
+   * - S4
+     - The 90%-of-peak gain test cannot see the tail leaving saturation.
+     - medium
+     - The range's edges come from node voltages with balanced inputs: the tail and both pair
+       devices keep Vds at or above their largest Vdsat over the corners.
+     - sa_icmr, row sa_common_mode, every corner.

@@ -1,0 +1,369 @@
+#!/usr/bin/env python3
+"""Type out the stimuli, initial cell states and expected results of jiaport's macro benches.
+
+Usage: gen_stim.py OUTDIR
+
+Every input pin is driven by an ideal PWL source through 1 kOhm with 100 ps edges (levels in
+{vdd}). Each port's clock rises at the edge times listed for it (50% point) and stays high 4 ns;
+a port's inputs change 4 ns before each of its edges. Files written (all generated, not
+hand-written):
+
+  dut.spice, dut_crit.spice   the macro (jiaport, or jiaport_crit) as XDUT on the benches' nets,
+                              each DOUT loaded by a sky130_fd_sc_hd__inv_1 input and 10 fF
+  BENCH.stim.spice            sources and `.param t_end`
+  BENCH.ic.spice              .ic of the cells' storage nodes where the bench needs known data
+  BENCH.expect                the bench's expected events, read by its post script
+
+Benches: func_tt (1024 read bits: checkerboard, inverse and walking one; A writes while B reads),
+func_corners (512 read bits: checkerboard and inverse), read and write (on jiaport_crit: row 15 is
+the critical row, columns 15 and 14 its full-cell columns, storing opposite bits, each with the
+other cells of its column opposite, set by .ic), leakage (a checkerboard written by both ports,
+then the clocks stop), energy (every row written, then port A reads words whose 16 bits all
+toggle). Whole-macro benches write every row before they measure rather than set 512 storage
+nodes by .ic, whose operating point took about 6 minutes against 45 s without it.
+"""
+import sys
+
+T = 10e-9           # 100 MHz
+T0 = 20e-9          # first clock edge; RST_N rises at 15 ns; two edges release the reset flops
+EDGE = 100e-12
+SETUP = 4e-9
+HIGH = 4e-9
+NCOL = 16
+NROW = 16
+CRIT_ROW = 15
+CRIT_COLS = (15, 14)   # full-cell columns of jiaport_crit; 15 is the far end of every line
+
+
+def bits(word):
+    return [(word >> i) & 1 for i in range(NCOL)]
+
+
+def checker(row, inv=False):
+    w = 0x5555 if row % 2 == 0 else 0xAAAA
+    return w ^ 0xFFFF if inv else w
+
+
+class Port:
+    """One port's sequence: a list of (edge time, op); op is None (EN low), ('r', row) or
+    ('w', row, word)."""
+
+    def __init__(self, name):
+        self.name = name
+        self.edges = []
+
+    def at(self, t, op=None):
+        if self.edges and t - self.edges[-1][0] < T - 1e-12:
+            raise ValueError(f"port {self.name}: edges closer than one period at {t}")
+        self.edges.append((t, op))
+
+
+def pwl(name, events):
+    """events: (time, level) from time 0; each change takes EDGE."""
+    pts = [(0.0, events[0][1])]
+    lvl_prev = events[0][1]
+    for t, lvl in events[1:]:
+        if lvl == lvl_prev:
+            continue
+        if t < pts[-1][0] + EDGE:
+            raise ValueError(f"{name}: overlapping edges at {t}")
+        pts += [(t, lvl_prev), (t + EDGE, lvl)]
+        lvl_prev = lvl
+    body = " ".join(f"{t * 1e9:.4f}n {'{vdd}' if v else '0'}" for t, v in pts)
+    return f"V{name} {name}_s 0 PWL({body})\nR{name} {name}_s {name} 1k"
+
+
+def stim(ports, rst_events, t_end):
+    out = [f".param t_end={t_end * 1e9:.2f}n", pwl("rst_n", rst_events)]
+    for p in ports:
+        n = p.name
+        clk = [(0, 0)]
+        en, we = [(0, 0)], [(0, 0)]
+        addr = [[(0, 0)] for _ in range(4)]
+        din = [[(0, 0)] for _ in range(NCOL)]
+        for t, op in p.edges:
+            clk += [(t - EDGE / 2, 1), (t + HIGH - EDGE / 2, 0)]
+            tc = t - SETUP
+            if op is None:
+                en.append((tc, 0))
+                continue
+            en.append((tc, 1))
+            we.append((tc, 1 if op[0] == "w" else 0))
+            for i in range(4):
+                addr[i].append((tc, (op[1] >> i) & 1))
+            if op[0] == "w":
+                for i, b in enumerate(bits(op[2])):
+                    din[i].append((tc, b))
+        if p.edges:
+            en.append((p.edges[-1][0] + HIGH + 1e-9, 0))
+        out.append(pwl(f"clk{n}", clk))
+        out.append(pwl(f"en{n}", en))
+        out.append(pwl(f"we{n}", we))
+        out += [pwl(f"addr{n}{i}", addr[i]) for i in range(4)]
+        out += [pwl(f"din{n}{i}", din[i]) for i in range(NCOL)]
+    return "\n".join(out) + "\n"
+
+
+def idle_ports(ta=(), tb=()):
+    a, b = Port("a"), Port("b")
+    for t in ta:
+        a.at(t)
+    for t in tb:
+        b.at(t)
+    return a, b
+
+
+RST = [(0, 0), (15e-9, 1)]
+
+
+def ic_lines(states, cols=range(NCOL)):
+    """.ic of q and qb for {(row, col): bit}."""
+    out = []
+    for (r, c), b in sorted(states.items()):
+        if c not in cols:
+            continue
+        cell = f"xdut.xarr.x_r{r}_c{c}"
+        out.append(f".ic v({cell}.q)={'{vdd}' if b else '0'} v({cell}.qb)={'0' if b else '{vdd}'}")
+    return "\n".join(out) + "\n"
+
+
+def func(bench):
+    """Function benches: a cycle list run on both ports from the third edge on."""
+    a, b = Port("a"), Port("b")
+    skew_b = 3e-9
+    mem = {}
+    expect = []
+    lo, hi = range(0, 8), range(8, 16)
+    cyc = []
+
+    def w(row, word):
+        mem[row] = word
+        return ("w", row, word)
+
+    def r(row):
+        return ("r", row, mem[row])
+
+    def both(xs, ys):
+        for x, y in zip(xs, ys):
+            cyc.append((x, y))
+
+    both([w(i, checker(i)) for i in lo], [w(i, checker(i)) for i in hi])
+    both([r(i) for i in hi], [r(i) for i in lo])
+    if bench == "func_corners":
+        both([w(i, checker(i, True)) for i in lo], [w(i, checker(i, True)) for i in hi])
+        both([r(i) for i in hi], [r(i) for i in lo])
+    else:
+        xs, ys = [], []
+        for x, y in zip(lo, hi):      # B reads the checkerboard while A writes the inverse
+            ys.append(r(y))
+            xs.append(w(x, checker(x, True)))
+        both(xs, ys)
+        xs, ys = [], []
+        for x, y in zip(lo, hi):      # A reads the inverse while B writes it
+            xs.append(r(x))
+            ys.append(w(y, checker(y, True)))
+        both(xs, ys)
+        both([r(i) for i in hi], [r(i) for i in lo])
+        both([w(i, 1 << i) for i in lo], [w(i, 1 << i) for i in hi])   # walking one
+        both([r(i) for i in hi], [r(i) for i in lo])
+    for k in range(2):
+        a.at(T0 + k * T)
+        b.at(T0 + skew_b + k * T)
+    for k, (x, y) in enumerate(cyc):
+        for port, op, t in ((a, x, T0 + (k + 2) * T), (b, y, T0 + skew_b + (k + 2) * T)):
+            port.at(t, op[:2] if op[0] == "r" else op)
+            if op[0] == "r":
+                # sampled 9.5 ns after the edge, just before the port's next edge: function
+                # within the cycle (the read bench times the access)
+                expect.append(f"{port.name} {t + 9.5e-9:.5e} " + " ".join(map(str, bits(op[2]))))
+    t_end = T0 + skew_b + (len(cyc) + 2) * T
+    header = ["# port sample_time_s bit0 ... bit15"]
+    return stim([a, b], RST, t_end), None, header + expect, len(cyc)
+
+
+def crit_states():
+    """Row 15 holds 1 in column 15 and 0 in column 14; every other row the opposite."""
+    st = {}
+    for r in range(NROW):
+        st[(r, 15)] = 1 if r == CRIT_ROW else 0
+        st[(r, 14)] = 0 if r == CRIT_ROW else 1
+    return st
+
+
+def crit_word(row):
+    """The word the full-cell columns hold in `row` (other columns hold fixed load cells)."""
+    st = crit_states()
+    return sum(st[(row, c)] << c for c in CRIT_COLS)
+
+
+def read_bench():
+    """Read cases on jiaport_crit, one per line of read.expect:
+    kind port edge_s row bit15 bit14 split access
+    split=1: the read's data has the other cells of each full column opposite (worst case);
+    access=1: DOUT14 and DOUT15 both toggle at this read, so it is timed.
+    Other lines: 'aggr port edge_s row' for the other port's opposing write; 'reset t0 t1'."""
+    a, b = Port("a"), Port("b")
+    ex = []
+    opp = 1 << 14          # row 3 written with column 15 = 0, column 14 = 1: drives BL15 and BLN14
+    for t in (T0, T0 + T):                     # reset release
+        a.at(t)
+        b.at(t)
+
+    def rd(port, tt, row, split, access):
+        port.at(tt, ("r", row))
+        w = crit_word(row)
+        ex.append(f"read {port.name} {tt:.5e} {row} {(w >> 15) & 1} {(w >> 14) & 1} {split} {access}")
+
+    def wr(port, tt, row, word):
+        port.at(tt, ("w", row, word))
+        ex.append(f"aggr {port.name} {tt:.5e} {row}")
+
+    def slot(k, off):
+        return T0 + k * T + off
+
+    ns = 1e-9
+    # both ports read the critical row on the same edge (both wordlines high); DOUT15 rises
+    rd(a, slot(2, 0), 15, 1, 0)
+    rd(b, slot(2, 0), 15, 1, 0)
+    # both read row 14: DOUT15 falls, DOUT14 rises
+    rd(a, slot(3, 0), 14, 0, 1)
+    rd(b, slot(3, 0), 14, 0, 1)
+    # A reads row 15 while B writes opposing data to row 3 of the column, B's edge 0.5 ns later
+    rd(a, slot(4, 0), 15, 1, 1)
+    wr(b, slot(4, 0.5 * ns), 3, opp)
+    # B reads row 15 while A writes opposing data, A's edge 0.5 ns later
+    rd(b, slot(5, 0.5 * ns), 15, 1, 1)
+    wr(a, slot(5, 1.0 * ns), 3, opp)
+    rd(a, slot(6, 1.0 * ns), 14, 0, 1)
+    rd(b, slot(6, 1.0 * ns), 14, 0, 1)
+    # A reads row 15 with B's opposing write 0.5 ns before A's edge
+    rd(a, slot(7, 1.5 * ns), 15, 1, 1)
+    wr(b, slot(7, 1.0 * ns), 3, opp)
+    # B reads row 15 with A's opposing write 0.5 ns before B's edge
+    rd(b, slot(8, 2.0 * ns), 15, 1, 1)
+    wr(a, slot(8, 1.5 * ns), 3, opp)
+    # RST_N pulsed low for 10 ns (the stated minimum) and released; the first permitted edge
+    # reads row 15 (a one in column 15 after the reset's zero)
+    r0, r1 = slot(9, 3 * ns), slot(10, 3 * ns)
+    ex.append(f"reset {r0:.5e} {r1:.5e}")
+    rst = RST + [(r0, 0), (r1, 1)]
+    for k in (10, 11, 12):           # an edge inside reset, then the two release edges
+        a.at(slot(k, 2 * ns))
+        b.at(slot(k, 2 * ns))
+    rd(a, slot(13, 2 * ns), 15, 1, 0)
+    rd(b, slot(13, 2.5 * ns), 15, 1, 0)
+    t = slot(13, 3 * ns)
+    t_end = t + T
+    return stim([a, b], rst, t_end), ic_lines(crit_states(), CRIT_COLS), ex, None
+
+
+def write_bench():
+    """Write cases on jiaport_crit: 'write port edge_s row bit15 bit14' while the other port
+    reads that row. Both polarities at once (columns 15 and 14 opposite), both port orders, each
+    twice (the reading port's edge on the writer's, and 0.5 ns before it)."""
+    a, b = Port("a"), Port("b")
+    ex = []
+    for t in (T0, T0 + T):
+        a.at(t)
+        b.at(t)
+    t = T0 + 2 * T
+    w0 = crit_word(CRIT_ROW)               # column 15 = 1, column 14 = 0
+    w1 = (w0 ^ 0xFFFF) & ((1 << 15) | (1 << 14))
+    cur = w0
+    # (writer, reader, writer's offset, reader's offset): on one edge, then the reader 0.5 ns first
+    cases = ((a, b, 0, 0), (b, a, 0, 0), (a, b, 0.5e-9, 0), (b, a, 1.0e-9, 0.5e-9))
+    for wp, rp, dw, dr in cases:
+        word = w1 if cur == w0 else w0
+        wp.at(t + dw, ("w", CRIT_ROW, word))
+        rp.at(t + dr, ("r", CRIT_ROW))
+        ex.append(f"write {wp.name} {t + dw:.5e} {CRIT_ROW} {(word >> 15) & 1} {(word >> 14) & 1}")
+        cur = word
+        t += T
+    t_end = t + 1e-9
+    return stim([a, b], RST, t_end), ic_lines(crit_states(), CRIT_COLS), ex, None
+
+
+def write_all(a, b, t0, words):
+    """Both ports write all 16 rows (A rows 0-7, B rows 8-15) from edge time t0: 8 cycles.
+    Every cell then holds a known value (no cell is left at its metastable operating point)."""
+    for k in range(8):
+        a.at(t0 + k * T, ("w", k, words[k]))
+        b.at(t0 + k * T, ("w", k + 8, words[k + 8]))
+    return t0 + 8 * T
+
+
+def leakage_bench():
+    """Both ports write a checkerboard into every row, then the clocks stop; the currents are
+    averaged over the last 50 ns of 100 ns of idle."""
+    a, b = Port("a"), Port("b")
+    for t in (T0, T0 + T):
+        a.at(t)
+        b.at(t)
+    t = write_all(a, b, T0 + 2 * T, [checker(r) for r in range(NROW)])
+    t_end = t + 100e-9
+    return stim([a, b], RST, t_end), None, [f"window {t_end - 50e-9:.4e} {t_end:.4e}"], None
+
+
+def energy_bench():
+    """Both ports write every row (row 0 all ones, row 1 all zeros, the rest a checkerboard);
+    then port A reads row 0 and row 1 in turn, so every DOUT bit toggles at every read. The
+    energy of reads 3 to 6 (one period each, from 1 ns before the edge) is averaged."""
+    a, b = Port("a"), Port("b")
+    for t in (T0, T0 + T):
+        a.at(t)
+        b.at(t)
+    words = [0xFFFF, 0x0000] + [checker(r) for r in range(2, NROW)]
+    t = write_all(a, b, T0 + 2 * T, words)
+    ex = []
+    for k in range(6):
+        a.at(t + k * T, ("r", k % 2))
+        if k >= 2:
+            ex.append(f"cycle {t + k * T - 1e-9:.5e} {t + (k + 1) * T - 1e-9:.5e}")
+    return stim([a, b], RST, t + 6 * T + 1e-9), None, ex, None
+
+
+def dut(name):
+    pins = ["vdd", "vddar", "0", "rst_n"]
+    for p in "ab":
+        pins += [f"clk{p}", f"en{p}", f"we{p}"] + [f"addr{p}{i}" for i in range(4)]
+        pins += [f"din{p}{i}" for i in range(NCOL)] + [f"dout{p}{i}" for i in range(NCOL)]
+    lines = [f"* {name} on the benches' nets: generated by scripts/gen_stim.py; not hand-written."]
+    lines.append("XDUT " + " ".join(pins[:24]))
+    for k in range(24, len(pins), 24):
+        lines.append("+ " + " ".join(pins[k:k + 24]))
+    lines.append(f"+ {name}")
+    for p in "ab":
+        for i in range(NCOL):
+            lines.append(f"XLD{p}{i} dout{p}{i} 0 0 vdd vdd ld{p}{i} sky130_fd_sc_hd__inv_1")
+            lines.append(f"CW{p}{i} dout{p}{i} 0 10f")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit(__doc__)
+    out = argv[1]
+    note = "* generated by scripts/gen_stim.py; not hand-written.\n"
+    for name in ("jiaport", "jiaport_crit"):
+        fn = "dut.spice" if name == "jiaport" else "dut_crit.spice"
+        with open(f"{out}/{fn}", "w") as f:
+            f.write(dut(name))
+    benches = {"func_tt": lambda: func("func_tt"), "func_corners": lambda: func("func_corners"),
+               "read": read_bench, "write": write_bench, "leakage": leakage_bench,
+               "energy": energy_bench}
+    for bench, make in benches.items():
+        st, ic, ex, ncyc = make()
+        with open(f"{out}/{bench}.stim.spice", "w") as f:
+            f.write(f"* {bench} stimuli: " + note[2:] + st)
+        if ic is not None:
+            with open(f"{out}/{bench}.ic.spice", "w") as f:
+                f.write(f"* {bench} initial cell states: " + note[2:] + ic)
+        with open(f"{out}/{bench}.expect", "w") as f:
+            f.write(f"# {bench} expected events: generated by scripts/gen_stim.py; not hand-written.\n")
+            f.write("\n".join(ex) + "\n")
+        extra = f", {ncyc} access cycles" if ncyc else ""
+        print(f"gen_stim: {bench}{extra}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

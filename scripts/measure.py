@@ -1,0 +1,176 @@
+"""Measurements of the jiaport benches, from ngspice `wrdata` files.
+
+Every function raises MeasureError when its input is missing, garbled or does not show the event
+it measures: a measurement that cannot be made is never a pass or a zero.
+
+Conventions (the architecture's bench table):
+- split: signed, (BL - BLN) at SAE's 50% rising crossing, times +1 for a stored 1 and -1 for a
+  stored 0 (a stored 1 discharges BLN). A swapped polarity reads negative (R10).
+- access: CLK's 50% rising crossing to the last DOUT bit's 50% crossing in the expected
+  direction, the bit then settling within 10% of the expected rail by the end of the window.
+- write: the wordline's 50% rising crossing to the time after which both storage nodes stay
+  within 10% of their rails.
+- worst: the least split, the longest access or write, over ports and cases.
+"""
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform is missing or garbled, or the event a measure needs never happened."""
+
+
+def load_wrdata(path):
+    """Read a file written by ngspice `wrdata` with `wr_singlescale` and `wr_vecnames` set.
+
+    Returns {name: numpy array}, with the scale (time) under 'time'. Names are lower-cased.
+    """
+    try:
+        with open(path) as f:
+            header = f.readline().split()
+            rows = [line.split() for line in f if line.strip()]
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    if not header or not rows:
+        raise MeasureError(f"{path} holds no waveform")
+    width = len(header)
+    try:
+        data = np.array([[float(x) for x in r] for r in rows])
+    except ValueError as e:
+        raise MeasureError(f"{path}: unparsed number: {e}") from e
+    if data.ndim != 2 or data.shape[1] != width:
+        raise MeasureError(f"{path}: rows do not have {width} columns")
+    names = [h.lower() for h in header]
+    names[0] = "time"
+    out = {n: data[:, i] for i, n in enumerate(names)}
+    t = out["time"]
+    if len(t) < 2 or np.any(np.diff(t) < 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return out
+
+
+def wave(waves, name):
+    """The waveform `name`, or MeasureError if the bench did not save it."""
+    key = name.lower()
+    if key not in waves:
+        raise MeasureError(f"waveform {name} is missing")
+    w = waves[key]
+    if not np.all(np.isfinite(w)):
+        raise MeasureError(f"waveform {name} holds a non-finite value")
+    return w
+
+
+def crossing(t, v, level, direction, t_from=0.0, t_to=math.inf):
+    """First time in [t_from, t_to] at which v crosses level going 'rise' or 'fall'.
+
+    Linear interpolation between samples. Raises MeasureError when there is none.
+    """
+    if direction not in ("rise", "fall"):
+        raise ValueError(direction)
+    t = np.asarray(t)
+    v = np.asarray(v)
+    s = v - level
+    if direction == "rise":
+        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    for i in idx:
+        tc = t[i] + (t[i + 1] - t[i]) * (0 - s[i]) / (s[i + 1] - s[i])
+        if t_from <= tc <= t_to:
+            return float(tc)
+    raise MeasureError(f"no {direction} through {level:.3g} between {t_from:.4g} and {t_to:.4g} s")
+
+
+def value_at(t, v, when):
+    """v at time `when`, interpolated; MeasureError outside the waveform."""
+    t = np.asarray(t)
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"time {when:.4g} s lies outside the waveform")
+    return float(np.interp(when, t, v))
+
+
+def split_mv(waves, bl, bln, sae, bit, vdd, t_from=0.0, t_to=math.inf):
+    """Signed bitline split in mV at SAE's first 50% rise in [t_from, t_to]."""
+    if bit not in (0, 1):
+        raise ValueError("bit must be 0 or 1")
+    t = wave(waves, "time")
+    t_sae = crossing(t, wave(waves, sae), vdd / 2, "rise", t_from, t_to)
+    d = value_at(t, wave(waves, bl), t_sae) - value_at(t, wave(waves, bln), t_sae)
+    sign = 1.0 if bit == 1 else -1.0
+    return 1e3 * sign * d
+
+
+def access_ns(waves, clk, douts, bits, vdd, t_from, t_to):
+    """Clock to the last DOUT bit valid, in ns.
+
+    clk: name of the clock; douts: DOUT bit names; bits: their expected values after the read.
+    The window [t_from, t_to] holds the read's rising clock edge. A bit that must change is timed
+    at its 50% crossing in the expected direction and must then settle within 10% of the rail by
+    t_to; a bit that already holds its value must never cross mid-rail in the window. At least
+    one bit must change, or there is nothing to time.
+    """
+    if len(douts) != len(bits) or not douts:
+        raise MeasureError("one expected bit per DOUT waveform is needed")
+    t = wave(waves, "time")
+    t_clk = crossing(t, wave(waves, clk), vdd / 2, "rise", t_from, t_to)
+    last = None
+    win = (t >= t_clk) & (t <= t_to)
+    for name, bit in zip(douts, bits):
+        v = wave(waves, name)
+        want_high = bit == 1
+        end = value_at(t, v, t_to)
+        settled = end >= 0.9 * vdd if want_high else end <= 0.1 * vdd
+        if not settled:
+            raise MeasureError(f"{name} does not settle at {bit} by {t_to:.4g} s (ends at {end:.3f} V)")
+        before = value_at(t, v, t_clk)
+        if (before > vdd / 2) == want_high:
+            wrong = v[win] < vdd / 2 if want_high else v[win] > vdd / 2
+            if np.any(wrong):
+                raise MeasureError(f"{name} glitches through mid-rail while holding {bit}")
+            continue
+        tc = crossing(t, v, vdd / 2, "rise" if want_high else "fall", t_clk, t_to)
+        last = tc if last is None else max(last, tc)
+    if last is None:
+        raise MeasureError("no DOUT bit changes at this read: nothing to time")
+    return 1e9 * (last - t_clk)
+
+
+def write_ns(waves, wl, q, qb, bit, vdd, t_from, t_to):
+    """Wordline 50% rise to the time after which q and qb stay within 10% of their rails, in ns."""
+    if bit not in (0, 1):
+        raise ValueError("bit must be 0 or 1")
+    t = wave(waves, "time")
+    t_wl = crossing(t, wave(waves, wl), vdd / 2, "rise", t_from, t_to)
+    vq, vqb = wave(waves, q), wave(waves, qb)
+    hi, lo = (vq, vqb) if bit == 1 else (vqb, vq)
+    ok = (hi >= 0.9 * vdd) & (lo <= 0.1 * vdd)
+    win = (t >= t_wl) & (t <= t_to)
+    if not np.any(win) or not ok[win][-1]:
+        raise MeasureError(f"the cell does not hold {bit} by {t_to:.4g} s")
+    idx = np.nonzero(win)[0]
+    bad = idx[~ok[idx]]
+    if len(bad) == 0:
+        return 0.0
+    # the first sample after the last one outside the band: late by at most one time step
+    t_end = t[bad[-1] + 1]
+    return 1e9 * (t_end - t_wl)
+
+
+def worst(cases, kind):
+    """The worst of {case: value}: 'min' for a floor (split), 'max' for a ceiling (time).
+
+    Returns (value, case). Raises MeasureError on no cases or a non-finite value.
+    """
+    if not cases:
+        raise MeasureError("no case was measured")
+    for k, v in cases.items():
+        if v is None or not math.isfinite(v):
+            raise MeasureError(f"case {k} has no finite value")
+    if kind == "min":
+        key = min(cases, key=lambda k: cases[k])
+    elif kind == "max":
+        key = max(cases, key=lambda k: cases[k])
+    else:
+        raise ValueError(kind)
+    return cases[key], key

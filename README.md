@@ -1,0 +1,125 @@
+# jiaport
+
+jiaport is a 16-word by 16-bit dual-port register file for a SKY130 microcontroller: two
+independent read/write ports on unrelated clocks, 100 MHz, read access of at most 5 ns over
+1.62 to 1.98 V and -40 to 85 C. It stores each bit in an 8T cell with one differential bitline pair
+per port. Each port reads through a current-mirror-loaded NMOS differential-pair sense amplifier
+with low-threshold (lvt) inputs and a switched tail whose gate sits on a static, decoupled bias;
+a dummy bitline times sense enable, and sense enable drops the wordline. Every analog block is
+hand-written SPICE on the kit's devices; the ports' registers are SystemVerilog synthesised onto
+sky130_fd_sc_hd.
+
+This is the first cut of the whole macro: every block at first-cut sizes, simulated as
+schematics (nothing is drawn yet). What is not built yet, and every row not met, stands in
+`signoff/pending`, which CI prints.
+
+## Block diagram (port A; port B mirrors it on the same array)
+
+```
+ CLKA ENA WEA ADDRA[3:0] DINA[15:0]        RST_N
+   |    |   |      |          |              |
+ +----------------------------------------------+  addr_q[3:0]  +--------------------+
+ | ctrl  rtl/jiaport_ctrl.sv -> sky130_fd_sc_hd |-------------->| row_decoder        |--WLA[15:0]--+
+ | EN/WE/ADDR/DIN registers, toggle flop START, |   WLEN_A ---->| NAND predecode,    |             |
+ | two-flop reset release per port              |               | NOR2 + WL drivers  |             v
+ +----------------------------------------------+               +--------------------+   +------------------+
+        | START_A (either edge)  | rst_a_n                                                | array 16 x 16    |
+        v                        v                                                       | 8T cells; tracks |
+ +----------------------------------------------------+    RWL_A / DBL_A (dummy column)   | BLA BLAN VSS BLB |
+ | timing_A: PRE/PREN, WLEN, RWL, SAE (dummy bitline  |<--------------------------------->| BLBN VSS(shield) |
+ | detector), LE, WDEN; SAE drops WLEN; RST_N stops   |                                   +------------------+
+ +----------------------------------------------------+                                          | 16 columns
+        | PRE PREN SAE LE WDEN                                                                   |
+        v                                                                                        v
+ sa_bias_A (static VBN, decoupled) --VBN--> col_periph x16: precharge_eq A,B; sense_amp A,B; write_driver A,B
+                                            --> dout_latch x16 (LE, rst_a_n) --> DOUTA[15:0]
+```
+
+## Results
+
+Figures from the schematic (no layout is drawn yet), each from the run named beside it. "Run A"
+is `signoff sim signoff/jiaport.toml BENCH --corner tt` on the committed sources; the whole
+sign-off at every corner is CI's `signoff run signoff/jiaport.toml`, whose table is left in
+`build/signoff/jiaport/spec/table.md`.
+
+RESULTS_TABLE
+
+## Set-up and the two commands
+
+The project needs, on the machine: `signoff` (the project's sign-off command: only a run whose
+last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending
+list), ngspice 45, Yosys with read_slang, Python 3 with numpy and pytest, and the sky130A kit
+under `$PDK_ROOT`. `bash .ci/run` installs what can be installed and fails if a tool is missing.
+
+- The main job, the whole macro at typical with the full pattern (checkerboard, inverse and
+  walking one on both ports, port A writing one row while port B reads another; prints
+  `bit_errors`):
+
+      make func
+
+- The tests (CI's test command): pytest on the measurement code, then `signoff run` on the
+  whole configuration, then the open items in `signoff/pending`:
+
+      make ci
+
+## Using the macro
+
+- Pins, in the order of `cells/gen/jiaport.spice`: `vdd vddar vss rst_n`, then per port
+  `clk en we addr[0:3] din[0:15] dout[0:15]`. VDDAR feeds the array, the bitline precharge and the
+  dummy bitlines; tie it to VDD (it is separate so the array's leakage can be measured).
+- An access starts on a rising clock edge with EN high (WE high writes DIN to ADDR, low reads it);
+  DOUT is valid at most 5 ns later and held until the port's next read. The clocks may be unrelated.
+- Same-row collisions: two reads of one row both return the word; a write while the other port
+  reads that row completes and the reading port's word is undefined; two writes of one row with
+  different data leave it undefined; a write stopped by reset leaves its row undefined.
+- Reset: RST_N low clears each port's WE and toggle (so no access starts) and the output latches,
+  at once; its release passes two flops of each port's clock, so the first access may start on the
+  third rising edge after RST_N rises. The sense bias is not stopped by reset (VBN stays charged
+  through any RST_N pulse), so that third edge may be a read. After power-up, hold RST_N low for at
+  least 100 ns after VDD settles: VBN settles in about 20 ns at tt (5 time constants of the bias,
+  from the sense amplifier's unit bench; the power-up is not simulated in a CI bench).
+
+## Where the design differs from the architecture, and why
+
+- `sa_bias` has no `rst_n`: the bias runs whenever VDD is up, so a read right after a reset never
+  meets an uncharged VBN (a bias stopped by reset and restarted from zero was estimated, on paper,
+  at about 200 ns to recover, far longer than the two-flop release).
+- The sense amplifier's tail is switched in series, not at its gate: the tail's gate sits on VBN
+  permanently and an NMOS on SAE between the common source and the tail's drain turns the current on
+  and off. Switching 16 tail gates between VBN and VSS drew 80 to 110 fC from VBN on every read
+  (about 10 uA at 100 MHz, as much as the whole bias current): VBN sat 3 to 5% low and the tails lost
+  40 to 60% of their current, and the amplifier took 0.93 ns at tt and did not finish within 1.5 ns
+  at ss. With the series switch VBN droops under 1% and the switch adds about 5 mV to the common-mode
+  floor (sa_icmr prints it).
+- `precharge_eq` has a `vss` port for its NMOS bodies.
+- The array puts a VSS shield track at every column boundary (BLA BLAN VSS BLB BLBN VSS), so no
+  bitline of one port lies beside one of the other port.
+- The dummy column's non-reading cells keep their access gates on the dummy wordline (the real
+  wordline's load) but their access terminals on VDDAR; only k = 4 cells read 0 onto the dummy
+  bitline.
+- `jiaport_crit` (read and write benches) keeps every device of the macro except the cross-coupled
+  inverters of the 14 non-critical columns' cells, which become `bitcell_load` (the four access
+  devices on storage tied to the rails): every wordline and bitline keeps its real-device load.
+
+## Files
+
+- `cells/`: one hand-written block a file (bitcell_half, bitcell, bitcell_load, precharge_eq,
+  sense_amp, sa_bias, write_driver, col_periph, row_decoder, timing, dout_latch); `cells/gen/`:
+  the array, array_crit, jiaport and jiaport_crit, typed out by `scripts/gen_array.py`.
+- `rtl/jiaport_ctrl.sv`: both ports' registers; `make ctrl` synthesises it with Yosys and
+  `scripts/ctrl_spice.py` types the netlist out as SPICE under `build/ctrl/` (not committed).
+- `benches/`: plain ngspice decks, one a bench, with post scripts where a figure is computed from
+  waveforms; `benches/gen/`: stimuli, initial states and expected results typed out by
+  `scripts/gen_stim.py`.
+- `scripts/`: sizing (`gmid.py`, `budget_offset.py`, `budget_cm.py`, `cell_sizing.py`,
+  `delay_table.py`), netlist and stimulus generators, and `measure.py`, the benches' measurement
+  code, tested by `tests/test_measure.py`.
+- `signoff/`: `jiaport.limits.toml` (the locked limits, an equal copy), `jiaport.toml` (cells,
+  benches, planted faults) and `pending` (every open item).
+- `tests/faults/`: planted faults, each a patch applied to a copy by signoff.
+- `doc/design_review.rst`: the review table (R1 to R10 and the second reading's S1 to S4);
+  `doc/failures.md`: the design failures met, with cause and fix.
+
+## Bench run times
+
+BENCH_TIMES

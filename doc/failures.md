@@ -1,0 +1,60 @@
+# Design failures
+
+A short note for each design failure that cost a run: what failed, its cause, the fix, and the
+run that showed it. Runs named `unit ...` are plain ngspice unit benches run outside the project
+while sizing; `signoff sim ...` runs are the project's benches.
+
+## Bit cell, array and write driver
+
+- **Unit write bench gave no figure.** Cause: ngspice's `meas` does not take `$&(expr)` for its
+  thresholds. Fix: compute the thresholds with `let` first. Run: unit write bench, first run.
+- **SNM bench took the largest gap over the whole sweep**, including points whose inputs fall
+  outside the rails. Cause: no mask on the rotated-axis curves. Fix: mask points outside the rails
+  (no figure changed at nominal). Run: `signoff sim signoff/jiaport.toml snm --corner tt`, first cut.
+
+## Sense amplifier, bias and precharge
+
+- **VBN drooped about half the tail current away** on each read. Cause: 16 tail gates take about
+  35 fC from VBN at SAE; a 5% droop of VBN costs about half the tail current. Fix: a stiffer
+  bias and twice the decoupling. Run: unit bias bench, tt.
+- **Bench MOS capacitor read 7 fF.** Cause: the bench device was wired drain to gate. Fix:
+  correct pin order (7.1 fF/um^2). Run: unit capacitor bench.
+- **The top of the common-mode window failed at ff (-38 mV) with a load W of 4 um, then at sf
+  (-31 mV) with 7 um.** Cause: the lvt NMOS precharge creeps up to near VDD while idle at 85 C.
+  Fix: a wider load (lower current density, smaller VSG). Run: `signoff sim signoff/jiaport.toml
+  sa_icmr --corner ff`, then `--corner sf`.
+- **sa_icmr lost values between analyses.** Cause: `.param` values are not visible in `.control`,
+  and `let` vectors are lost when the plot changes. Fix: sweep a fraction of VDD and carry values
+  in `set` variables. Run: `signoff sim signoff/jiaport.toml sa_icmr --corner tt`, first cut.
+- **The first-cut sense amplifier took 1.76 ns from SAE to out at tt** against about 0.3 ns
+  budgeted. Cause: the common source floats up to about 0.92 V while the tail is off and must be
+  discharged first, and the output node then slews at ISS / C_x with ISS 16 uA and a 12 um-wide load
+  drain on it. Fix: resized for speed (see the sense amplifier's comments). Run: unit sense bench, tt.
+
+## Row decoder, timing and output latch
+
+- **wrdata failed after a 100 s run.** Cause: a bench net named `le`, which ngspice reads as an
+  operator. Fix: rename the net. Run: unit timing bench, tt, k = 4, first run.
+- **Dummy cells storing 1 held the dummy bitline at 0.57 V** and the detector fired slowly. Cause:
+  dummy cells storing 1 had their access devices on the dummy bitline. Fix: every non-reading
+  dummy half has its access terminals on VDDAR; only the k reading halves touch the dummy bitline.
+  Run: unit timing bench, tt, k = 4.
+- **SAE too late: 463 mV of split at fs even with k = 16.** Cause: RWL was driven through a copy of
+  the decoder path. Fix: drive RWL beside WLEN; k = 4. Runs: unit timing bench, fs, k = 16, 8, 6.
+- **160 ps from the detector to SAE at fs.** Cause: a three-high NAND3. Fix: NAND2(det, rdok).
+  Run: unit timing bench, fs, k = 6.
+- **WDEN fell only 62 ps after the wordline at tt.** Cause: too short a write-end chain. Fix: two
+  slow inverters more on the write "done". Run: unit timing bench, tt, k = 4, second run.
+- **START to WL was 0.56 ns at tt** with seven stages to WLEN. Fix: WLEN from the access flag
+  through the NAND4. Run: unit timing bench, tt, k = 4, second run.
+- **Split at SAE off its aim** (about 150 mV with a P2/N1 detector, 241 mV with N1.5/P1). Cause: the
+  detector's trip point. Fix: N1/P1 (228 mV at fs, 259 mV at ss). Runs: unit timing bench, fs and
+  ss, k = 3 and 4.
+
+## Whole macro
+
+- **A four-cycle slice of the whole macro took 15 minutes in plain ngspice.** Cause: without
+  `set ngbehavior=hsa` ngspice copies every bin of the kit's device models into each of the 6,000
+  instances, and its set-up grows with the square of the count (2,000 nfets: 88 s; 7 s with the
+  setting). Fix: every project run goes through signoff, whose start-up file sets it; unit benches
+  set it too. Run: the slice, then the 2,000-device set-up test, plain ngspice.
