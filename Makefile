@@ -5,6 +5,9 @@ PYTHON   ?= python3
 KITLIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT   := $(KITLIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 export TMPDIR := /tmp
+# Concurrent simulations: a whole-macro ngspice run takes about 4 GB, and every machine of this
+# project has 24 GB, so at most 4 at once, and no more than the cores.
+J ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 CTRL_SP  := build/ctrl/jiaport_ctrl.spice
 GEN      := cells/gen/array.spice cells/gen/array_crit.spice cells/gen/jiaport.spice cells/gen/jiaport_crit.spice
@@ -48,9 +51,8 @@ clean:
 # The test command of CI (README): measurement tests, the whole sign-off, the open items.
 ci: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/jiaport.toml
-	@echo "---- signoff/pending (open items, printed by CI) ----"
-	@cat signoff/pending
+	signoff run -j $(J) signoff/jiaport.toml; rc=$$?; \
+	echo "---- signoff/pending (open items, printed by CI) ----"; cat signoff/pending; exit $$rc
 
 # The main job: the whole macro at typical, full pattern.
 func: all

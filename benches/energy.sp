@@ -12,7 +12,7 @@
 .include gen/energy.stim.spice
 VDD vdd 0 {vdd}
 VDDAR vddar 0 {vdd}
-.tran 0.1n {t_end}
+.tran 0.1n {t_end} 0 0.5n
 .control
 save v(vdd) i(vdd) i(vddar) i(vclka) i(vena) i(vaddra0) v(clka_s) v(ena_s) v(addra0_s)
 run

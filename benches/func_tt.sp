@@ -12,8 +12,8 @@
 .include gen/func_tt.stim.spice
 VDD vdd 0 {vdd}
 VDDAR vddar 0 {vdd}
-* 0.5 ns output grid for the data samples; at most 0.1 ns a step
-.tran 0.5n {t_end} 0 0.1n
+* 0.5 ns output grid for the data samples; steps of at most 0.5 ns (edges set finer ones)
+.tran 0.5n {t_end} 0 0.5n
 .control
 save v(douta0) v(douta1) v(douta2) v(douta3) v(douta4) v(douta5) v(douta6) v(douta7) v(douta8) v(douta9) v(douta10) v(douta11) v(douta12) v(douta13) v(douta14) v(douta15)
 + v(doutb0) v(doutb1) v(doutb2) v(doutb3) v(doutb4) v(doutb5) v(doutb6) v(doutb7) v(doutb8) v(doutb9) v(doutb10) v(doutb11) v(doutb12) v(doutb13) v(doutb14) v(doutb15)

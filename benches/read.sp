@@ -16,7 +16,7 @@
 VDD vdd 0 {vdd}
 VDDAR vddar 0 {vdd}
 * every time point is written (no linearize): the measures interpolate between them
-.tran 0.1n {t_end}
+.tran 0.1n {t_end} 0 0.5n
 .control
 save v(clka) v(clkb) v(douta15) v(douta14) v(doutb15) v(doutb14) v(xdut.saea) v(xdut.saeb)
 + v(xdut.bla15) v(xdut.blan15) v(xdut.bla14) v(xdut.blan14)

@@ -13,7 +13,7 @@
 VDD vdd 0 {vdd}
 VDDAR vddar 0 {vdd}
 * every time point is written (no linearize): the measures interpolate between them
-.tran 0.1n {t_end}
+.tran 0.1n {t_end} 0 0.5n
 .control
 save v(xdut.wla15) v(xdut.wlb15) v(xdut.xarr.x_r15_c15.q) v(xdut.xarr.x_r15_c15.qb)
 + v(xdut.xarr.x_r15_c14.q) v(xdut.xarr.x_r15_c14.qb)
