@@ -1,7 +1,9 @@
 * leakage: standby current of the whole macro. Both ports write a checkerboard into every row
-* (8 cycles), then the clocks stop; after 50 ns of idle the currents are averaged over the next
-* 50 ns (170 to 220 ns, gen/leakage.expect): i_array_ua on VDDAR (cells, bitline precharge, dummy
+* (8 cycles), then the clocks stop; after 30 ns of idle the currents are averaged over the next
+* 20 ns (150 to 170 ns, gen/leakage.expect): i_array_ua on VDDAR (cells, bitline precharge, dummy
 * columns), i_macro_ua on VDD and VDDAR together (adds the periphery, the logic and the sense bias).
+* The bitlines are still creeping back up to their idle level after the last access, so the
+* figure includes that charging current and reads above the array's true standby leakage.
 .include ../cells/bitcell.spice
 .include ../cells/col_periph.spice
 .include ../cells/gen/array.spice
@@ -16,8 +18,8 @@ VDDAR vddar 0 {vdd}
 .control
 save i(vdd) i(vddar)
 run
-meas tran iar avg i(vddar) from=170n to=220n
-meas tran idd avg i(vdd) from=170n to=220n
+meas tran iar avg i(vddar) from=150n to=170n
+meas tran idd avg i(vdd) from=150n to=170n
 let i_array_ua = -iar * 1e6
 let i_macro_ua = -(iar + idd) * 1e6
 echo "i_array_ua = $&i_array_ua"

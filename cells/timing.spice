@@ -10,9 +10,10 @@
 *   DBL falls:
 *     read : det = !DBL trips -> SAE = det & rdok & sok rises (two stages); kln, a complex gate
 *            on DBL itself, rises as DBL falls and pulls WLEN down (so the wordline falls five
-*            stages after DBL's trip, three after SAE); LE rises after the SAE -> LE chain
-*            (NDLY delay cells, see below) and stays up for the latch's capture time; the end of
-*            the LE pulse is 'done', and two stages later sok drops SAE, so LE closes first;
+*            stages after DBL's trip; kln trips above the detector); LE rises after the
+*            SAE -> LE chain (NDLY delay cells, see below) and stays up for the latch's capture
+*            time; the end of the LE pulse is 'done', and two stages later sok drops SAE, so LE
+*            closes first;
 *     write: after a write margin (six slow inverters, about 0.9 ns at fs) kln rises and WLEN
 *            falls; two slow inverters later is 'done' (WDEN falls with act);
 *   done opens T, T = START, actrn rises: act falls -> WDEN falls, PRE returns, DBL is pulled up.
@@ -134,15 +135,18 @@ XMW6P wendn w5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 
 * complex gate with DBL on its gate: on a read it rises as DBL falls (no detector stage in the
 * wordline's fall), on a write DBL is ignored and wendn ends the wordline; rst_n low kills at
 * once. Pull-down: (DBL N || we N) in series with rst_n N and wendn N, 3.0 each (a stack of
-* three); pull-up: DBL P in series with we P, 3.0 each, beside rst_n P and wendn P, 1.5 each.
-* It drives two NOR2 inputs (2 x 8 um of gate). Its DBL trip lies near the detector's, so the
-* wordline falls three stages after SAE
-XMKN1 kln dbl kn1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMKN2 kln we kn1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMKN3 kn1 rst_n kn2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMKN4 kn2 wendn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMKP1 kp1 dbl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMKP2 kln we kp1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* three), 1.0 each: it only has to pull kln down while DBL is precharged between accesses;
+* pull-up: DBL P in series with we P, 6.0 each, beside rst_n P and wendn P, 1.5 each. It drives
+* two NOR2 inputs (2 x 8 um of gate). The strong pull-up against the weak stack puts kln's DBL
+* trip above the detector's, so the wordline's kill starts before SAE: whole macro reading at tt
+* (plain ngspice, two reads), WLEN high 0.25 ns (0.35 ns with 3.0 each way), wordline high
+* 0.28 ns (0.36 ns), lowest bitline 0.21 V (0.10 V), VDDAR energy 0.78 pJ a read (0.95 pJ)
+XMKN1 kln dbl kn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKN2 kln we kn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKN3 kn1 rst_n kn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKN4 kn2 wendn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKP1 kp1 dbl vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMKP2 kln we kp1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMKP3 kln rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMKP4 kln wendn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * ---- WLEN = NOR2(actrn, kln): four decoder NAND3 inputs (5 um of gate each) and wire, about

@@ -1,7 +1,10 @@
 // jiaport_ctrl: the registers of both ports of the jiaport register file.
 //
 // Per port, on the rising edge of the port's clock:
-//   we_q, addr_q, din_q  sampled when EN is high (a port that is not enabled keeps them);
+//   we_q                 sampled when EN is high;
+//   addr_q, din_q        sampled on every edge: they matter only during an access, which ends
+//                        well inside the cycle, so plain flops serve (no enable: 24 transistors a
+//                        bit instead of 34, which the transistor-level benches feel);
 //   tog_q                toggles when EN is high: its edge is START, the access trigger of the
 //                        port's self-timed block. START is clocked with the address registers,
 //                        so clock-tree delay and register skew lie inside it.
@@ -86,12 +89,10 @@ module jiaport_port (
     end
   end
 
-  // Address and data registers: not reset.
+  // Address and data registers: not reset, loaded on every edge.
   always_ff @(posedge clk) begin
-    if (en) begin
-      addr_q <= addr;
-      din_q  <= din;
-    end
+    addr_q <= addr;
+    din_q  <= din;
   end
 
   assign start = tog_q;

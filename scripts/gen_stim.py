@@ -130,7 +130,9 @@ def ic_lines(states, cols=range(NCOL)):
 def func(bench):
     """Function benches: a cycle list run on both ports from the third edge on."""
     a, b = Port("a"), Port("b")
-    skew_b = 3e-9
+    # both ports on one edge: A's write and B's read of another row overlap fully (the read bench
+    # offsets the ports' edges); aligned edges also keep the run's time points few
+    skew_b = 0.0
     mem = {}
     expect = []
     lo, hi = range(0, 8), range(8, 16)
@@ -294,14 +296,14 @@ def write_all(a, b, t0, words):
 
 def leakage_bench():
     """Both ports write a checkerboard into every row, then the clocks stop; the currents are
-    averaged over the last 50 ns of 100 ns of idle."""
+    averaged over the last 20 ns of 50 ns of idle."""
     a, b = Port("a"), Port("b")
     for t in (T0, T0 + T):
         a.at(t)
         b.at(t)
     t = write_all(a, b, T0 + 2 * T, [checker(r) for r in range(NROW)])
-    t_end = t + 100e-9
-    return stim([a, b], RST, t_end), None, [f"window {t_end - 50e-9:.4e} {t_end:.4e}"], None
+    t_end = t + 50e-9
+    return stim([a, b], RST, t_end), None, [f"window {t_end - 20e-9:.4e} {t_end:.4e}"], None
 
 
 def energy_bench():

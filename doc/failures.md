@@ -58,3 +58,18 @@ while sizing; `signoff sim ...` runs are the project's benches.
   instances, and its set-up grows with the square of the count (2,000 nfets: 88 s; 7 s with the
   setting). Fix: every project run goes through signoff, whose start-up file sets it; unit benches
   set it too. Run: the slice, then the 2,000-device set-up test, plain ngspice.
+- **func_tt gave no figure: ngspice had not finished after signoff's default 30 minutes.** Cause:
+  the whole macro (6,000 devices, about 31,600 equations with the kit's internal nodes) runs at
+  about 25 s a cycle on one core, and four runs shared the machine. Fix: `minutes` set for every
+  macro bench, and steps of at most 0.5 ns (the edges still set finer ones): a four-cycle slice
+  took 30% fewer time points. Run: `signoff sim signoff/jiaport.toml func_tt --corner tt`.
+- **The first whole sign-off run lost simulations to the out-of-memory killer.** Cause: each
+  macro-level ngspice run holds 3.5 to 4.3 GB (the kit's model copies per instance), and signoff
+  started eight at once on eight cores against 24 GB. Fix: `make ci` passes `-j` of at most 4.
+  Run: `make ci` in a clone.
+- **The leakage and energy benches spent about 6 minutes in their operating point** with `.ic` on
+  all 512 storage nodes (45 s without). Fix: both benches write every row through the ports
+  before they measure, so no cell sits at its metastable point. The leakage figure now includes the
+  bitlines' slow creep back up after the last access (0.78 uA at tt against 0.005 uA from the
+  operating point): it reads high, on the safe side of the limit. Runs: `signoff sim
+  signoff/jiaport.toml leakage --corner tt` and `energy --corner tt`, before and after.
