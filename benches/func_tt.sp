@@ -13,7 +13,12 @@
 VDD vdd 0 {vdd}
 VDDAR vddar 0 {vdd}
 * 0.5 ns output grid for the data samples; steps of at most 0.5 ns (edges set finer ones)
-.tran 0.5n {t_end} 0 0.5n
+* The transient starts from the initial conditions (uic): no operating point (at 85 C the
+* operating point with clamped storage nodes fell back to gmin stepping for tens of minutes); the
+* supplies step up at time 0, the bias and the bitlines charge from zero while RST_N is low, and
+* the first access comes 40 ns later. The cells start with both storage nodes at 0 and take
+* their data from the first writes, before any read or measurement.
+.tran 0.5n {t_end} 0 0.5n uic
 .control
 save v(douta0) v(douta1) v(douta2) v(douta3) v(douta4) v(douta5) v(douta6) v(douta7) v(douta8) v(douta9) v(douta10) v(douta11) v(douta12) v(douta13) v(douta14) v(douta15)
 + v(doutb0) v(doutb1) v(doutb2) v(doutb3) v(doutb4) v(doutb5) v(doutb6) v(doutb7) v(doutb8) v(doutb9) v(doutb10) v(doutb11) v(doutb12) v(doutb13) v(doutb14) v(doutb15)

@@ -16,7 +16,11 @@
 VDD vdd 0 {vdd}
 VDDAR vddar 0 {vdd}
 * every time point is written (no linearize): the measures interpolate between them
-.tran 0.1n {t_end} 0 0.5n
+* The transient starts from the initial conditions (uic): no operating point (at 85 C the
+* operating point with clamped storage nodes fell back to gmin stepping for tens of minutes); the
+* supplies step up at time 0, the bias and the bitlines charge from zero while RST_N is low, and
+* the first access comes 40 ns later.
+.tran 0.1n {t_end} 0 0.5n uic
 .control
 save v(clka) v(clkb) v(douta15) v(douta14) v(doutb15) v(doutb14) v(xdut.saea) v(xdut.saeb)
 + v(xdut.bla15) v(xdut.blan15) v(xdut.bla14) v(xdut.blan14)

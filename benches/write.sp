@@ -13,7 +13,11 @@
 VDD vdd 0 {vdd}
 VDDAR vddar 0 {vdd}
 * every time point is written (no linearize): the measures interpolate between them
-.tran 0.1n {t_end} 0 0.5n
+* The transient starts from the initial conditions (uic): no operating point (at 85 C the
+* operating point with clamped storage nodes fell back to gmin stepping for tens of minutes); the
+* supplies step up at time 0, the bias and the bitlines charge from zero while RST_N is low, and
+* the first access comes 40 ns later.
+.tran 0.1n {t_end} 0 0.5n uic
 .control
 save v(xdut.wla15) v(xdut.wlb15) v(xdut.xarr.x_r15_c15.q) v(xdut.xarr.x_r15_c15.qb)
 + v(xdut.xarr.x_r15_c14.q) v(xdut.xarr.x_r15_c14.qb)

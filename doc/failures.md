@@ -73,3 +73,26 @@ while sizing; `signoff sim ...` runs are the project's benches.
   bitlines' slow creep back up after the last access (0.78 uA at tt against 0.005 uA from the
   operating point): it reads high, on the safe side of the limit. Runs: `signoff sim
   signoff/jiaport.toml leakage --corner tt` and `energy --corner tt`, before and after.
+- **read_energy: 7.04 pJ at tt against 4 pJ (unmet).** Measured breakdown (whole-macro energy deck
+  at tt with each block on its own supply, per read): sense amplifiers 2.21 pJ (about 0.85 pJ per
+  ns of SAE, which stays high 1.67 ns; their tails draw 44 uA each at tt against the plan's 10 to
+  30 uA), timing block 2.00 pJ (mostly the gates it drives: SAE about 0.4 on 16 tail switches, PRE
+  0.27, LE 0.2, RWL 0.17, dummy bitline 0.16), bitline precharge on VDDAR 0.95 pJ (the low bitline
+  falls from 1.22 to 0.10 V and the high one sags to 0.90 V), latches with DOUT loads 0.69, ctrl
+  0.55, bias 0.33, decoder 0.26. Tried: a faster wordline kill (bitline low level 0.10 to 0.21 V,
+  VDDAR 0.95 to 0.78 pJ, in a two-read run) and a shorter LE chain (SAE high 1.67 to 1.39 ns):
+  together 6.88 pJ, but the read bench then failed at ss (DOUT15 never rose at the read beside an
+  opposing write), since at ss the amplifier needs 1.5 to 1.9 ns from SAE when the bitlines start
+  at 0.90 V and the high side sags to its input floor. Neither change is kept. What the numbers
+  point to: a tail current that holds level over corners (about 25 uA at tt), a smaller tail switch
+  on SAE, a precharge that restores the bitlines within the cycle at ss, and a wordline kill
+  nearer the wordline driver. Runs: `signoff sim signoff/jiaport.toml energy --corner tt`,
+  `read --corner ss`, and the block-by-block energy deck.
+- **Operating points fell back to gmin stepping at the hot corners** (read at sf: still in its
+  operating point after 25 minutes; read at ff: 15 minutes; write at ss: 5 minutes; a whole-macro
+  deck with `.ic` on all 512 storage nodes had not finished after 27 minutes at ss). Cause: the
+  storage nodes clamped by `.ic` at 85 C. Fix: every macro bench starts its transient from the
+  initial conditions (`uic`): no operating point; the supplies step up at time 0, the bias and
+  the bitlines charge from zero during the reset, and the first access comes 40 ns later. Runs:
+  `signoff run` in a clone (stopped), then `signoff sim signoff/jiaport.toml read --corner sf`,
+  `read --corner ff`, `write --corner ss` with `uic`.
