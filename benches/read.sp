@@ -3,7 +3,9 @@
 * Cases (benches/gen/read.expect): both ports read the critical row on one edge; one port reads
 * while the other writes opposing data to another row of the column (and its neighbours), its
 * edge 0.5 ns after and 0.5 ns before the reader's; RST_N pulsed low for 10 ns and released, then
-* a read on the first permitted edge. The sense bias is not stopped by reset.
+* a read on the first permitted edge. The sense bias is not stopped by reset. The run starts at
+* power-up: RST_N stays low for the 100 ns that the README states, and the first access comes on
+* the third edge after its release (125 ns).
 * benches/read_post.py prints t_access_ns, split_mv and the peak of every unaddressed wordline.
 .include ../cells/bitcell.spice
 .include ../cells/col_periph.spice
@@ -19,7 +21,7 @@ VDDAR vddar 0 {vdd}
 * The transient starts from the initial conditions (uic): no operating point (at 85 C the
 * operating point with clamped storage nodes fell back to gmin stepping for tens of minutes); the
 * supplies step up at time 0, the bias and the bitlines charge from zero while RST_N is low, and
-* the first access comes 40 ns later.
+* the first access comes 125 ns later.
 .tran 0.1n {t_end} 0 0.5n uic
 .control
 save v(clka) v(clkb) v(douta15) v(douta14) v(doutb15) v(doutb14) v(xdut.saea) v(xdut.saeb)

@@ -114,6 +114,7 @@ def idle_ports(ta=(), tb=()):
 
 
 RST = [(0, 0), (15e-9, 1)]
+PWR_RST = 100e-9    # RST_N low after power-up in the read bench: the README's stated minimum
 
 
 def ic_lines(states, cols=range(NCOL)):
@@ -206,8 +207,12 @@ def read_bench():
     Other lines: 'aggr port edge_s row' for the other port's opposing write; 'reset t0 t1'."""
     a, b = Port("a"), Port("b")
     ex = []
-    opp = 1 << 14          # row 3 written with column 15 = 0, column 14 = 1: drives BL15 and BLN14
-    for t in (T0, T0 + T):                     # reset release
+    opp = 1 << 14
+    # the supplies step up at time 0 (the transient starts from initial conditions) and RST_N
+    # stays low for the 100 ns after power-up that the README states, so the sense bias starts
+    # from zero before the first access (R2); every time below is shifted by t0 - T0
+    t0 = PWR_RST + 5e-9          # row 3 written with column 15 = 0, column 14 = 1: drives BL15 and BLN14
+    for t in (t0, t0 + T):                     # reset release
         a.at(t)
         b.at(t)
 
@@ -221,7 +226,7 @@ def read_bench():
         ex.append(f"aggr {port.name} {tt:.5e} {row}")
 
     def slot(k, off):
-        return T0 + k * T + off
+        return t0 + k * T + off
 
     ns = 1e-9
     # both ports read the critical row on the same edge (both wordlines high); DOUT15 rises
@@ -248,7 +253,7 @@ def read_bench():
     # reads row 15 (a one in column 15 after the reset's zero)
     r0, r1 = slot(9, 3 * ns), slot(10, 3 * ns)
     ex.append(f"reset {r0:.5e} {r1:.5e}")
-    rst = RST + [(r0, 0), (r1, 1)]
+    rst = [(0, 0), (PWR_RST, 1), (r0, 0), (r1, 1)]
     for k in (10, 11, 12):           # an edge inside reset, then the two release edges
         a.at(slot(k, 2 * ns))
         b.at(slot(k, 2 * ns))

@@ -42,7 +42,29 @@ is `signoff sim signoff/jiaport.toml BENCH --corner tt` on the committed sources
 sign-off at every corner is CI's `signoff run signoff/jiaport.toml`, whose table is left in
 `build/signoff/jiaport/spec/table.md`.
 
-RESULTS_TABLE
+Run CI-3aac578 is `bash .ci/run` (so `make ci`, `signoff run -j 4`) in a fresh clone of commit
+3aac578 with an empty HOME, on 2026-12-25. Runs named `sim BENCH CORNER` are `signoff sim
+signoff/jiaport.toml BENCH --corner CORNER` on the sources as committed after it (they differ from
+3aac578 only in the read bench's power-up wait, below). Every figure is from the schematic.
+
+| Row (limit) | tt | ss | ff | sf | fs | Run |
+|---|---|---|---|---|---|---|
+| read_access, ns (at most 5; stretch 3.5) | 2.33 | READ_SS_A | 1.83 | 2.89 | READ_FS_A | CI-3aac578; ss, fs: sim read |
+| bitline_split, mV (at least 120) | 301 | READ_SS_S | 347 | 291 | READ_FS_S | CI-3aac578; ss, fs: sim read |
+| read_snm, mV (at least 120) | 403 | 413 | 340 | 307 | 442 | CI-3aac578 |
+| write_time, ns (at most 2) | 0.50 | 0.82 | 0.38 | 0.67 | 0.58 | CI-3aac578 |
+| standby_leakage, i_array, uA (at most 5) | 1.54 | 0.31 | 1.83 | 1.69 | 1.07 | CI-3aac578 |
+| whole-macro standby current i_macro, uA (printed beside it) | 34.9 | 27.4 | 81.2 | 30.4 | 30.4 | CI-3aac578 |
+| sa_offset_sigma, mV (at most 8; stretch 5), 40 samples at tt | 6.16 (mean +1.8) | | | | | CI-3aac578 |
+| sa_common_mode, mV (at least 0) | 291 | 31.1 | 7.9 | 71.0 | 23.2 | CI-3aac578 |
+| read_energy, pJ (at most 4), tt only | 7.04 (unmet) | | | | | sim energy tt (before 3aac578; breakdown in doc/failures.md) |
+| function_typical, bit errors of 1024 (0) | FUNC_TT | | | | | CI-3aac578 |
+| function_corners, bit errors of 512 (0) | FC_TT | FC_SS | FC_FF | FC_SF | FC_FS | CI-3aac578 |
+
+The leakage figure includes the bitlines' slow creep back to their idle level after the last
+access (the bench measures 30 to 50 ns after the clocks stop), so it reads above the array's true
+standby leakage (0.005 uA at tt from an operating point). The model, logic, reset-test and flow
+rows are not built yet (signoff/pending).
 
 ## Set-up and the two commands
 

@@ -96,3 +96,9 @@ while sizing; `signoff sim ...` runs are the project's benches.
   the bitlines charge from zero during the reset, and the first access comes 40 ns later. Runs:
   `signoff run` in a clone (stopped), then `signoff sim signoff/jiaport.toml read --corner sf`,
   `read --corner ff`, `write --corner ss` with `uic`.
+- **The read bench's first read failed at ss and fs (DOUT15 never rose).** Cause: with the
+  transient starting from initial conditions the bench powers up at time 0, and it released RST_N
+  at 15 ns and read at 40 ns, before VBN had charged from zero at the cold corners. Fix: the bench
+  holds RST_N low for the 100 ns after power-up that the README states, and reads from 125 ns.
+  Runs: CI's `signoff run` in a clone of 3aac578 (read at ss and fs), then `signoff sim
+  signoff/jiaport.toml read --corner ss` and `--corner fs`.
