@@ -30,7 +30,8 @@ in ``signoff/pending``.
      - high
      - VBN static per port and decoupled by a kit MOS capacitor; each tail switched at its own gate
        between VBN and VSS. The bias is not stopped by reset (see S3).
-     - read (row read_access: first access after reset), energy (row read_energy).
+     - read (rows read_access and bitline_split: the run starts from zero supplies, RST_N stays
+       low the stated 100 ns, then the first permitted edge reads), energy (row read_energy).
    * - R3
      - The kit's sf and fs sections are skewed opposite to their names' reading; write and SNM
        corners were on the easy side.

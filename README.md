@@ -49,8 +49,8 @@ signoff/jiaport.toml BENCH --corner CORNER` on the sources as committed after it
 
 | Row (limit) | tt | ss | ff | sf | fs | Run |
 |---|---|---|---|---|---|---|
-| read_access, ns (at most 5; stretch 3.5) | 2.33 | READ_SS_A | 1.83 | 2.89 | READ_FS_A | CI-3aac578; ss, fs: sim read |
-| bitline_split, mV (at least 120) | 301 | READ_SS_S | 347 | 291 | READ_FS_S | CI-3aac578; ss, fs: sim read |
+| read_access, ns (at most 5; stretch 3.5) | 2.33 | 3.40 | 1.83 | 2.89 | 2.68 | CI-3aac578; ss, fs: sim read |
+| bitline_split, mV (at least 120) | 301 | 242 | 347 | 291 | 254 | CI-3aac578; ss, fs: sim read |
 | read_snm, mV (at least 120) | 403 | 413 | 340 | 307 | 442 | CI-3aac578 |
 | write_time, ns (at most 2) | 0.50 | 0.82 | 0.38 | 0.67 | 0.58 | CI-3aac578 |
 | standby_leakage, i_array, uA (at most 5) | 1.54 | 0.31 | 1.83 | 1.69 | 1.07 | CI-3aac578 |
@@ -99,7 +99,10 @@ under `$PDK_ROOT`. `bash .ci/run` installs what can be installed and fails if a 
   third rising edge after RST_N rises. The sense bias is not stopped by reset (VBN stays charged
   through any RST_N pulse), so that third edge may be a read. After power-up, hold RST_N low for at
   least 100 ns after VDD settles: VBN settles in about 20 ns at tt (5 time constants of the bias,
-  from the sense amplifier's unit bench; the power-up is not simulated in a CI bench).
+  from the sense amplifier's unit bench) and more slowly when cold. The read bench starts every
+  corner from zero (supplies stepped up at time 0), holds RST_N low for those 100 ns and reads on
+  the first permitted edge; with RST_N released at 15 ns its first read failed at ss and fs
+  (doc/failures.md).
 
 ## Where the design differs from the architecture, and why
 
