@@ -37,15 +37,17 @@ schematics (nothing is drawn yet). What is not built yet, and every row not met,
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), each from the run named beside it. "Run A"
-is `signoff sim signoff/jiaport.toml BENCH --corner tt` on the committed sources; the whole
-sign-off at every corner is CI's `signoff run signoff/jiaport.toml`, whose table is left in
+Figures from the schematic (no layout is drawn yet), each from the run named beside it. The
+whole sign-off at every corner is CI's `signoff run`, whose table it leaves in
 `build/signoff/jiaport/spec/table.md`.
 
 Run CI-3aac578 is `bash .ci/run` (so `make ci`, `signoff run -j 4`) in a fresh clone of commit
-3aac578 with an empty HOME, on 2026-12-25. Runs named `sim BENCH CORNER` are `signoff sim
-signoff/jiaport.toml BENCH --corner CORNER` on the sources as committed after it (they differ from
-3aac578 only in the read bench's power-up wait, below). Every figure is from the schematic.
+3aac578 with an empty HOME, on 2026-12-25. It ended SIGNOFF FAIL on one cause: the read bench's
+first read, 40 ns after its supplies stepped up, failed at ss and fs before the sense bias had
+charged (doc/failures.md); everything else passed or is on the pending list. The read bench now
+holds RST_N low for the stated 100 ns after power-up; runs named `sim read ss` and `sim read fs` are
+`signoff sim signoff/jiaport.toml read --corner ss` (and fs) on that bench, which passed. The whole
+sign-off was not run again after that change. Every figure is from the schematic.
 
 | Row (limit) | tt | ss | ff | sf | fs | Run |
 |---|---|---|---|---|---|---|
@@ -57,14 +59,16 @@ signoff/jiaport.toml BENCH --corner CORNER` on the sources as committed after it
 | whole-macro standby current i_macro, uA (printed beside it) | 34.9 | 27.4 | 81.2 | 30.4 | 30.4 | CI-3aac578 |
 | sa_offset_sigma, mV (at most 8; stretch 5), 40 samples at tt | 6.16 (mean +1.8) | | | | | CI-3aac578 |
 | sa_common_mode, mV (at least 0) | 291 | 31.1 | 7.9 | 71.0 | 23.2 | CI-3aac578 |
-| read_energy, pJ (at most 4), tt only | 7.04 (unmet) | | | | | sim energy tt (before 3aac578; breakdown in doc/failures.md) |
-| function_typical, bit errors of 1024 (0) | FUNC_TT | | | | | CI-3aac578 |
-| function_corners, bit errors of 512 (0) | FC_TT | FC_SS | FC_FF | FC_SF | FC_FS | CI-3aac578 |
+| read_energy, pJ (at most 4), tt only | 7.02 (unmet) | | | | | CI-3aac578 (breakdown in doc/failures.md) |
+| function_typical, bit errors of 1024 (0) | 0 | | | | | CI-3aac578 |
+| function_corners, bit errors of 512 (0) | 0 | 0 | 0 | 0 | 0 | CI-3aac578 |
 
 The leakage figure includes the bitlines' slow creep back to their idle level after the last
 access (the bench measures 30 to 50 ns after the clocks stop), so it reads above the array's true
 standby leakage (0.005 uA at tt from an operating point). The model, logic, reset-test and flow
-rows are not built yet (signoff/pending).
+rows are not built yet (signoff/pending). The planted fault (the mirror load as regular-Vt
+pfet_01v8, `tests/faults/sa_load_regular_vt.patch`) made sa_common_mode fail in CI-3aac578, so its
+faults check passed.
 
 ## Set-up and the two commands
 
@@ -147,4 +151,23 @@ under `$PDK_ROOT`. `bash .ci/run` installs what can be installed and fails if a 
 
 ## Bench run times
 
-BENCH_TIMES
+Wall time of each bench run in run CI-3aac578 (`make ci`, four simulations at once on an 8-core,
+24 GB machine; a macro-level ngspice run holds about 4 GB, and runs sharing the machine slow each
+other), from the start of its deck to the end of its post script:
+
+| Bench | Netlist | Per corner | Corners | `minutes` |
+|---|---|---|---|---|
+| snm | two bitcell_half | under 0.1 min | 5 | default |
+| sa_offset | sense_amp, sa_bias | under 0.1 min a sample | 40 samples at tt | default |
+| sa_icmr | precharge_eq, bitline pair, sense_amp, sa_bias | 0.2 to 0.3 min | 5 | default |
+| read | jiaport_crit, 16 cycles (25 since the power-up wait) | 4.5 to 5.4 min | 5 | 30 |
+| write | jiaport_crit, 7 cycles | 2.4 to 2.9 min | 5 | 20 |
+| leakage | jiaport, 10 cycles and 50 ns idle | 4.8 to 6.1 min | 5 | 30 |
+| energy | jiaport, 16 cycles | 8.6 min | tt | 40 |
+| func_tt | jiaport, 58 cycles | 29.6 min | tt | 90 |
+| func_corners | jiaport, 34 cycles | 14.6 to 19.5 min | 5 | 60 |
+
+The whole `bash .ci/run` took 55 minutes (191 CPU-minutes). That is over the 30 minutes aimed at; on a 2-core
+machine (two simulations at once) it would take roughly twice as long and could pass CI's
+120-minute limit: cutting the macro benches' cost is open (signoff/pending, ci_time). The read
+bench's power-up wait (100 ns more, added after this run) adds about a minute a corner.
