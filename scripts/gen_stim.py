@@ -207,11 +207,11 @@ def read_bench():
     Other lines: 'aggr port edge_s row' for the other port's opposing write; 'reset t0 t1'."""
     a, b = Port("a"), Port("b")
     ex = []
-    opp = 1 << 14
+    opp = 1 << 14          # row 3 written with column 15 = 0, column 14 = 1: drives BL15 and BLN14
     # the supplies step up at time 0 (the transient starts from initial conditions) and RST_N
     # stays low for the 100 ns after power-up that the README states, so the sense bias starts
-    # from zero before the first access (R2); every time below is shifted by t0 - T0
-    t0 = PWR_RST + 5e-9          # row 3 written with column 15 = 0, column 14 = 1: drives BL15 and BLN14
+    # from zero before the first access (R2); the first clock edge comes 5 ns after the release
+    t0 = PWR_RST + 5e-9
     for t in (t0, t0 + T):                     # reset release
         a.at(t)
         b.at(t)
