@@ -45,14 +45,15 @@ Run CI-3aac578 is `bash .ci/run` (so `make ci`, `signoff run -j 4`) in a fresh c
 3aac578 with an empty HOME, on 2026-12-25. It ended SIGNOFF FAIL on one cause: the read bench's
 first read, 40 ns after its supplies stepped up, failed at ss and fs before the sense bias had
 charged (doc/failures.md); everything else passed or is on the pending list. The read bench now
-holds RST_N low for the stated 100 ns after power-up; runs named `sim read ss` and `sim read fs` are
-`signoff sim signoff/jiaport.toml read --corner ss` (and fs) on that bench, which passed. The whole
-sign-off was not run again after that change. Every figure is from the schematic.
+holds RST_N low for the stated 100 ns after power-up; the run named `sim read` is `signoff sim
+signoff/jiaport.toml read` on that bench at all five corners, which passed (at tt, ff and sf within
+1 mV and 1 ps of CI-3aac578's figures). The whole sign-off was not run again after that change.
+Every figure is from the schematic.
 
 | Row (limit) | tt | ss | ff | sf | fs | Run |
 |---|---|---|---|---|---|---|
-| read_access, ns (at most 5; stretch 3.5) | 2.33 | 3.40 | 1.83 | 2.89 | 2.68 | CI-3aac578; ss, fs: sim read |
-| bitline_split, mV (at least 120) | 301 | 242 | 347 | 291 | 254 | CI-3aac578; ss, fs: sim read |
+| read_access, ns (at most 5; stretch 3.5) | 2.33 | 3.40 | 1.83 | 2.89 | 2.68 | sim read (tt, ff, sf also CI-3aac578) |
+| bitline_split, mV (at least 120) | 301 | 242 | 347 | 291 | 254 | sim read (tt, ff, sf also CI-3aac578) |
 | read_snm, mV (at least 120) | 403 | 413 | 340 | 307 | 442 | CI-3aac578 |
 | write_time, ns (at most 2) | 0.50 | 0.82 | 0.38 | 0.67 | 0.58 | CI-3aac578 |
 | standby_leakage, i_array, uA (at most 5) | 1.54 | 0.31 | 1.83 | 1.69 | 1.07 | CI-3aac578 |
