@@ -43,7 +43,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/jiaport.toml
+	signoff run -j $(J) signoff/jiaport.toml
 
 clean:
 	rm -rf build

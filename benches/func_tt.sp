@@ -14,7 +14,7 @@ VDD vdd 0 {vdd}
 VDDAR vddar 0 {vdd}
 * 0.5 ns output grid for the data samples; steps of at most 0.5 ns (edges set finer ones)
 * The transient starts from the initial conditions (uic): no operating point (at 85 C the
-* operating point with clamped storage nodes fell back to gmin stepping for tens of minutes); the
+* macro's operating points fell back to gmin stepping for tens of minutes); the
 * supplies step up at time 0, the bias and the bitlines charge from zero while RST_N is low, and
 * the first access comes 40 ns later. The cells start with both storage nodes at 0 and take
 * their data from the first writes, before any read or measurement.
