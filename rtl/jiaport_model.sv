@@ -1,0 +1,265 @@
+// jiaport real-number model
+`timescale 1ns / 1ps
+
+// Both ports' registers are the real ctrl (rtl/jiaport_ctrl.sv); each access then runs as the
+// transistors do, with times and the bitline's slope read from a parameter file that
+// scripts/model_params.py writes from the block runs at the corner:
+//
+//   t_start = t_clk + ck_start                      toggle flop, START
+//   t_wl    = t_start + start_wl                    WLEN, predecode, wordline driver
+//   v_bl(t) = pre_v - slew (t - t_wl)               low bitline, slew = I_cell / C_BL
+//   t_sae   = t_wl + wl_sae                         dummy bitline and detector; the wordline
+//                                                   is killed here
+//   split   = pre_v - v_bl(t_sae)                   read only if split >= split_need
+//   t_out   = t_sae + sae_out                       sense amplifier of a stored 1
+//   t_le    = t_sae + sae_le                        replica column, LE
+//   t_dout  = max(t_le, t_out) + le_dout            output latch
+//
+// A read that follows the port's own write starts from the written lines' state, so it has its
+// own wl_sae, slew, sae_out, sae_le and le_dout (suffix _w). A write holds its wordline for
+// wl_write and the cell takes the data when the wordline falls.
+module jiaport_model #(
+    parameter string PARAMS = "jiaport_model.params"
+) (
+    input  wire        vdd,
+    input  wire        vddar,
+    input  wire        vss,
+    input  wire        rst_n,
+    // port A
+    input  wire        clka,
+    input  wire        ena,
+    input  wire        wea,
+    input  wire [3:0]  addra,
+    input  wire [15:0] dina,
+    output wire [15:0] douta,
+    // port B
+    input  wire        clkb,
+    input  wire        enb,
+    input  wire        web,
+    input  wire [3:0]  addrb,
+    input  wire [15:0] dinb,
+    output wire [15:0] doutb
+);
+
+  localparam real STEP_NS = 0.01;  // bitline update step
+
+  // ---- parameters from the block runs ----
+  real ck_start [2], start_wl [2], pre_v [2], wl_write [2];
+  real slew [2][2], wl_sae [2][2], sae_out [2][2], sae_le [2][2], le_dout [2][2];
+  real split_need_mv;
+
+  // Each required name must appear exactly once, with a number, in a "name = value" line.
+  function automatic int param_slot(input string name);
+    string keys[$];
+    keys = '{"ck_start_ns", "start_wl_ns", "pre_v", "wl_write_ns",
+             "slew_v_per_ns", "wl_sae_ns", "sae_out_ns", "sae_le_ns", "le_dout_ns",
+             "slew_w_v_per_ns", "wl_sae_w_ns", "sae_out_w_ns", "sae_le_w_ns", "le_dout_w_ns"};
+    foreach (keys[k]) begin
+      if (name == {"a_", keys[k]}) return k;
+      if (name == {"b_", keys[k]}) return 100 + k;
+    end
+    if (name == "split_need_mv") return 200;
+    return -1;
+  endfunction
+
+  initial begin : read_params
+    int fd, n, slot, p, k, count;
+    bit seen [0:255];
+    string line, name;
+    real value;
+
+    count = 0;
+    fd = $fopen(PARAMS, "r");
+    if (fd == 0) $fatal(1, "jiaport_model: no parameter file %s", PARAMS);
+    while (!$feof(fd)) begin
+      line = "";
+      void'($fgets(line, fd));
+      if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
+      n = $sscanf(line, "%s = %f", name, value);
+      if (n != 2) $fatal(1, "jiaport_model: %s: unreadable line: %s", PARAMS, line);
+      slot = param_slot(name);
+      if (slot < 0) $fatal(1, "jiaport_model: %s: unknown parameter %s", PARAMS, name);
+      if (seen[slot]) $fatal(1, "jiaport_model: %s: %s given twice", PARAMS, name);
+      if (!(value > 0.0)) $fatal(1, "jiaport_model: %s: %s = %g is not positive", PARAMS, name, value);
+      seen[slot] = 1;
+      count++;
+      p = slot / 100;
+      k = slot % 100;
+      case (k)
+        0: ck_start[p] = value;
+        1: start_wl[p] = value;
+        2: pre_v[p] = value;
+        3: wl_write[p] = value;
+        4: slew[p][0] = value;
+        5: wl_sae[p][0] = value;
+        6: sae_out[p][0] = value;
+        7: sae_le[p][0] = value;
+        8: le_dout[p][0] = value;
+        9: slew[p][1] = value;
+        10: wl_sae[p][1] = value;
+        11: sae_out[p][1] = value;
+        12: sae_le[p][1] = value;
+        13: le_dout[p][1] = value;
+        default: split_need_mv = value;
+      endcase
+    end
+    $fclose(fd);
+    if (count != 29)
+      $fatal(1, "jiaport_model: %s holds %0d of the 29 parameters", PARAMS, count);
+  end
+
+  // ---- registers: the real ctrl ----
+  wire        start [2];
+  wire        we_q [2];
+  wire [3:0]  addr_q [2];
+  wire [15:0] din_q [2];
+  wire        rst_q_n [2];
+
+  jiaport_ctrl u_ctrl (
+      .rst_n  (rst_n),
+      .clka   (clka), .ena (ena), .wea (wea), .addra (addra), .dina (dina),
+      .starta (start[0]), .wea_q (we_q[0]), .addra_q (addr_q[0]), .dina_q (din_q[0]),
+      .rsta_n (rst_q_n[0]),
+      .clkb   (clkb), .enb (enb), .web (web), .addrb (addrb), .dinb (dinb),
+      .startb (start[1]), .web_q (we_q[1]), .addrb_q (addr_q[1]), .dinb_q (din_q[1]),
+      .rstb_n (rst_q_n[1])
+  );
+
+  // ---- array and per-port state ----
+  logic [15:0] mem [16];
+  logic [15:0] dout_q [2];
+  real         bl_v [2];          // the addressed column's low bitline
+  int          access_id [2];     // bumped by reset: an access that sees it change stops
+  bit          after_write [2];
+  // wordline of each port: up, row, write, rise time; last fall of a write and its row
+  bit          wl_up [2];
+  bit          wl_is_write [2];
+  logic [3:0]  wl_row [2];
+  real         wl_rise_t [2];
+  real         write_fall_t [2];
+  logic [3:0]  write_row [2];
+  logic [15:0] write_data [2];
+
+  wire powered = (vdd === 1'b1) && (vddar === 1'b1) && (vss === 1'b0);
+  assign douta = powered ? dout_q[0] : 'x;
+  assign doutb = powered ? dout_q[1] : 'x;
+
+  initial begin
+    for (int p = 0; p < 2; p++) begin
+      dout_q[p] = '0;
+      access_id[p] = 0;
+      after_write[p] = 0;
+      wl_up[p] = 0;
+      write_fall_t[p] = -1.0;
+    end
+  end
+
+  // The other port had a write on `row` whose wordline overlapped [t0, now].
+  function automatic bit write_overlaps(input int q, input logic [3:0] row, input real t0);
+    if (wl_up[q] && wl_is_write[q] && wl_row[q] === row) return 1;
+    return write_fall_t[q] > t0 && write_row[q] === row;
+  endfunction
+
+  task automatic read_access(input int p, input logic [3:0] row, input int id);
+    real t_wl, t_sae, t_out, t_le, split_mv;
+    int h;
+    logic [15:0] word;
+    bit collided;
+
+    h = after_write[p] ? 1 : 0;
+    t_wl = $realtime;
+    wl_up[p] = 1;
+    wl_is_write[p] = 0;
+    wl_row[p] = row;
+    wl_rise_t[p] = t_wl;
+
+    // bitline falls until SAE
+    while ($realtime < t_wl + wl_sae[p][h] - STEP_NS / 2) begin
+      #(STEP_NS);
+      if (access_id[p] != id) return;
+      bl_v[p] = pre_v[p] - slew[p][h] * ($realtime - t_wl);
+      if (bl_v[p] < 0.0) bl_v[p] = 0.0;
+    end
+    t_sae = $realtime;
+    split_mv = 1000.0 * (pre_v[p] - bl_v[p]);
+    wl_up[p] = 0;
+    collided = write_overlaps(1 - p, row, t_wl);
+    word = mem[row];
+    if (collided || split_mv < split_need_mv) word = 'x;
+
+    // sense output, LE, latch
+    t_out = t_sae + sae_out[p][h];
+    t_le = t_sae + sae_le[p][h];
+    #((t_out > t_le ? t_out : t_le) + le_dout[p][h] - t_sae);
+    if (access_id[p] != id) return;
+    dout_q[p] = word;
+    bl_v[p] = pre_v[p];
+    after_write[p] = 0;
+  endtask
+
+  task automatic write_access(input int p, input logic [3:0] row, input logic [15:0] data,
+                              input int id);
+    real t_wl;
+    int q;
+    logic [15:0] word;
+
+    q = 1 - p;
+    t_wl = $realtime;
+    wl_up[p] = 1;
+    wl_is_write[p] = 1;
+    wl_row[p] = row;
+    wl_rise_t[p] = t_wl;
+    write_data[p] = data;
+    #(wl_write[p]);
+    if (access_id[p] != id) return;
+    wl_up[p] = 0;
+
+    // two writes of one row: the bits on which the data differ are undefined
+    word = data;
+    if (write_overlaps(q, row, t_wl)) begin
+      for (int i = 0; i < 16; i++) if (write_data[q][i] !== data[i]) word[i] = 1'bx;
+    end
+    mem[row] = word;
+    write_fall_t[p] = $realtime;
+    write_row[p] = row;
+    after_write[p] = 1;
+  endtask
+
+  task automatic access(input int p);
+    int id;
+    logic we;
+    logic [3:0] row;
+    logic [15:0] data;
+
+    id = access_id[p];
+    #(ck_start[p]);
+    if (access_id[p] != id) return;
+    we = we_q[p];
+    row = addr_q[p];
+    data = din_q[p];
+    #(start_wl[p]);
+    if (access_id[p] != id) return;
+    if (we === 1'b1) write_access(p, row, data, id);
+    else if (we === 1'b0) read_access(p, row, id);
+    else dout_q[p] = 'x;
+  endtask
+
+  // ---- START edges run accesses ----
+  always @(start[0]) if (rst_q_n[0] === 1'b1) fork access(0); join_none
+  always @(start[1]) if (rst_q_n[1] === 1'b1) fork access(1); join_none
+
+  // ---- reset: stops the port's access, clears its latches; a cut write leaves its row X ----
+  for (genvar p = 0; p < 2; p++) begin : g_reset
+    always @(rst_q_n[p]) begin
+      if (rst_q_n[p] !== 1'b1) begin
+        access_id[p] = access_id[p] + 1;
+        if (wl_up[p] && wl_is_write[p]) mem[wl_row[p]] = 'x;
+        wl_up[p] = 0;
+        dout_q[p] = '0;
+        bl_v[p] = pre_v[p];
+        after_write[p] = 0;
+      end
+    end
+  end
+
+endmodule
