@@ -2,24 +2,25 @@
 `timescale 1ns / 1ps
 
 // Both ports' registers are the real ctrl (rtl/jiaport_ctrl.sv); each access then runs as the
-// transistors do, with times and the bitline's slope read from a parameter file that
+// transistors do, with times, levels and the bitline's slope read from a parameter file that
 // scripts/model_params.py writes from the block runs at the corner:
 //
-//   t_start = t_clk + ck_start                      toggle flop, START
-//   t_wl    = t_start + start_wl                    WLEN, predecode, wordline driver
-//   v_bl(t) = pre_v - slew (t - t_wl)               low bitline, slew = I_cell / C_BL
-//   t_sae   = t_wl + wl_sae                         dummy bitline and detector; the wordline
-//                                                   is killed here
-//   split   = pre_v - v_bl(t_sae)                   read only if split >= split_need
-//   t_out   = t_sae + sae_out                       sense amplifier of a stored 1
-//   t_le    = t_sae + sae_le                        replica column, LE
-//   t_dout  = max(t_le, t_out) + le_dout            output latch
+//   t_start  = t_clk + ck_start                            toggle flop, START
+//   t_wl     = t_start + start_wl                          WLEN, predecode, wordline driver
+//   v_bl(t)  = pre_v - slew (t - t_wl)                     low bitline, slew = I_cell / C_BL
+//   v_dbl(t) = dbl_start - dbl_gain slew (t - t_wl)        dummy bitline, k cells on C_DBL
+//   t_trip   : v_dbl(t_trip) = dbl_trip                    detector and kill gate trip
+//   t_sae    = t_trip + trip_sae                           SAE; the wordline falls with it
+//   split    = pre_v - v_bl(t_sae)                         read only if split >= split_need
+//   t_out    = t_sae + sae_out                             sense output of a stored 1
+//   t_le     = t_sae + sae_le                              replica column, LE
+//   t_dout   = max(t_le, t_out) + le_dout                  output latch
 //
 // A read that follows the port's own write starts from the written lines' state, so it has its
-// own wl_sae, slew, sae_out, sae_le and le_dout (suffix _w). A write holds its wordline for
-// wl_write and the cell takes the data when the wordline falls.
+// own set of the figures after start_wl (suffix _w). A write holds its wordline for wl_write and
+// the cell takes the data when the wordline falls.
 module jiaport_model #(
-    parameter string PARAMS = "jiaport_model.params"
+    parameter PARAMS = "jiaport_model.params"
 ) (
     input  wire        vdd,
     input  wire        vddar,
@@ -44,26 +45,96 @@ module jiaport_model #(
   localparam real STEP_NS = 0.01;  // bitline update step
 
   // ---- parameters from the block runs ----
-  real ck_start [2], start_wl [2], pre_v [2], wl_write [2];
-  real slew [2][2], wl_sae [2][2], sae_out [2][2], sae_le [2][2], le_dout [2][2];
-  real split_need_mv;
+  // per port: ck_start, start_wl, pre_v, wl_write; per port and history (0 after a read or
+  // reset, 1 after the port's own write): the rest
+  localparam int NP = 4;
+  localparam int NH = 8;
 
-  // Each required name must appear exactly once, with a number, in a "name = value" line.
-  function automatic int param_slot(input string name);
-    string keys[$];
-    keys = '{"ck_start_ns", "start_wl_ns", "pre_v", "wl_write_ns",
-             "slew_v_per_ns", "wl_sae_ns", "sae_out_ns", "sae_le_ns", "le_dout_ns",
-             "slew_w_v_per_ns", "wl_sae_w_ns", "sae_out_w_ns", "sae_le_w_ns", "le_dout_w_ns"};
-    foreach (keys[k]) begin
-      if (name == {"a_", keys[k]}) return k;
-      if (name == {"b_", keys[k]}) return 100 + k;
-    end
-    if (name == "split_need_mv") return 200;
-    return -1;
+  // Icarus: build each string in a variable and return once (returning a concatenation from a
+  // case branch or a loop crashed vvp 13)
+  function automatic string port_key(input int k);
+    string r;
+    if (k == 0) r = "ck_start_ns";
+    else if (k == 1) r = "start_wl_ns";
+    else if (k == 2) r = "pre_v";
+    else r = "wl_write_ns";
+    return r;
   endfunction
 
+  // stem, then _w after a write, then the unit
+  function automatic string hist_key(input int k, input bit after_write);
+    string w, r;
+    w = after_write ? "_w" : "";
+    if (k == 0) r = {"slew", w, "_v_per_ns"};
+    else if (k == 1) r = {"dbl_gain", w};
+    else if (k == 2) r = {"dbl_start", w, "_v"};
+    else if (k == 3) r = {"dbl_trip", w, "_v"};
+    else if (k == 4) r = {"trip_sae", w, "_ns"};
+    else if (k == 5) r = {"sae_out", w, "_ns"};
+    else if (k == 6) r = {"sae_le", w, "_ns"};
+    else r = {"le_dout", w, "_ns"};
+    return r;
+  endfunction
+
+  localparam int NPARAM = 2 * (NP + 2 * NH) + 1;
+
+  real ck_start [2], start_wl [2], pre_v [2], wl_write [2];
+  real slew [2][2], dbl_gain [2][2], dbl_start [2][2], dbl_trip [2][2], trip_sae [2][2];
+  real sae_out [2][2], sae_le [2][2], le_dout [2][2];
+  real split_need_mv;
+
+  // slot of a name: port * 100 + key, history keys from 10 (after a read) and 30 (after a
+  // write); -1 if unknown
+  function automatic int param_slot(input string name);
+    string prefix, key;
+    int slot;
+    slot = -1;
+    for (int p = 0; p < 2; p++) begin
+      prefix = p == 0 ? "a_" : "b_";
+      for (int k = 0; k < NP; k++) begin
+        key = {prefix, port_key(k)};
+        if (name == key) slot = 100 * p + k;
+      end
+      for (int k = 0; k < NH; k++) begin
+        key = {prefix, hist_key(k, 0)};
+        if (name == key) slot = 100 * p + 10 + k;
+        key = {prefix, hist_key(k, 1)};
+        if (name == key) slot = 100 * p + 30 + k;
+      end
+    end
+    if (name == "split_need_mv") slot = 200;
+    return slot;
+  endfunction
+
+  task automatic set_param(input int slot, input real value);
+    int p, k, h;
+    p = slot / 100;
+    k = slot % 100;
+    h = k >= 30 ? 1 : 0;
+    if (slot == 200) split_need_mv = value;
+    else if (k < 10)
+      case (k)
+        0: ck_start[p] = value;
+        1: start_wl[p] = value;
+        2: pre_v[p] = value;
+        default: wl_write[p] = value;
+      endcase
+    else
+      case (k % 10)
+        0: slew[p][h] = value;
+        1: dbl_gain[p][h] = value;
+        2: dbl_start[p][h] = value;
+        3: dbl_trip[p][h] = value;
+        4: trip_sae[p][h] = value;
+        5: sae_out[p][h] = value;
+        6: sae_le[p][h] = value;
+        default: le_dout[p][h] = value;
+      endcase
+  endtask
+
+  // Each name must appear exactly once, with a positive number, in a "name = value" line.
   initial begin : read_params
-    int fd, n, slot, p, k, count;
+    int fd, n, slot, count;
     bit seen [0:255];
     string line, name;
     real value;
@@ -83,29 +154,11 @@ module jiaport_model #(
       if (!(value > 0.0)) $fatal(1, "jiaport_model: %s: %s = %g is not positive", PARAMS, name, value);
       seen[slot] = 1;
       count++;
-      p = slot / 100;
-      k = slot % 100;
-      case (k)
-        0: ck_start[p] = value;
-        1: start_wl[p] = value;
-        2: pre_v[p] = value;
-        3: wl_write[p] = value;
-        4: slew[p][0] = value;
-        5: wl_sae[p][0] = value;
-        6: sae_out[p][0] = value;
-        7: sae_le[p][0] = value;
-        8: le_dout[p][0] = value;
-        9: slew[p][1] = value;
-        10: wl_sae[p][1] = value;
-        11: sae_out[p][1] = value;
-        12: sae_le[p][1] = value;
-        13: le_dout[p][1] = value;
-        default: split_need_mv = value;
-      endcase
+      set_param(slot, value);
     end
     $fclose(fd);
-    if (count != 29)
-      $fatal(1, "jiaport_model: %s holds %0d of the 29 parameters", PARAMS, count);
+    if (count != NPARAM)
+      $fatal(1, "jiaport_model: %s holds %0d of the %0d parameters", PARAMS, count, NPARAM);
   end
 
   // ---- registers: the real ctrl ----
@@ -129,6 +182,7 @@ module jiaport_model #(
   logic [15:0] mem [16];
   logic [15:0] dout_q [2];
   real         bl_v [2];          // the addressed column's low bitline
+  real         dbl_v [2];         // dummy bitline
   int          access_id [2];     // bumped by reset: an access that sees it change stops
   bit          after_write [2];
   // wordline of each port: up, row, write, rise time; last fall of a write and its row
@@ -161,7 +215,7 @@ module jiaport_model #(
   endfunction
 
   task automatic read_access(input int p, input logic [3:0] row, input int id);
-    real t_wl, t_sae, t_out, t_le, split_mv;
+    real t_wl, t_trip, t_sae, t_out, t_le, split_mv;
     int h;
     logic [15:0] word;
     bit collided;
@@ -173,14 +227,23 @@ module jiaport_model #(
     wl_row[p] = row;
     wl_rise_t[p] = t_wl;
 
-    // bitline falls until SAE
-    while ($realtime < t_wl + wl_sae[p][h] - STEP_NS / 2) begin
-      #(STEP_NS);
+    // bitline and dummy bitline fall until the detector trips
+    t_trip = t_wl + (dbl_start[p][h] - dbl_trip[p][h]) / (dbl_gain[p][h] * slew[p][h]);
+    // (the last step rounds to the 1 ps precision; a step under half of it would be #0)
+    while ($realtime < t_trip - 0.0005) begin
+      #((t_trip - $realtime) < STEP_NS ? t_trip - $realtime : STEP_NS);
       if (access_id[p] != id) return;
+      dbl_v[p] = dbl_start[p][h] - dbl_gain[p][h] * slew[p][h] * ($realtime - t_wl);
       bl_v[p] = pre_v[p] - slew[p][h] * ($realtime - t_wl);
       if (bl_v[p] < 0.0) bl_v[p] = 0.0;
     end
+
+    // SAE, and the wordline's kill
+    #(trip_sae[p][h]);
+    if (access_id[p] != id) return;
     t_sae = $realtime;
+    bl_v[p] = pre_v[p] - slew[p][h] * (t_sae - t_wl);
+    if (bl_v[p] < 0.0) bl_v[p] = 0.0;
     split_mv = 1000.0 * (pre_v[p] - bl_v[p]);
     wl_up[p] = 0;
     collided = write_overlaps(1 - p, row, t_wl);
@@ -194,6 +257,7 @@ module jiaport_model #(
     if (access_id[p] != id) return;
     dout_q[p] = word;
     bl_v[p] = pre_v[p];
+    dbl_v[p] = dbl_start[p][0];
     after_write[p] = 0;
   endtask
 
