@@ -14,7 +14,7 @@ CTRL_SP  := build/ctrl/jiaport_ctrl.spice
 GEN      := cells/gen/array.spice cells/gen/array_crit.spice cells/gen/jiaport.spice cells/gen/jiaport_crit.spice
 STIM     := benches/gen/func_tt.stim.spice benches/gen/func_corners.stim.spice
 
-.PHONY: all ctrl netlists stim layout layout-png test signoff clean ci func crossings
+.PHONY: all ctrl netlists stim layout layout-png test signoff clean ci func crossings datasheet-plots
 all: ctrl netlists stim layout
 
 ctrl: $(CTRL_SP)
@@ -45,6 +45,11 @@ layout:
 # The README's picture of it (committed); needs the klayout module.
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/col_periph.gds doc/col_periph_layout.png
+
+# The datasheet's plots (committed), by hand from the last `make signoff` or `make ci`, whose run
+# is named for the captions: make datasheet-plots RUN=CI-e686cf9
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py --run "$(RUN)" build/signoff/jiaport
 
 stim: scripts/gen_stim.py
 	mkdir -p benches/gen

@@ -22,6 +22,7 @@ Conventions (the architecture's bench table):
 - LE margin: LE's 50% rise (the latch opens, DOUT follows) and LE's 50% fall (the latch captures)
   less the last sense output's settling.
 - sensing floor: the least level of the higher input while SAE is high.
+- output hold: CLK's 50% rise to LE's next 50% rise, since DOUT cannot move before its latch opens.
 - settling: from the supply's 90% rising crossing to the time after which a node stays within a
   band around its value at the end of the run, which must by then be still and above a floor.
 - phase margin: of a loop's return ratio T(f), the least 180 degrees + phase wherever |T| >= 1.
@@ -162,6 +163,13 @@ def access_ns(waves, clk, douts, bits, vdd, t_from, t_to):
     if last is None:
         raise MeasureError("no DOUT bit changes at this read: nothing to time")
     return 1e9 * (last - t_clk)
+
+
+def output_hold_ns(waves, clk, le, vdd, t_from, t_to):
+    """CLK's first 50% rise in [t_from, t_to] to LE's next 50% rise, in ns."""
+    t = wave(waves, "time")
+    t_clk = crossing(t, wave(waves, clk), vdd / 2, "rise", t_from, t_to)
+    return 1e9 * (crossing(t, wave(waves, le), vdd / 2, "rise", t_clk, t_to) - t_clk)
 
 
 def write_ns(waves, wl, q, qb, bit, vdd, t_from, t_to):

@@ -380,3 +380,31 @@ def test_sweep_ending_above_unity_fails():
     f, t_ratio = two_poles(100.0, 1e5, 2e7, f=np.logspace(3, 6, 61))
     with pytest.raises(m.MeasureError):
         m.phase_margin(f, t_ratio)
+
+
+def hold_waves(t_le):
+    """CLK rises at 1 ns; LE pulses at 0.2 ns (the previous read) and again at t_le."""
+    t = np.linspace(0, 6e-9, 6001)
+    clk = ramp(t, 0.95e-9, 1.05e-9, 0, VDD)
+    le = np.where(((t > 0.2e-9) & (t < 0.6e-9)) | ((t > t_le) & (t < t_le + 0.4e-9)), VDD, 0.0)
+    return {"time": t, "clk": clk, "le": le}
+
+
+def test_known_output_hold():
+    # The previous read's LE pulse, before the edge, is not the one timed.
+    assert m.output_hold_ns(hold_waves(3.2e-9), "clk", "le", VDD, 0, 6e-9) == pytest.approx(
+        2.2, abs=0.01)
+
+
+def test_output_hold_without_le_fails():
+    w = hold_waves(3.2e-9)
+    w["le"] = np.where(w["time"] < 0.6e-9, VDD, 0.0)
+    with pytest.raises(m.MeasureError):
+        m.output_hold_ns(w, "clk", "le", VDD, 0, 6e-9)
+
+
+def test_output_hold_missing_waveform_fails():
+    w = hold_waves(3.2e-9)
+    del w["le"]
+    with pytest.raises(m.MeasureError):
+        m.output_hold_ns(w, "clk", "le", VDD, 0, 6e-9)

@@ -1,0 +1,277 @@
+# jiaport datasheet
+
+jiaport is a 16-word by 16-bit dual-port register file on SKY130 (sky130A, 1.8 V devices). Its two
+ports, A and B, each read and write any word on their own clock, and the two clocks may be
+unrelated. Every bit is an 8T cell with one differential bitline pair per port, so both ports can
+read the same row at once. A read takes at most 5 ns from the clock edge to valid data at every
+corner of 1.62 to 1.98 V and -40 to 85 C, at clock rates up to 100 MHz.
+
+A read starts on a rising clock edge with EN high and WE low. The port's registers sample ADDR and
+start the port's self-timed control block, which releases the bitline precharge and raises the
+addressed wordline. The cells of that row pull one line of each pair down. A dummy bitline,
+discharged by four cells of a dummy column, fires sense enable (SAE) and kills the wordline, so the
+split at SAE follows the cell current over process, supply and temperature. Each column's sense
+amplifier (an NMOS differential pair with low-threshold inputs, a current-mirror load, a switched
+tail and an output inverter) resolves the split. A replica column at the far end of the wordlines
+is read by the same wordline, and its output ends sensing: LE rises, the output latches take the
+word, and SAE and LE fall. DOUT then holds the word until the port's next read.
+
+A write starts on a rising clock edge with EN and WE high. DIN is registered on a gated clock, the
+write drivers pull one line of each pair low, and the addressed wordline flips the cells. A fixed
+delay of slow inverters ends the write. A write leaves DOUT unchanged.
+
+Each port has its own sense bias, a self-biased reference that sets the tail current of its 17
+sense amplifiers. It runs whenever VDD is up and is not stopped by reset. The column periphery
+(both ports' precharge, equalizer, sense amplifier and write driver) is drawn and is clean in DRC
+and LVS. Every other block is a hand-written transistor netlist, and the port registers are
+synthesised onto sky130_fd_sc_hd.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vdd` | supply | Periphery, logic, sense amplifiers, sense bias and write drivers |
+| `vddar` | supply | Array, bitline precharge and dummy bitlines. Tie it to `vdd` (it is a separate pin so that the array's leakage can be measured). |
+| `vss` | ground | |
+| `rst_n` | input | Reset, active low, asserted asynchronously and released on each port's own clock (see Reset) |
+| `clka`, `clkb` | input | Port clock. An access starts on the rising edge. |
+| `ena`, `enb` | input | Port enable, sampled on the rising edge. High starts an access. |
+| `wea`, `web` | input | High writes, low reads. Sampled on the rising edge with EN. |
+| `addra[3:0]`, `addrb[3:0]` | input | Row address, `addr[0]` the least significant bit, sampled on every rising edge |
+| `dina[15:0]`, `dinb[15:0]` | input | Write data, sampled on the rising edge of a write |
+| `douta[15:0]`, `doutb[15:0]` | output | Read data, valid at most 5 ns after the read's edge, held until the port's next read, 0 after reset |
+
+In the netlist (`cells/gen/jiaport.spice`) the pins are ordered `vdd vddar vss rst_n`, then for
+port A and then port B `clk en we addr[0:3] din[0:15] dout[0:15]`. The timing below holds for a
+DOUT load of one sky130_fd_sc_hd__inv_1 input and 10 fF of wire, with every input driven through
+1 kOhm with 100 ps edges and each clock high for 4 ns of its cycle.
+
+## Timing
+
+Every figure in this table comes from the read bench of run CI-e686cf9 on `jiaport_crit` with the
+extracted column periphery in place (see Figures). The access time is the slowest of the bench's
+12 reads at each corner on the critical rows and columns: both ports reading one row on the same
+edge, one port reading while the other writes opposing data to another row of the same columns
+0.5 ns before or after, and a read on the first permitted edge after reset. t_OH is the earliest
+rise of LE after a read's clock edge over the same reads, taken from the bench's waveforms by
+`scripts/datasheet_plots.py`. DOUT cannot move before LE rises, so the previous word stays on DOUT
+at least that long.
+
+| Parameter | Symbol | tt | ss | ff | sf | fs | Limit |
+|---|---|---|---|---|---|---|---|
+| Clock edge to DOUT valid, ns | t_ACC | 2.82 | 4.17 | 2.14 | 3.30 | 3.51 | at most 5 |
+| Previous DOUT held after the next read's edge, ns | t_OH | 2.13 | 3.33 | 1.64 | 2.56 | 2.60 | |
+
+Each port's clock period must be at least 10 ns (100 MHz), the rate at which every macro bench
+runs. DOUT changes only on a read of its own port. It holds through writes, idle cycles and any
+access of the other port, until the next read's t_OH. A reset clears it to 0.
+
+The setup and hold times of the inputs are not yet measured. They will come from the static timing
+of the port registers in the logic flow, at the slow and fast corners with a 5% derate.
+
+| Input | Setup to CLK's rising edge | Hold after CLK's rising edge |
+|---|---|---|
+| `ena`, `enb` | not yet measured | not yet measured |
+| `wea`, `web` | not yet measured | not yet measured |
+| `addra`, `addrb` | not yet measured | not yet measured |
+| `dina`, `dinb` | not yet measured | not yet measured |
+
+![Timing diagram: power-up, reset release, a read, a write, an idle cycle and a second read on
+port A, and a write then a read on port B on an unrelated clock](datasheet_timing.png)
+
+The diagram is drawn, not simulated. Its figures (t_ACC, t_OH) are those of the table above.
+
+## Operating conditions
+
+| Parameter | Least | Typical | Greatest |
+|---|---|---|---|
+| Supply `vdd`, with `vddar` tied to it, V | 1.62 | 1.8 | 1.98 |
+| Temperature, C | -40 | 25 | 85 |
+| Clock frequency of each port, MHz | | | 100 |
+
+Every figure is given at five corners, each pairing a process section of the kit with the supply
+and temperature that stress it most. The kit's sf section makes the NMOS fast and the PMOS slow,
+and its fs section does the reverse.
+
+| Corner | Process | VDD, V | Temperature, C | Resistors and capacitors | What it stresses |
+|---|---|---|---|---|---|
+| tt | typical | 1.8 | 25 | typical | typical operation, energy and offset |
+| ss | slow NMOS and PMOS | 1.62 | -40 | high | headroom, access time and write time |
+| ff | fast NMOS and PMOS | 1.98 | 85 | low | leakage, precharge level, top of the sense amplifier's input range |
+| sf | fast NMOS, slow PMOS | 1.62 | 85 | typical | read stability of the cell |
+| fs | slow NMOS, fast PMOS | 1.62 | -40 | typical | write against the cell's pull-up, lowest precharge level, slowest cell current |
+
+The other pairings that the ranges allow (ss hot, ff at 1.62 V, ff cold, sf cold, fs hot at
+1.98 V, and resistors at the extreme opposite the transistors) were run once outside CI, block by
+block, in `doc/crossings.md`. Their misses are listed under Open items.
+
+## Collisions
+
+Accesses of the two ports to different rows are independent, whatever the phase of the two clocks.
+The read bench places a write of the other port to another row of the same columns 0.5 ns before
+and 0.5 ns after a read, and the function benches have port A write one row while port B reads
+another. Accesses of both ports to the same row behave as follows.
+
+| Both ports on one row | Result |
+|---|---|
+| Two reads | Both ports return the word. |
+| A write and a read | The write completes. The reading port's word is undefined. |
+| Two writes with different data | The row's contents are undefined. |
+
+## Reset
+
+While `rst_n` is low, each port's WE register and access toggle and its output latches are
+cleared at once, so no access starts and DOUT reads 0. An access in flight is stopped, and a write
+stopped by reset leaves its row undefined. The ADDR and DIN registers are not cleared, so a reset
+during a write cannot move the wordline to another row.
+
+The release of `rst_n` passes through two flops on each port's own clock. After `rst_n` rises, the
+first access of a port may start on that port's third rising clock edge. The sense bias is not
+stopped by reset, so that access may be a read. In the read bench a read on the third edge after
+a 10 ns reset pulse takes 1.82 to 3.74 ns over the five corners (run CI-e686cf9).
+
+## Power-up
+
+Hold `rst_n` low for at least 2 us after VDD reaches 90% of its level. The sense bias starts
+from zero at power-up, and its bias voltage (VBN) settles within 1% of its level 340 to 574 ns
+after VDD's 90% point when VDD rises from 0 in 100 ns (row bias_startup, schematic, run
+CI-e686cf9). A slower supply ramp settles sooner after that point, since the bias follows the
+supply while it rises. Note that the macro benches start with the bias settled, so the power-up
+itself is shown on the sense bias with its 16 amplifiers alone.
+
+## Figures
+
+Every figure below comes from run CI-e686cf9, a `bash .ci/run` (which runs `make ci`) in a clean
+clone of commit e686cf9. The circuit has not changed since. The Netlist column says what the
+bench simulates:
+
+- extracted periphery: the whole macro (`jiaport`, `jiaport_crit` or `jiaport_e`) or one column,
+  with the drawn column periphery's extracted netlist (capacitance) in place and every other block
+  as a schematic.
+- schematic: every block as a hand-written netlist, with junction areas and estimated wire loads.
+
+signoff's own table (`spec/table.md`) marks every row of the macro's configuration "on the
+schematic". The Netlist column here says which benches simulate the extracted column periphery.
+The margin is the distance of the worst figure from its limit, negative where the limit is
+missed. Empty cells are corners at which a row does not run.
+
+| Row | Limit | Margin | tt | ss | ff | sf | fs | Netlist | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| Read access, ns | at most 5 (stretch 3.5) | 0.83 (stretch -0.67) | 2.82 | 4.17 | 2.14 | 3.30 | 3.51 | extracted periphery | CI-e686cf9 |
+| Bitline split at SAE, worst cell, other port reading the row, mV | at least 120 | 65 | 220 | 254 | 208 | 185 | 219 | extracted periphery | CI-e686cf9 |
+| Read static noise margin, both wordlines high, mV | at least 120 | 187 | 403 | 413 | 340 | 307 | 442 | schematic | CI-e686cf9 |
+| Write time after the wordline edge, other port reading the row, ns | at most 2 | 0.65 | 0.50 | 1.35 | 0.36 | 0.63 | 0.65 | extracted periphery | CI-e686cf9 |
+| Array standby leakage on VDDAR, uA | at most 5 | 4.82 | 0.0053 | 0.0037 | 0.183 | 0.0103 | 0.0037 | schematic (array, precharge, wordline drivers) | CI-e686cf9 |
+| Sense amplifier offset sigma, raw, 40 samples, mV | at most 8 (stretch 5) | 2.61 (stretch -0.39) | 5.39 | | | | | schematic | CI-e686cf9 |
+| Energy per 16-bit read, every DOUT toggling, pJ | at most 4 | -2.77 | 6.77 | | | | | extracted periphery | CI-e686cf9 |
+| Sense amplifier input common-mode margin, mV | at least 0 | 7.9 | 268 | 62.7 | 7.9 | 82.7 | 29.1 | schematic | CI-e686cf9 |
+| Whole macro, full pattern at 100 MHz, bit errors of 1024 | 0 | met | 0 | | | | | extracted periphery | CI-e686cf9 |
+| Whole macro, checkerboard and inverse at 100 MHz, bit errors of 512 | 0 | met | 0 | 0 | 0 | 0 | 0 | extracted periphery | CI-e686cf9 |
+| Sense bias start-up, VDD's 90% to VBN within 1%, ns | at most 1000 | 426 | 436 | 382 | 487 | 574 | 340 | schematic | CI-e686cf9 |
+| Sense bias loop phase margin, degrees | at least 45 | 30.6 | 77.6 | 75.6 | 80.0 | 78.5 | 79.5 | schematic | CI-e686cf9 |
+| Bitline pair's difference when an access starts, mV | at most 10 | -0.92 | 7.9 | 10.9 | 5.0 | 9.1 | 8.5 | extracted periphery | CI-e686cf9 |
+| LE's capture after the last sense output settles, ns | at least 0 | 0.20 | 0.54 | 0.81 | 0.20 | 0.64 | 0.69 | extracted periphery | CI-e686cf9 |
+| Sense window, higher input above the steered tail floor, mV | at least 0 | 3.5 | 327 | 25.8 | 664 | 336 | 3.5 | schematic (one column) | CI-e686cf9 |
+| Read static noise margin with mismatch, least of 20 samples, mV | at least 120 | 155 | | | | 275 | | schematic | CI-e686cf9 |
+| Write time with mismatch, one column, worst of 20 samples, ns | at most 2 | -0.48 | | 2.48 | | | 1.79 | extracted periphery (one column) | CI-e686cf9 |
+| Wrong reads at a 120 mV split with mismatch, 20 samples | 0 | met | | 0 | | | 0 | schematic (one column) | CI-e686cf9 |
+| SAE to port A's sense output, drawn column periphery alone, ns | at most 1.0 | -0.020 | 0.731 | 0.945 | 0.744 | 1.020 | 0.730 | extracted periphery (col_periph alone) | CI-e686cf9 |
+
+The first eight rows and the two function rows are the specification's. The rows from the sense
+bias start-up on are the project's own, and the last row is judged in the column periphery's own
+configuration (`signoff/col_periph.toml`). The write time row is specified at ss and held at every
+corner, and the leakage row is specified at ff and held at every corner.
+
+These figures are printed by the benches beside their rows and gate nothing:
+
+| Figure | tt | ss | ff | sf | fs | Netlist |
+|---|---|---|---|---|---|---|
+| Supply current of the whole macro (VDD and VDDAR), 10 to 20 ns after its last access, uA | 21.4 | 19.3 | 63.2 | 20.6 | 22.0 | extracted periphery |
+| SAE to the slowest sense output in the read bench, ns | 1.27 | 1.86 | 0.93 | 1.42 | 1.63 | extracted periphery |
+| SAE to port B's sense output, drawn column periphery alone, ns | 0.870 | 1.101 | 0.934 | 1.285 | 0.857 | extracted periphery (col_periph alone) |
+| Mean of the sense amplifier's offset over 40 samples, mV | 9.14 | | | | | schematic |
+
+The supply current is not the macro's settled standby current. In that window the bitlines are
+still charging to their idle level through the precharge devices, so its VDDAR part (3.4 to
+5.1 uA) is far above the array's settled leakage in the table above. The macro's settled standby
+current is not measured. The offset bench finds the input at which the amplifier's output
+inverter switches, so each offset includes the mirror's systematic part, and the mean of 9.14 mV
+is that part. The sigma row measures the spread about it, and every one of the 40 samples lies
+between 0.19 and 20.8 mV.
+
+## Plots
+
+![Read of row 14 on port A at ss, both ports reading that row: CLKA, WLA14, SAEA and LEA, the
+bitlines BLA15 and BLAN15, and DOUTA15, with the access time marked](datasheet_read_ss.png)
+
+The slowest read of port A at ss (case a@81.0ns_row14 of the read bench, extracted periphery, run
+CI-e686cf9). The wordline falls with SAE's rise, and LE opens the latch once the sense outputs have
+settled. The access time (4.12 ns) is that of the case's last DOUT bit, and the slowest read at ss
+(4.17 ns) is port B's.
+
+![Read access with the DOUT hold, and the least bitline split, at the five corners with their
+limits](datasheet_access_split.png)
+
+Access time and bitline split at the five corners (read bench, extracted periphery, run
+CI-e686cf9).
+
+![Histogram of the sense amplifier's offset over 40 samples at tt, with the measured sigma and the
+8 mV limit](datasheet_sa_offset.png)
+
+The sense amplifier's raw input offset with its bias, 40 mismatch samples at tt (sa_offset,
+schematic, run CI-e686cf9). The dashed curve has the limit's sigma, drawn about the measured mean.
+
+![Energy per read at tt by block, with the 4 pJ limit on the total](datasheet_energy.png)
+
+The energy per 16-bit read at tt by block, each block on its own supply pin in `jiaport_e`
+(energy bench, extracted periphery, run CI-e686cf9).
+
+![Layout of the column periphery, cut into three strips turned on their side](col_periph_layout.png)
+
+The drawn column periphery, 3.6 um wide and 159.9 um tall, from its GDS by `scripts/layout_png.py`.
+
+The PNGs above, except the layout, are generated by `scripts/datasheet_plots.py` from the run's
+sign-off folder (`make datasheet-plots RUN=CI-e686cf9` after `make ci`).
+
+## Open items
+
+These figures are unmet, pending or not yet measured. `signoff/pending` holds every binding and
+project item among them with its reason.
+
+- Energy per read is 6.77 pJ at tt against 4 pJ (5.57 pJ on the schematic). Four attempts are
+  recorded in `doc/failures.md`. The sense amplifiers (2.01 pJ) and the timing block with the
+  replica column (2.47 pJ) are each about 1.1 pJ over their budgeted shares. They were about
+  0.6 pJ over each on the schematic, and the drawn block's wiring (on the bitlines and the
+  amplifiers' internal node, with a longer SAE high time) added 1.2 pJ.
+- The bitline pair's difference when an access starts is 10.9 mV at ss against 10 mV. On the
+  extracted periphery the lines part while PRE falls, since the drawn precharge devices or their
+  wiring kick the two lines unevenly (under 1 mV on the schematic).
+- The write time with mismatch misses 2 ns at ss in every one of the 20 samples (2.03 to 2.48 ns).
+  In this one-column bench the reading port's wordline stays high for 4 ns, so its floating
+  bitline, with the drawn block's 33 fF of wiring, must drain through the cell. The macro's own
+  write at ss, where the reading port's wordline is killed, takes 1.35 ns.
+- SAE to port A's sense output on the drawn column periphery alone is 1.020 ns at sf against
+  1.0 ns, because of the amplifier's internal node wiring (6.3 fF) and the bitlines' wiring.
+- In the read bench the higher sense input falls below the steered tail floor late in SAE's high
+  time at ss (0.661 V against 0.763 V) and fs (0.692 V against 0.780 V). The reads settle and are
+  captured, and the sense window row, on one column's schematic, holds there (25.8 and 3.5 mV).
+- Port B's sense output is slower than port A's on the drawn block (1.10 ns at ss, 1.28 ns at sf),
+  because its wire crosses port A's zone and carries 15 fF there. No row judges it.
+- At the crossings outside CI (`doc/crossings.md`, run on commit a207ec0, before the column
+  periphery was redrawn and the equalizer widened) the one-column write misses 2 ns at sf at
+  -40 C (2.343 ns) and at ss with low resistors (2.113 ns). The drawn block's SAE to output misses
+  1.0 ns at ss at 85 C (1.052 ns) and at ff with high resistors (1.017 ns), and the lines'
+  difference at an access misses 10 mV at ss at 85 C (11.68 mV) and at ss with low resistors
+  (11.55 mV). The read bench gives no figure at ff and sf at -40 C, where its bias starts from the
+  nearest corner's level, 90 mV under the crossing's own.
+- Two stretch rows are missed. They gate nothing. The access time is 4.17 ns at ss and 3.51 ns at
+  fs against 3.5 ns, and the offset sigma is 5.39 mV against 5 mV.
+- The setup and hold times of the inputs are not yet measured (see Timing).
+- The rows of the model's access time against the transistors, the logic bench, the reset test,
+  and the flow's setup slack, hold slack and routing violations are pending until the model, the
+  logic bench, the reset test and the flow are built.
+
+## Model and logic
+
+The SystemVerilog model's figures, the logic bench, the reset test and the logic flow are not in
+this draft.
