@@ -179,8 +179,15 @@ module logic_tb;
           next_partner[p] = next_data[q];
           next_partner[q] = data;
         end else if (go && (write || next_we[q])) begin
-          next_kind[p] = write ? WRITER : READER;
-          next_kind[q] = write ? READER : WRITER;
+          // A read's wordline lasts only until SAE (a few tenths of a ns), so a write-read
+          // collision is sure only where the read's wordline rises inside the write's
+          if (write ? wl_time(q, next_time[q]) >= wl_time(p, t)
+                    : wl_time(p, t) >= wl_time(q, next_time[q])) begin
+            next_kind[p] = write ? WRITER : READER;
+            next_kind[q] = write ? READER : WRITER;
+          end else begin
+            go = 0;
+          end
         end else if (go) begin
           next_kind[p] = READ_READ;
           next_kind[q] = READ_READ;
@@ -293,16 +300,24 @@ module logic_tb;
           $sformatf("DOUT %h %h after RST_N fell", douta, doutb));
   end
 
+  // The wordline's rise for an edge at t on port p
+  function automatic real wl_time(input int p, input real t);
+    return t + dut.ck_start[p] + dut.start_wl[p];
+  endfunction
+
   // Check that the model's times make a collision sure within NEAR and impossible at SPACING
   task automatic check_params();
-    real delay [2], longest [2], shortest [2];
+    real delay [2], longest [2], shortest [2], read_wl;
     for (int p = 0; p < 2; p++) begin
       delay[p] = dut.ck_start[p] + dut.start_wl[p];
       longest[p] = dut.wl_write[p];
+      // only a write's wordline must cover NEAR: a read collides only with a write that rose first
       shortest[p] = dut.wl_write[p];
       for (int h = 0; h < 2; h++) begin
-        if (dut.wl_sae[p][h] > longest[p]) longest[p] = dut.wl_sae[p][h];
-        if (dut.wl_sae[p][h] < shortest[p]) shortest[p] = dut.wl_sae[p][h];
+        // a read's wordline: the dummy bitline's fall to the trip, then SAE
+        read_wl = (dut.dbl_start[p][h] - dut.dbl_trip[p][h])
+                  / (dut.dbl_gain[p][h] * dut.slew[p][h]) + dut.trip_sae[p][h];
+        if (read_wl > longest[p]) longest[p] = read_wl;
       end
     end
     for (int p = 0; p < 2; p++) begin

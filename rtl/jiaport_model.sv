@@ -261,6 +261,17 @@ module jiaport_model #(
     after_write[p] = 0;
   endtask
 
+  // every known bit of the address matches row r
+  function automatic bit may_select(input logic [3:0] row, input int r);
+    bit match;
+    logic [3:0] rr;
+    match = 1;
+    rr = r;
+    for (int i = 0; i < 4; i++)
+      if ((row[i] === 1'b0 || row[i] === 1'b1) && row[i] !== rr[i]) match = 0;
+    return match;
+  endfunction
+
   task automatic write_access(input int p, input logic [3:0] row, input logic [15:0] data,
                               input int id);
     real t_wl;
@@ -283,7 +294,13 @@ module jiaport_model #(
     if (write_overlaps(q, row, t_wl)) begin
       for (int i = 0; i < 16; i++) if (write_data[q][i] !== data[i]) word[i] = 1'bx;
     end
-    mem[row] = word;
+    // an unknown address bit leaves every row it could select undefined
+    if ($isunknown(row)) begin
+      for (int r = 0; r < 16; r++)
+        if (may_select(row, r)) mem[r] = 'x;
+    end else begin
+      mem[row] = word;
+    end
     write_fall_t[p] = $realtime;
     write_row[p] = row;
     after_write[p] = 1;
@@ -303,10 +320,22 @@ module jiaport_model #(
     data = din_q[p];
     #(start_wl[p]);
     if (access_id[p] != id) return;
+    if (!powered) return;
     if (we === 1'b1) write_access(p, row, data, id);
     else if (we === 1'b0) read_access(p, row, id);
     else dout_q[p] = 'x;
   endtask
+
+  // ---- supplies: an unpowered array loses its contents and stops every access ----
+  always @(powered) begin
+    if (!powered) begin
+      for (int r = 0; r < 16; r++) mem[r] = 'x;
+      for (int p = 0; p < 2; p++) begin
+        access_id[p] = access_id[p] + 1;
+        wl_up[p] = 0;
+      end
+    end
+  end
 
   // ---- START edges run accesses ----
   always @(start[0]) if (rst_q_n[0] === 1'b1) fork access(0); join_none
