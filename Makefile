@@ -14,7 +14,7 @@ CTRL_SP  := build/ctrl/jiaport_ctrl.spice
 GEN      := cells/gen/array.spice cells/gen/array_crit.spice cells/gen/jiaport.spice cells/gen/jiaport_crit.spice
 STIM     := benches/gen/func_tt.stim.spice benches/gen/func_corners.stim.spice
 
-.PHONY: all ctrl netlists stim layout layout-png test signoff clean ci func crossings
+.PHONY: all ctrl netlists stim layout layout-png test signoff clean ci func crossings flow
 all: ctrl netlists stim layout
 
 ctrl: $(CTRL_SP)
@@ -72,6 +72,11 @@ ci: all
 # The main job: the whole macro at typical, full pattern.
 func: all
 	signoff sim signoff/jiaport.toml func_tt --corner tt
+
+# The stock OpenROAD flow on ctrl, slow and fast corners, into build/flow (about 1.2 minutes).
+# The macro benches keep Yosys's netlist from `make ctrl`.
+flow:
+	$(PYTHON) scripts/flow.py build/flow
 
 # Each block's shortest bench at the crossings of the specification's ranges, once, outside CI
 # (doc/crossings.md). It runs one simulation at a time, about 46 CPU-minutes; each run lands in
