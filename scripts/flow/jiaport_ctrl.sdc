@@ -4,6 +4,9 @@
 set period      10.0
 set t_setup     2.0
 set t_hold      0.3
+
+# Clock to ctrl's outputs, ns
+# START's budget leaves the read access its 5 ns at the slow corner.
 set t_output    1.8
 set t_din       2.3
 
