@@ -53,7 +53,10 @@ in ``signoff/pending``. Review of the first landing's netlists and waveforms fou
      - START is the edge of a toggle flop clocked with the address registers; WLEN follows after a
        delay matched to the predecoder with margin.
      - read prints ``wl_unaddressed_peak_mv``, the peak of every unaddressed wordline of the
-       reading port during each access; func_tt.
+       reading port during each access; func_tt. Both run on Yosys's netlist of ctrl; the flow
+       (rows logic_setup_slack, logic_hold_slack) holds the routed ctrl, clock tree included, to
+       START's 1.8 ns output budget at the slow corner. The routed netlist is not simulated in
+       the macro benches (README, Logic bench, reset test and flow).
    * - R6
      - A write on one port couples into the other port's read split in the same column.
      - medium
@@ -68,8 +71,13 @@ in ``signoff/pending``. Review of the first landing's netlists and waveforms fou
      - RST_N into each timing block (forces WLEN, RWL, SAE, LE, WDEN low, PRE on); reset clears EN
        (the toggle flop), WE and the output latches, not ADDR or DIN; release through two flops per
        port.
-     - Still to come: the Icarus reset test (logic_reset) and a reset-during-write case in the logic
-       bench (logic_bench). The read bench pulses RST_N and reads after release.
+     - logic, row logic_reset: the Icarus reset test on the synthesised ctrl, every flop starting
+       at X, RST_N released 2 us after VDD with both clocks running (no output bit unknown); the
+       planted fault ``tests/faults/ctrl_toggle_no_reset.patch`` fails it. logic, row
+       logic_bench: four cases of RST_N low for 10 ns while a write's wordline is up (ports A
+       and B in turn), after which only that row is X and both ports read every row back, with
+       writes tried on every blocked edge and START checked on every edge. The read bench pulses
+       RST_N and reads after release.
    * - R8
      - The CPU budget was low by about 1.8 times.
      - medium
@@ -183,3 +191,37 @@ in ``signoff/pending``. Review of the first landing's netlists and waveforms fou
        120 mV split, a stored 1 and a stored 0: all 40 samples read right, the slowest output of a
        1 settling 0.47 ns before SAE fell.
      - sense_margin, project row sense_split_floor (0 wrong reads), 20 samples at ss and at fs.
+
+Tests added with the model and the logic
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Test
+     - What it checks
+     - Case
+   * - model, row model_agreement
+     - The model's worst read access on the read bench's sequence against the transistors' read
+       bench on the same netlists, tt.
+     - The model's figures follow the circuit (specification, model within 10%).
+   * - model_access, row model_read_access
+     - The model's worst read access at every corner, its parameters from the block runs there.
+     - D1 and D4 as the model sees them: a read after the port's own write has its own figures.
+   * - tests/test_model.py
+     - A known slew gives its access time, a faster cell shortens the dummy path, a split under
+       the need reads X, a missing or garbled parameter file fails, both port orders in the
+       worst-case pick.
+     - The model's bench code (a check that can't run fails).
+   * - logic, row logic_bench
+     - Random traffic on both ports on unrelated clocks, every kind of same-row collision, four
+       resets during a write.
+     - R7, and the collision rules of the README.
+   * - logic, row logic_reset
+     - Every output of the synthesised ctrl and of the model known after reset.
+     - R7.
+   * - flow, rows logic_setup_slack, logic_hold_slack, logic_route_violations
+     - The routed ctrl at the slow and fast corners with a 5% derate, its outputs within START's
+       budget.
+     - R5.

@@ -354,7 +354,7 @@ def model_char_bench():
     ex = [f"read {p} {t0 + 2 * T:.5e} 15 1 0 plain" for p in "ab"]
     ex += [f"write {p} {t0 + 3 * T:.5e} 3" for p in "ab"]
     ex += [f"read {p} {t0 + 4 * T:.5e} 14 0 1 after_write" for p in "ab"]
-    t_end = t0 + 4 * T + 5e-9
+    t_end = t0 + 5 * T                     # a whole cycle for the last read
     rst = [(0, 0), (PWR_RST, 1)]
     return stim([a, b], rst, t_end), ic_lines(crit_states(), CRIT_COLS), ex, None
 

@@ -136,7 +136,7 @@ def read_stages(w, port, edge, row, bit15, bit14, vdd):
     t = m.wave(w, "time")
     v = lambda n: m.wave(w, f"v({n})")  # noqa: E731
     x = f"xdut.{{}}{port}"
-    end = edge + 8e-9
+    end = edge + 10e-9                     # the cycle
     t_clk = m.crossing(t, v(f"clk{port}"), vdd / 2, "rise", edge - 1e-9, end)
     t_start = either(t, v(x.format("start")), vdd / 2, t_clk, end)
     t_wl = m.crossing(t, v(f"xdut.wl{port}{row}"), vdd / 2, "rise", t_start, end)
@@ -190,8 +190,8 @@ def read_stages(w, port, edge, row, bit15, bit14, vdd):
 def write_wordline(w, port, edge, row, vdd):
     t = m.wave(w, "time")
     wl = m.wave(w, f"v(xdut.wl{port}{row})")
-    t_rise = m.crossing(t, wl, vdd / 2, "rise", edge, edge + 8e-9)
-    t_fall = m.crossing(t, wl, vdd / 2, "fall", t_rise, edge + 8e-9)
+    t_rise = m.crossing(t, wl, vdd / 2, "rise", edge, edge + 10e-9)
+    t_fall = m.crossing(t, wl, vdd / 2, "fall", t_rise, edge + 10e-9)
     return t_fall - t_rise
 
 

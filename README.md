@@ -11,8 +11,11 @@ ends sensing. Every analog block is hand-written SPICE on the kit's devices; the
 are SystemVerilog synthesised onto sky130_fd_sc_hd. One column's read and write periphery is
 drawn (gdstk), clean in DRC and LVS, and every macro bench simulates its extracted netlist.
 
-What is not built yet (the SystemVerilog model, the logic's bench, reset test and flow, the
-datasheet), and every row not met, stands in `signoff/pending`, which CI prints.
+A real-number SystemVerilog model of both ports takes its times from block runs of the transistor
+netlist at each corner. The ports' registers have a self-checking bench around the model, a reset
+test on their synthesised netlist and a run of the kit's stock OpenROAD flow. The datasheet
+(`doc/datasheet.md`) gives every figure with its source. Every row not met, and the march
+self-test, which is not built, stand in `signoff/pending`, which CI prints.
 
 ## Block diagram (port A; port B mirrors it on the same array)
 
@@ -21,8 +24,8 @@ datasheet), and every row not met, stands in `signoff/pending`, which CI prints.
    |    |   |      |          |              |
  +----------------------------------------------+  addr_q[3:0]  +--------------------+
  | ctrl  rtl/jiaport_ctrl.sv -> sky130_fd_sc_hd |-------------->| row_decoder        |--WLA[15:0]--+
- | EN/WE/ADDR registers, DIN on a gated clock   |   WLEN_A ---->| NAND predecode,    |             |
- | (EN & WE), toggle flop START, reset release  |   KL_A ------>| NOR2 + WL drivers, |             v
+ | WE/ADDR registers, DIN on a gated clock      |   WLEN_A ---->| NAND predecode,    |             |
+ | (EN & WE), toggle START (EN), reset release  |   KL_A ------>| NOR2 + WL drivers, |             v
  +----------------------------------------------+               | kill at the row    |   +-------------------+
         | START_A (either edge)  | rst_a_n                      +--------------------+   | array 16 x 16     |
         v                        v                                                      | 8T cells; tracks  |
@@ -99,7 +102,13 @@ made sa_common_mode fail in CI-e686cf9; the start-up device's gate on vss
 (`tests/faults/bias_startup_gate_vss.patch`) gave no figure there, and with sa_startup's post
 script as it now stands it reads 1540 to 2910 ns at the five corners against 1000 (`signoff sim`,
 applied by hand); port A's BLAN dropped on BLA's track (`tests/faults/col_periph_blan_on_bla.patch`)
-made col_periph's LVS fail in CI-e686cf9.
+made col_periph's LVS fail in CI-e686cf9. The cell's access devices at L 1.8 for 0.18
+(`tests/faults/cell_access_long.patch`) slow every cell's read current threefold at ss, and with it
+the dummy bitline: the model's access from its block runs reads 5.41 ns at ss against 5
+(`signoff sim signoff/jiaport.toml model_access --corner ss` on a patched copy of commit 66c7cc4),
+so model_read_access fails. The toggle flop moved off the port's reset
+(`tests/faults/ctrl_toggle_no_reset.patch`) leaves START unknown after reset: unknown_outputs = 4
+and the logic bench fails (applied by hand to a copy).
 
 The sense bias at the five corners, from `python3 scripts/bias_sizing.py check` (one sense_amp
 with SAE high and both inputs at the lowest bitline level at the start of a read; the tail's Vdsat
@@ -177,12 +186,116 @@ puts 32 to 35 fF of wiring on each of port A's bitlines (which run its whole hei
 fF on port B's (doc/failures.md says why a shorter arrangement did not fit). The planted fault (`tests/faults/col_periph_blan_on_bla.patch`, port A's BLAN
 drops on BLA's track) makes the lvs item fail. Open points are in `signoff/pending`.
 
+## The model
+
+`rtl/jiaport_model.sv` is a real-number SystemVerilog model of the whole macro, with the pins of
+the transistor netlist (`vdd`, `vddar` and `vss` as logic levels). Its registers are the real
+`rtl/jiaport_ctrl.sv`, so reset and its two-flop release behave as in the transistors. Each access
+then runs the circuit's equations with figures from a parameter file:
+
+| Step | Equation | Parameters (per port) |
+|---|---|---|
+| clock to START, START to wordline | t_wl = t_clk + ck_start + start_wl | ck_start, start_wl |
+| low bitline | v_bl(t) = pre_v - slew (t - t_wl), slew = I_cell / C_BL | pre_v, slew |
+| dummy bitline | v_dbl(t) = dbl_start - dbl_gain slew (t - t_wl) | dbl_start, dbl_gain |
+| trip, SAE, wordline kill | v_dbl = dbl_trip, then trip_sae | dbl_trip, trip_sae |
+| split | pre_v - v_bl(t_sae), read only if at least split_need (120 mV) | split_need_mv |
+| sense output, LE, DOUT | t_dout = t_sae + max(sae_out, sae_le) + le_dout | sae_out, sae_le, le_dout |
+| write | the wordline stays up wl_write, the cell takes the data when it falls | wl_write |
+
+A read that follows the port's own write has its own set of the figures after start_wl, since
+its bitlines and replica start from the written state. `scripts/model_params.py` makes the file
+from block runs at the corner (`benches/model_char.sp`: both ports of `jiaport_crit` read after
+reset, write opposing data, and read again, with the corner's header and the listed cells), and
+measures each stage from the waveforms. A missing, repeated, unknown, unreadable or non-positive
+parameter stops the model with `$fatal`.
+
+The model returns X where the README's collision rules give an undefined word: a read whose
+wordline overlaps the other port's write of that row, the bits on which two overlapping writes of
+one row differ, a row whose write is cut by RST_N, every row that a write with an unknown address
+bit could select, and the whole array when a supply drops.
+
+Two benches run it. `model` (row model_agreement, tt) makes the parameter file, runs the read
+bench's sequence (`benches/gen/read.seq`) on the model in Icarus (`benches/model_tb.sv`), then runs
+the transistors' read bench on the same netlists, and prints the error of the model's worst access
+against theirs. `model_access` (row model_read_access, every corner) prints the model's worst
+access alone; the datasheet's model figures come from there.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| model_read_access, ns (project, at most 5) | 2.866 | 4.283 | 2.187 | 3.348 | 3.616 |
+| read_access on the transistors (CI-e686cf9), ns | 2.824 | 4.173 | 2.136 | 3.295 | 3.51 |
+| model_agreement, % (at most 10) | 1.47 | | | | |
+
+The model's figures are from `signoff sim signoff/jiaport.toml model_access --corner C` at each
+corner and `signoff sim signoff/jiaport.toml model --corner tt` (which reran the transistors' read
+at 2.824 ns), on commit dca5143. The model's worst read is port B's first read after its own
+write at every corner, as on the transistors at tt.
+
+## Logic bench, reset test and flow
+
+The bench `logic` (`scripts/logic_bench.py`) runs two Icarus tests once, on the parameter file that
+`scripts/model_params.py` makes at tt in the run folder. `benches/logic_tb.sv` drives the model,
+and so the RTL ctrl, with random traffic on both ports (100 MHz and 10.3 ns, seed 1) against a
+reference memory. Random accesses of one row by the two ports are kept at least 6 ns apart.
+Same-row collisions are made with the two edges within 0.5 ns (read-read, write-write with
+different and with equal data, and write-read where the read's wordline rises inside the
+write's, since a read's wordline lasts only until SAE). DOUT is checked 5 ns after every read,
+with X exactly where the collision rules give it, and must hold between reads and clear at once
+when RST_N falls. START must toggle on exactly the edges that start an access. Four R7 cases pull
+RST_N low for 10 ns while a write's wordline is up (ports A and B in turn); writes tried on the
+blocked edges must not land, and both ports then read every row back, so that only the cut row
+is X. It prints `failures`. `benches/logic_reset_tb.sv` synthesises ctrl as `make ctrl` does and
+simulates the netlist on the kit's cell Verilog with every flop starting at X, beside the model
+compiled on the same netlist. VDD rises at 10 ns and RST_N is released 2 us later with both clocks
+running. Every output of ctrl and the model's DOUT are checked after the third edge of both
+clocks and again after a write and a read on each port, and it prints `unknown_outputs` (X or Z
+bits, 156 checked).
+
+The bench `flow` (`scripts/flow.py`) places and routes `rtl/jiaport_ctrl.sv` with the kit's stock
+OpenROAD flow (platform sky130hd) with `scripts/flow/config.mk` and
+`scripts/flow/jiaport_ctrl.sdc`, both corners in one session with a 5% derate (early 0.95, late
+1.05), and prints the worst setup and hold slack over both corners and the routing and antenna
+violations.
+
+| Corner | Liberty | Reason |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | the kit has no 1.62 V library and 1.60 V is the nearest under it; at -40 C the flip-flops are slower than at 100 C (clock to Q 0.70 against 0.65 ns) |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | 1.95 V is the nearest to 1.98 V, and at -40 C the falling edges are fastest |
+
+The SDC's pin timing is the macro's (each port against its own CLK, 50% points): EN, WE, ADDR and
+DIN set up 2.0 ns before the edge and held 0.3 ns after it; RST_N is asynchronous. The clock
+reaches the DIN registers about 1.1 ns after CLK at the slow corner (they sit behind the clock
+gate), and the flow pads each input with a delay cell to cover that latency, so a tighter window
+left it 20 to 40 ps of slack. ctrl's outputs must be valid 1.8 ns after CLK at the slow corner
+(DIN_Q 2.3 ns, since it is used only once WDEN rises), which keeps the read access under 5 ns at
+ss. The routed block is 100 x 100 um with 246 cells (48 registers, 2 clock gates, 6 clock buffers,
+78 buffers and delay cells from timing repair, 102 taps).
+
+| Figure (limit) | Value |
+|---|---|
+| logic_bench, failed checks (0) | 0 |
+| logic_reset, unknown output bits (0) | 0 |
+| logic_setup_slack, ns (at least 0) | 0.11 |
+| logic_hold_slack, ns (at least 0) | 0.20 |
+| logic_route_violations (0) | 0 |
+
+The logic figures are from `signoff sim signoff/jiaport.toml logic --corner tt` and the flow's from
+`signoff sim signoff/jiaport.toml flow --corner tt`, on commit 66c7cc4. The macro benches keep
+Yosys's netlist of ctrl from `make ctrl`, not the flow's routed one: with the routed netlist the
+address outputs can arrive up to 0.26 ns after START and DIN_Q 0.68 ns after it at the slow
+corner, against the decoder's and the write driver's timing, which was set on Yosys's netlist,
+and CI already runs over its CPU budget (`signoff/pending`, ci_time). Review case R5 (clock-tree
+delay inside START) is therefore covered by the read bench on Yosys's netlist and by the flow's
+output budgets, not by a bench on the routed netlist.
+
 ## Set-up and the two commands
 
 The project needs, on the machine: `signoff` (the project's sign-off command: only a run whose
 last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending
-list), ngspice 45, Yosys with read_slang, Python 3 with numpy, pytest and gdstk, and the sky130A
-kit under `$PDK_ROOT`. The layout picture needs the klayout Python module (`$PYTHON_EXE` has it).
+list), ngspice 45, Yosys with read_slang, Icarus Verilog 13 (`iverilog`, `vvp`), OpenROAD with
+the flow scripts under `$FLOW_HOME` and KLayout (for the flow's GDS), Python 3 with numpy, pytest
+and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the klayout Python module (`$PYTHON_EXE` has it).
 `bash .ci/run` installs what can be installed and fails if a tool is missing.
 
 - The main job, the whole macro at typical with the full pattern (checkerboard, inverse and
@@ -288,12 +401,16 @@ kit under `$PDK_ROOT`. The layout picture needs the klayout Python module (`$PYT
 - `tests/faults/`: planted faults, each a patch applied to a copy by signoff.
 - `doc/design_review.rst`: the review table (R1 to R10, the second reading's S1 to S4, and D1 to D8
   from the review of the first landing); `doc/crossings.md`: each block's shortest bench at the
-  crossings of the specification's ranges (`make crossings`, with `scripts/crossings_config.py`
-  for the resistor crossings);
-  `doc/failures.md`: the design failures met, with cause and fix.
-- `doc/crossings.md`: each block's shortest bench at the crossings of the specification's ranges
-  (`make crossings`, outside CI); `scripts/crossings_config.py` types out the configurations of
-  the passive crossings under `build/crossings/`.
+  crossings of the specification's ranges (`make crossings`, outside CI, with
+  `scripts/crossings_config.py` for the resistor crossings); `doc/failures.md`: the design
+  failures met, with cause and fix; `doc/datasheet.md` and its plots, drawn by
+  `scripts/datasheet_plots.py` (`make datasheet-plots RUN=...`) from a sign-off run's folder.
+- `rtl/jiaport_model.sv`: the real-number model; `benches/model_tb.sv`, `benches/model_char.sp`,
+  `scripts/model_params.py` and `scripts/model_bench.py`: its block runs and benches;
+  `tests/test_model.py`: its pytest cases.
+- `benches/logic_tb.sv`, `benches/logic_reset_tb.sv`: the logic bench and reset test, run by
+  `scripts/logic_bench.py`; `scripts/flow/` and `scripts/flow.py`: the OpenROAD flow on ctrl
+  (`make flow` runs it into `build/flow`).
 
 ## Bench run times
 

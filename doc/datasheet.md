@@ -66,15 +66,16 @@ Each port's clock period must be at least 10 ns (100 MHz), the rate at which eve
 runs. DOUT changes only on a read of its own port. It holds through writes, idle cycles and any
 access of the other port, until the next read's t_OH. A reset clears it to 0.
 
-The setup and hold times of the inputs are not yet measured. They will come from the static timing
-of the port registers in the logic flow, at the slow and fast corners with a 5% derate.
+The inputs are sampled on their port's rising clock edge. Their setup and hold times are those
+that the logic flow holds the port registers to, at the slow and fast corners with a 5% derate
+(`scripts/flow/jiaport_ctrl.sdc`; the flow's slack is in Figures). `rst_n` is asynchronous.
 
-| Input | Setup to CLK's rising edge | Hold after CLK's rising edge |
+| Input | Setup to CLK's rising edge, ns | Hold after CLK's rising edge, ns |
 |---|---|---|
-| `ena`, `enb` | not yet measured | not yet measured |
-| `wea`, `web` | not yet measured | not yet measured |
-| `addra`, `addrb` | not yet measured | not yet measured |
-| `dina`, `dinb` | not yet measured | not yet measured |
+| `ena`, `enb` | 2.0 | 0.3 |
+| `wea`, `web` | 2.0 | 0.3 |
+| `addra`, `addrb` | 2.0 | 0.3 |
+| `dina`, `dinb` | 2.0 | 0.3 |
 
 ![Timing diagram: power-up, reset release, a read, a write, an idle cycle and a second read on
 port A, and a write then a read on port B on an unrelated clock](datasheet_timing.png)
@@ -112,11 +113,17 @@ The read bench places a write of the other port to another row of the same colum
 and 0.5 ns after a read, and the function benches have port A write one row while port B reads
 another. Accesses of both ports to the same row behave as follows.
 
-| Both ports on one row | Result |
+| Both ports on one row, wordlines overlapping | Result |
 |---|---|
 | Two reads | Both ports return the word. |
 | A write and a read | The write completes. The reading port's word is undefined. |
-| Two writes with different data | The row's contents are undefined. |
+| Two writes with different data | The bits on which the data differ are undefined. |
+
+A read's wordline stays up only until its sense enable, a few tenths of a nanosecond after it
+rises, and a write's for about 1.8 to 2.6 ns, so a read collides with a write only if its wordline
+rises while the write's is up. To be safe, keep the two ports' accesses of one row at least one
+access time apart. A write whose address holds an unknown bit leaves every row it could select
+undefined.
 
 ## Reset
 
@@ -266,12 +273,30 @@ project item among them with its reason.
   nearest corner's level, 90 mV under the crossing's own.
 - Two stretch rows are missed. They gate nothing. The access time is 4.17 ns at ss and 3.51 ns at
   fs against 3.5 ns, and the offset sigma is 5.39 mV against 5 mV.
-- The setup and hold times of the inputs are not yet measured (see Timing).
-- The rows of the model's access time against the transistors, the logic bench, the reset test,
-  and the flow's setup slack, hold slack and routing violations are pending until the model, the
-  logic bench, the reset test and the flow are built.
-
 ## Model and logic
 
-The SystemVerilog model's figures, the logic bench, the reset test and the logic flow are not in
-this draft.
+The SystemVerilog model (`rtl/jiaport_model.sv`) has the macro's pins and contains the real
+register logic. Each access runs the circuit's steps: wordline, a bitline falling at the cell's
+current over the bitline's capacitance, the dummy bitline tripping the sense enable, the split
+against the sense amplifier's 120 mV need, the sense output, LE and DOUT. Its times and slopes come
+from block runs of the transistor netlist at the corner (`scripts/model_params.py`), so you get
+the model for a corner by running that script at the corner. It returns X exactly where the
+collision and reset rules above make a word undefined.
+
+| Figure | Limit | tt | ss | ff | sf | fs | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Model's read access, worst of the read bench's sequence, ns | at most 5 | 2.866 | 4.283 | 2.187 | 3.348 | 3.616 | model | model_access at dca5143 |
+| Model's access against the transistors' read bench, % | at most 10 | 1.47 | | | | | model and extracted periphery | model at dca5143 |
+| Logic bench, failed checks | 0 | 0 | | | | | model with the RTL logic | logic at 66c7cc4 |
+| Reset test, unknown output bits of 156 | 0 | 0 | | | | | synthesised logic and model | logic at 66c7cc4 |
+| Logic's worst setup slack, slow and fast corners, ns | at least 0 | 0.11 | | | | | routed logic | flow at 66c7cc4 |
+| Logic's worst hold slack, slow and fast corners, ns | at least 0 | 0.20 | | | | | routed logic | flow at 66c7cc4 |
+| Logic's routing and antenna violations | 0 | 0 | | | | | routed logic | flow at 66c7cc4 |
+
+Each run is `signoff sim signoff/jiaport.toml BENCH --corner C` on the commit named. The logic
+bench drives random traffic on both ports on unrelated clocks (10 ns and 10.3 ns) against a
+reference memory, with same-row collisions of every kind and four resets during a write, after
+which only the cut row is undefined. The reset test starts every register of the synthesised
+logic at X, holds `rst_n` low for 2 us after power-up and checks that every output is known after
+the third clock edge. The logic is placed and routed by the kit's stock OpenROAD flow at the slow
+(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) cell libraries with a 5% derate.

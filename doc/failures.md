@@ -391,3 +391,31 @@ chain, and a dummy wordline loaded only by its reading cells.
 - **Copies of the read deck for tt and ff ran at 1.62 V.** Cause: signoff writes the corner's
   parameters again after the control section, so editing the header's `.param vdd` changed
   nothing. Fix: both lines edited, and the runs repeated.
+
+## Model and logic flow
+
+- **The model's bench hung at its first read.** Cause: the dummy bitline's fall was stepped in
+  10 ps steps up to the trip time, and the last step, under half of the 1 ps precision, rounded to
+  #0, so the loop never advanced. Fix: the loop stops within 0.5 ps of the trip. Run: `signoff sim
+  signoff/jiaport.toml model_access --corner tt` (stopped by hand).
+- **Every read of the read bench's sequence was lost before the reset case.** Cause: the testbench
+  declared RST_N as 0 from the start, which gives no falling edge, so the toggle flops were never
+  cleared and START stayed X until the sequence's own reset. Fix: RST_N starts unknown and falls
+  at time 0, as the transistor benches' source does. Run: the model's testbench by hand on the read
+  bench's sequence.
+- **The logic bench's collision guard rejected the real parameters.** Cause: a read's wordline
+  lasts only until SAE (0.22 to 0.25 ns at tt), so two edges within 0.5 ns do not make a sure
+  overlap when the read comes first. Fix: write-read collisions are made only where the read's
+  wordline rises inside the write's. Run: `signoff sim signoff/jiaport.toml logic --corner tt`.
+- **The routed ctrl's outputs missed their budget by up to 1.8 ns.** Cause: the clock tree put five
+  clkbuf_16 stages (1.33 ns at the slow corner) before the registers, balancing them against the
+  clock gates' branches and building a second tree under each gate. Fix: `CTS_ARGS` with
+  `-no_insertion_delay -clk_nets {clka clkb}`, and `DONT_BUFFER_PORTS = 1`. Run: `signoff sim
+  signoff/jiaport.toml flow --corner tt`.
+- **Detailed placement failed after hold repair on a 70 um die (DPL-0036).** Fix: a 100 um die.
+  Run: the same.
+- **Hold repair stopped at its 20% cap on added buffers.** Fix: `-max_buffer_percent 100`. Run: the
+  same.
+- **Pin windows of 1.0/0.5 ns and 1.5/0.3 ns (setup/hold) left 0.02 and 0.03 ns of slack**, since
+  one delay cell is a coarse step against the DIN registers' clock latency behind the gate. Fix:
+  2.0/0.3 ns. Run: the same.
