@@ -398,6 +398,20 @@ def clock(ax, y, first, period, end, color="k"):
     return [first + k * period for k in range(int((end - first) // period) + 1)]
 
 
+
+def sdc_pin_timing():
+    """The inputs' setup and hold (ns) from the logic flow's SDC."""
+    path = os.path.join(ROOT, "scripts", "flow", "jiaport_ctrl.sdc")
+    found = {}
+    with open(path) as f:
+        for line in f:
+            m = re.match(r"\s*set\s+(t_setup|t_hold)\s+([0-9.]+)\s*$", line)
+            if m:
+                found[m.group(1)] = float(m.group(2))
+    if set(found) != {"t_setup", "t_hold"}:
+        raise SystemExit(f"datasheet_plots: no t_setup and t_hold in {path}")
+    return found["t_setup"], found["t_hold"]
+
 def plot_timing(folder, run, values, limits, hold):
     most = limit(limits, "read_access", "max")
     access = at_corners(values, "read_access")
@@ -469,13 +483,15 @@ def plot_timing(folder, run, values, limits, hold):
     ax.text(r1 + most + 9.5, row["DOUTA"] - 0.75, "held until the port's next read",
             ha="center", fontsize=6.5)
 
+    t_setup, t_hold = sdc_pin_timing()
     notes = (f"t_ACC: clock edge to DOUT valid, at most {most:g} ns ({worst:.2f} ns at "
              f"{where}). t_OH: the previous word stays on DOUT at least {least_hold:.2f} ns "
              f"after the next read's edge ({hold_where}).",
              "RST_N clears WE, the toggle and DOUT at once. After it rises, the first access "
              "may start on the port's third rising clock edge.",
-             "Inputs are sampled on their port's rising clock edge (setup and hold not yet "
-             "measured). CLKA and CLKB may be unrelated.")
+             f"Inputs are sampled on their port's rising clock edge: set up {t_setup:g} ns "
+             f"before it and held {t_hold:g} ns after it (the logic flow's SDC). CLKA and CLKB "
+             "may be unrelated.")
     for k, text in enumerate(notes):
         fig.text(0.02, 0.125 - 0.03 * k, text, fontsize=6.5)
 
