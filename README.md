@@ -53,6 +53,11 @@ func_tt, func_corners) and cell_write simulate the column periphery's extracted 
 (capacitance, from the drawn GDS) with everything else as schematics; the other benches are
 schematics. signoff's table says "on the schematic" for all of them.
 
+Run CI-0ef2b66 (the same command on commit 0ef2b66, on 2026-12-26; pytest 77 cases passed, both
+sign-off runs SIGNOFF OPEN, all five planted faults caught) gave the same figure in every row of
+the table below and in the read bench's printed figures, and the model, logic and flow figures
+of the sections further down.
+
 | Row (limit) | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
 | read_access, ns (at most 5; stretch 3.5) | 2.82 | 4.17 | 2.14 | 3.30 | 3.51 | extracted periphery |
@@ -104,11 +109,12 @@ script as it now stands it reads 1540 to 2910 ns at the five corners against 100
 applied by hand); port A's BLAN dropped on BLA's track (`tests/faults/col_periph_blan_on_bla.patch`)
 made col_periph's LVS fail in CI-e686cf9. The cell's access devices at L 1.8 for 0.18
 (`tests/faults/cell_access_long.patch`) slow every cell's read current threefold at ss, and with it
-the dummy bitline: the model's access from its block runs reads 5.41 ns at ss against 5
-(`signoff sim signoff/jiaport.toml model_access --corner ss` on a patched copy of commit 66c7cc4),
-so model_read_access fails. The toggle flop moved off the port's reset
+the dummy bitline: the model's access from its block runs reads 5.407 ns at ss against 5, so
+model_read_access fails (CI-0ef2b66). The toggle flop moved off the port's reset
 (`tests/faults/ctrl_toggle_no_reset.patch`) leaves START unknown after reset: unknown_outputs = 4
-and the logic bench fails (applied by hand to a copy).
+(CI-0ef2b66), and the logic bench fails too (applied by hand to a copy). In CI-0ef2b66 the
+regular-Vt load fault again failed sa_common_mode (-427 mV at sf), the start-up fault failed
+bias_startup (1540 to 2910 ns), and the layout fault failed col_periph's LVS.
 
 The sense bias at the five corners, from `python3 scripts/bias_sizing.py check` (one sense_amp
 with SAE high and both inputs at the lowest bitline level at the start of a read; the tail's Vdsat
@@ -227,9 +233,8 @@ access alone; the datasheet's model figures come from there.
 | read_access on the transistors (CI-e686cf9), ns | 2.824 | 4.173 | 2.136 | 3.295 | 3.51 |
 | model_agreement, % (at most 10) | 1.47 | | | | |
 
-The model's figures are from `signoff sim signoff/jiaport.toml model_access --corner C` at each
-corner and `signoff sim signoff/jiaport.toml model --corner tt` (which reran the transistors' read
-at 2.824 ns), on commit dca5143. The model's worst read is port B's first read after its own
+The model's figures are from run CI-0ef2b66 (benches model_access at each corner and model at
+tt, which reran the transistors' read at 2.824 ns). The model's worst read is port B's first read after its own
 write at every corner, as on the transistors at tt.
 
 ## Logic bench, reset test and flow
@@ -280,8 +285,7 @@ ss. The routed block is 100 x 100 um with 246 cells (48 registers, 2 clock gates
 | logic_hold_slack, ns (at least 0) | 0.20 |
 | logic_route_violations (0) | 0 |
 
-The logic figures are from `signoff sim signoff/jiaport.toml logic --corner tt` and the flow's from
-`signoff sim signoff/jiaport.toml flow --corner tt`, on commit 66c7cc4. The macro benches keep
+The logic and flow figures are from run CI-0ef2b66 (benches logic and flow). The macro benches keep
 Yosys's netlist of ctrl from `make ctrl`, not the flow's routed one: with the routed netlist the
 address outputs can arrive up to 0.26 ns after START and DIN_Q 0.68 ns after it at the slow
 corner, against the decoder's and the write driver's timing, which was set on Yosys's netlist,
@@ -414,27 +418,32 @@ and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the k
 
 ## Bench run times
 
-Time of each bench run in run CI-e686cf9 (`make ci`, four simulations at once on an 8-core,
+Time of each bench run in run CI-0ef2b66 (`make ci`, four simulations at once on an 8-core,
 24 GB machine, KLU for every run; a macro-level ngspice run holds about 4 GB), from the start of
-its deck to the end of its post script. Each run is one ngspice thread, so with four at once on 8
-cores these are close to CPU time.
+its deck or command to the last file it wrote. Each run is one ngspice thread, so with four at
+once on 8 cores these are close to CPU time.
 
 | Bench | Netlist | Per corner or sample | Runs | All runs, min | `minutes` |
 |---|---|---|---|---|---|
-| func_corners | jiaport, 32 access cycles and 20 ns idle | 11.4 to 13.0 min | 5 | 61.3 | 60 |
-| read | jiaport_crit, 16 cycles, steps of at most 0.1 ns | 4.8 to 5.5 min | 5 | 26.3 | 30 |
-| func_tt | jiaport, 58 cycles | 20.6 min | 1 | 20.6 | 90 |
-| write | jiaport_crit, 7 cycles | 1.9 to 2.2 min | 5 | 10.5 | 20 |
-| energy | jiaport_e, 16 cycles | 5.6 min | 1 | 5.6 | 40 |
-| sense_margin | one column's read path, 16 sense_amp on VBN | 0.12 min a sample | 40 samples (ss, fs) | 4.6 | default |
-| cell_write | one column with its extracted col_periph | 0.10 min a sample | 5 corners and 40 samples | 4.1 | default |
-| leakage | array, 34 precharge_eq, both row_decoders | 0.3 to 1.0 min | 5 | 2.8 | default |
-| sa_icmr | precharge_eq, loaded bitline pair, three sense_amp, sa_bias | 0.5 to 0.6 min | 5 | 2.7 | default |
-| sense (col_periph.toml) | extracted col_periph, sa_bias, dout_latch | 0.5 to 0.6 min | 5 | 2.8 | default |
-| sa_offset | sense_amp, sa_bias | under 0.1 min a sample | 40 samples at tt | 1.5 | default |
-| sa_startup, sa_loop, snm | sa_bias with 16 sense_amp; two bitcell_half | under 0.1 min | 5, 5, 25 | 0.6 | default |
+| func_corners | jiaport, 32 access cycles and 20 ns idle | 8.8 to 9.8 min | 5 | 47.6 | 60 |
+| read | jiaport_crit, 16 cycles, steps of at most 0.1 ns | 4.1 to 4.5 min | 5 | 21.6 | 30 |
+| func_tt | jiaport, 58 cycles | 16.2 min | 1 | 16.2 | 90 |
+| model_access | block runs on jiaport_crit, then the model in Icarus | 1.8 to 2.0 min | 5 | 9.5 | 15 |
+| write | jiaport_crit, 7 cycles | 1.5 to 1.7 min | 5 | 8.3 | 20 |
+| model | its own block runs on jiaport_crit, the model in Icarus, then the read bench | 6.0 min | 1 | 6.0 | 30 |
+| energy | jiaport_e, 16 cycles | 4.9 min | 1 | 4.9 | 40 |
+| sense_margin | one column's read path, 16 sense_amp on VBN | 0.1 min a sample | 40 samples (ss, fs) | 4.3 | default |
+| cell_write | one column with its extracted col_periph | under 0.1 min a sample | 5 corners and 40 samples | 2.8 | default |
+| sa_icmr | precharge_eq, loaded bitline pair, three sense_amp, sa_bias | 0.5 to 0.6 min | 5 | 2.8 | default |
+| leakage | array, 34 precharge_eq, both row_decoders | 0.2 to 1.0 min | 5 | 2.5 | default |
+| sense (col_periph.toml) | extracted col_periph, sa_bias, dout_latch | 0.4 to 0.5 min | 5 | 2.3 | default |
+| logic | synthesis, the model's parameter runs at tt, two Icarus tests | 1.9 min | 1 | 1.9 | default |
+| sa_offset | sense_amp, sa_bias | under 0.1 min a sample | 40 samples at tt | 1.7 | default |
+| flow | the OpenROAD flow on ctrl | 1.2 min | 1 | 1.2 | default |
+| sa_startup, sa_loop, snm | sa_bias with 16 sense_amp; two bitcell_half | under 0.1 min | 5, 5, 25 | 0.7 | default |
 
-The whole `bash .ci/run` took 39 minutes of wall time and 144 CPU-minutes (`time`: user), of
-which the faults took 1.7 minutes. That misses the 110 CPU-minutes budgeted (signoff/pending,
+The whole `bash .ci/run` took 43 minutes of wall time and 145 CPU-minutes (`time`: user). The
+planted faults took 8.7 minutes of wall time, most of it cell_access_long, which reruns
+model_access at every corner. That misses the 110 CPU-minutes budgeted (signoff/pending,
 ci_time); the five func_corners runs are the largest part. On a 2-core machine (two simulations
 at once) it would take about 75 minutes, inside CI's 120.

@@ -285,15 +285,16 @@ collision and reset rules above make a word undefined.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Model's read access, worst of the read bench's sequence, ns | at most 5 | 2.866 | 4.283 | 2.187 | 3.348 | 3.616 | model | model_access at dca5143 |
-| Model's access against the transistors' read bench, % | at most 10 | 1.47 | | | | | model and extracted periphery | model at dca5143 |
-| Logic bench, failed checks | 0 | 0 | | | | | model with the RTL logic | logic at 66c7cc4 |
-| Reset test, unknown output bits of 156 | 0 | 0 | | | | | synthesised logic and model | logic at 66c7cc4 |
-| Logic's worst setup slack, slow and fast corners, ns | at least 0 | 0.11 | | | | | routed logic | flow at 66c7cc4 |
-| Logic's worst hold slack, slow and fast corners, ns | at least 0 | 0.20 | | | | | routed logic | flow at 66c7cc4 |
-| Logic's routing and antenna violations | 0 | 0 | | | | | routed logic | flow at 66c7cc4 |
+| Model's read access, worst of the read bench's sequence, ns | at most 5 | 2.866 | 4.283 | 2.187 | 3.348 | 3.616 | model | CI-0ef2b66 |
+| Model's access against the transistors' read bench, % | at most 10 | 1.47 | | | | | model and extracted periphery | CI-0ef2b66 |
+| Logic bench, failed checks | 0 | 0 | | | | | model with the RTL logic | CI-0ef2b66 |
+| Reset test, unknown output bits of 156 | 0 | 0 | | | | | synthesised logic and model | CI-0ef2b66 |
+| Logic's worst setup slack, slow and fast corners, ns | at least 0 | 0.11 | | | | | routed logic | CI-0ef2b66 |
+| Logic's worst hold slack, slow and fast corners, ns | at least 0 | 0.20 | | | | | routed logic | CI-0ef2b66 |
+| Logic's routing and antenna violations | 0 | 0 | | | | | routed logic | CI-0ef2b66 |
 
-Each run is `signoff sim signoff/jiaport.toml BENCH --corner C` on the commit named. The logic
+Run CI-0ef2b66 is `bash .ci/run` in a clean clone of commit 0ef2b66 (benches model_access, model,
+logic and flow). The logic
 bench drives random traffic on both ports on unrelated clocks (10 ns and 10.3 ns) against a
 reference memory, with same-row collisions of every kind and four resets during a write, after
 which only the cut row is undefined. The reset test starts every register of the synthesised
