@@ -14,7 +14,7 @@ CTRL_SP  := build/ctrl/jiaport_ctrl.spice
 GEN      := cells/gen/array.spice cells/gen/array_crit.spice cells/gen/jiaport.spice cells/gen/jiaport_crit.spice
 STIM     := benches/gen/func_tt.stim.spice benches/gen/func_corners.stim.spice
 
-.PHONY: all ctrl netlists stim layout layout-png test signoff clean ci func crossings datasheet-plots flow
+.PHONY: all ctrl ctrl-verilog netlists stim layout layout-png test signoff clean ci func crossings datasheet-plots flow
 all: ctrl netlists stim layout
 
 ctrl: $(CTRL_SP)
@@ -23,12 +23,18 @@ ctrl: $(CTRL_SP)
 # blackboxes first, so the clock gates instantiated by name stay kit cells.
 SYNTH := read_liberty -lib $(LIB_TT); read_slang rtl/jiaport_ctrl.sv; \
   hierarchy -top jiaport_ctrl -purge_lib; synth -top jiaport_ctrl -flatten; \
-  dfflibmap -liberty $(LIB_TT); abc -liberty $(LIB_TT); opt_clean; stat -liberty $(LIB_TT); \
-  write_json build/ctrl/jiaport_ctrl.json
+  dfflibmap -liberty $(LIB_TT); abc -liberty $(LIB_TT); opt_clean; stat -liberty $(LIB_TT)
 
 build/ctrl/jiaport_ctrl.json: rtl/jiaport_ctrl.sv
 	mkdir -p build/ctrl
-	yosys -q -l build/ctrl/synth.log -p '$(SYNTH)' 
+	yosys -q -l build/ctrl/synth.log -p '$(SYNTH); write_json $@'
+
+# The same synthesis as gate-level Verilog for the reset test, into a run folder:
+# make ctrl-verilog CTRL_V=FOLDER/jiaport_ctrl.v
+CTRL_V ?= build/ctrl/jiaport_ctrl.v
+ctrl-verilog:
+	mkdir -p $(dir $(CTRL_V))
+	yosys -q -l $(dir $(CTRL_V))synth.log -p '$(SYNTH); write_verilog -noattr $(CTRL_V)'
 
 $(CTRL_SP): build/ctrl/jiaport_ctrl.json scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $< $(KITLIB)/spice/sky130_fd_sc_hd.spice $@ sky130_fd_sc_hd__inv_1

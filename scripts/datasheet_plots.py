@@ -398,7 +398,6 @@ def clock(ax, y, first, period, end, color="k"):
     return [first + k * period for k in range(int((end - first) // period) + 1)]
 
 
-
 def sdc_pin_timing():
     """The inputs' setup and hold (ns) from the logic flow's SDC."""
     path = os.path.join(ROOT, "scripts", "flow", "jiaport_ctrl.sdc")
@@ -411,6 +410,7 @@ def sdc_pin_timing():
     if set(found) != {"t_setup", "t_hold"}:
         raise SystemExit(f"datasheet_plots: no t_setup and t_hold in {path}")
     return found["t_setup"], found["t_hold"]
+
 
 def plot_timing(folder, run, values, limits, hold):
     most = limit(limits, "read_access", "max")

@@ -10,7 +10,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd")
 CELL_VERILOG = [os.path.join(KIT, "verilog", "primitives.v"),
                 os.path.join(KIT, "verilog", "sky130_fd_sc_hd.v")]
-LIB_TT = os.path.join(KIT, "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
 IVERILOG = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY="]
 
 
@@ -41,16 +40,10 @@ def figure(name, text):
 
 
 def synthesise(out):
-    """Synthesise rtl/jiaport_ctrl.sv as `make ctrl` does, written out as Verilog."""
+    """Synthesise rtl/jiaport_ctrl.sv with `make ctrl`'s script, written out as Verilog."""
     netlist = os.path.join(out, "jiaport_ctrl.v")
-    script = ("read_liberty -lib {lib}; read_slang {rtl}; hierarchy -top jiaport_ctrl -purge_lib; "
-              "synth -top jiaport_ctrl -flatten; dfflibmap -liberty {lib}; abc -liberty {lib}; "
-              "opt_clean; stat -liberty {lib}; write_verilog -noattr {net}").format(
-                  lib=LIB_TT, rtl=src("rtl/jiaport_ctrl.sv"), net=netlist)
-    # Keep TMPDIR short, since abc hangs under a long one.
-    env = dict(os.environ, TMPDIR="/tmp")
-    cmd = ["yosys", "-q", "-l", os.path.join(out, "synth.log"), "-p", script]
-    rc, _ = run("synthesising rtl/jiaport_ctrl.sv", cmd, os.path.join(out, "yosys.log"), cwd=ROOT, env=env)
+    cmd = ["make", "-C", ROOT, "ctrl-verilog", "CTRL_V=" + netlist]
+    rc, _ = run("synthesising rtl/jiaport_ctrl.sv", cmd, os.path.join(out, "yosys.log"))
     if rc != 0 or not os.path.isfile(netlist):
         sys.exit("logic: synthesis of rtl/jiaport_ctrl.sv failed (rc %d)" % rc)
     return netlist

@@ -17,6 +17,7 @@ import re
 import subprocess
 import sys
 
+import measure as m
 import model_params
 
 ROOT = model_params.ROOT
@@ -115,11 +116,12 @@ def access_of(changes, edge_ns, until_ns, bit15, bit14):
 
 
 def worst(accesses):
-    """The longest of {case: access_ns}; ties go to the first listed."""
-    if not accesses:
-        raise BenchError("no timed read")
-    case = max(accesses, key=lambda k: accesses[k])
-    return case, accesses[case]
+    """The longest of {case: access_ns} (measure.worst: ties go to the first listed)."""
+    try:
+        t, case = m.worst(accesses, "max")
+    except m.MeasureError as e:
+        raise BenchError(f"timed reads: {e}")
+    return case, t
 
 
 def model_access(log, expect):

@@ -3,6 +3,8 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 
@@ -12,23 +14,15 @@ def run_bench(folder, params):
                           capture_output=True, text=True, cwd=ROOT)
 
 
-def test_missing_parameter_file_fails(tmp_path):
-    r = run_bench(tmp_path, tmp_path / "absent.params")
-    assert r.returncode != 0
-    assert "failures =" not in r.stdout
-
-
-def test_garbled_parameter_file_fails(tmp_path):
-    params = tmp_path / "garbled.params"
-    params.write_text("a_ck_start_ns = 0.3\na_pre_v = high\n")
-    r = run_bench(tmp_path, params)
-    assert r.returncode != 0
-    assert "failures =" not in r.stdout
-
-
-def test_incomplete_parameter_file_fails(tmp_path):
-    params = tmp_path / "short.params"
-    params.write_text("a_ck_start_ns = 0.3\n")
+@pytest.mark.parametrize("name, text", [
+    ("absent.params", None),                                      # missing
+    ("garbled.params", "a_ck_start_ns = 0.3\na_pre_v = high\n"),  # unreadable value
+    ("short.params", "a_ck_start_ns = 0.3\n"),                    # incomplete
+])
+def test_bad_parameter_file_fails(tmp_path, name, text):
+    params = tmp_path / name
+    if text is not None:
+        params.write_text(text)
     r = run_bench(tmp_path, params)
     assert r.returncode != 0
     assert "failures =" not in r.stdout
