@@ -14,7 +14,7 @@ CTRL_SP  := build/ctrl/jiaport_ctrl.spice
 GEN      := cells/gen/array.spice cells/gen/array_crit.spice cells/gen/jiaport.spice cells/gen/jiaport_crit.spice
 STIM     := benches/gen/func_tt.stim.spice benches/gen/func_corners.stim.spice
 
-.PHONY: all ctrl ctrl-verilog netlists stim layout layout-png test signoff clean ci func crossings datasheet-plots flow
+.PHONY: all ctrl ctrl-verilog netlists stim layout layout-png test signoff clean ci func crossings datasheet-plots flow ledger
 all: ctrl netlists stim layout
 
 ctrl: $(CTRL_SP)
@@ -88,6 +88,13 @@ func: all
 # The macro benches keep Yosys's netlist from `make ctrl`.
 flow:
 	$(PYTHON) scripts/flow.py build/flow
+
+# The energy ledger of a read on port A (doc/energy_ledger.md), beside an energy bench run's shares:
+# make ledger RUN=FOLDER, FOLDER from `signoff sim signoff/jiaport.toml energy --corner tt --out FOLDER`;
+# FLOORPLAN=1 takes the loads of each port's periphery at its own end of the array.
+ledger: all
+	signoff extract signoff/col_periph.toml col_periph
+	$(PYTHON) scripts/energy_ledger.py $(if $(RUN),--run $(RUN)) $(if $(FLOORPLAN),--floorplan)
 
 # Each block's shortest bench at the crossings of the specification's ranges, once, outside CI
 # (doc/crossings.md). It runs one simulation at a time, about 46 CPU-minutes; each run lands in

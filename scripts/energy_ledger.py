@@ -1,0 +1,1112 @@
+#!/usr/bin/env python3
+"""Energy ledger of a read on port A."""
+import argparse
+import fnmatch
+import json
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT = os.path.join(PDK, "sky130A", "libs.tech", "combined")
+MAGIC_TECH = os.path.join(PDK, "sky130A", "libs.tech", "magic", "sky130A.tech")
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+VDD = 1.8
+PERIOD_NS = 10.0
+
+# Netlists of the energy bench, top first; the drawn col_periph is its extraction.
+NETLISTS = ["benches/gen/dut_e.spice", "cells/gen/jiaport_e.spice", "cells/gen/array.spice",
+            "build/extracted/col_periph.spice", "build/ctrl/jiaport_ctrl.spice",
+            "cells/bitcell.spice", "cells/bitcell_half.spice", "cells/sa_bias.spice",
+            "cells/row_decoder.spice", "cells/timing.spice", "cells/dout_latch.spice"]
+MAKES = {"build/extracted/col_periph.spice": "signoff extract signoff/col_periph.toml col_periph",
+         "build/ctrl/jiaport_ctrl.spice": "make ctrl"}
+
+# Each supply pin of jiaport_e is one share of the energy bench; port A's input sources are ctrl's.
+SHARES = {"vdd_col": "sense", "vdd_tim": "timing", "vddar": "bitlines", "vdd_lat": "latches",
+          "vdd_ctrl": "ctrl", "vdd_bias": "bias", "vdd_dec": "decoder", "source": "ctrl"}
+BLOCKS = ["sense", "timing", "bitlines", "latches", "ctrl", "bias", "decoder"]
+RAILS = {"0": 0.0, **{k: VDD for k in SHARES if k != "source"}}
+
+
+def log(msg):
+    print(msg, flush=True)
+
+
+def short(net):
+    return net[5:] if net.startswith("xdut.") else net
+
+
+def match(table, net):
+    """Value of the first pattern of a table that matches a net (named without xdut.)."""
+    for pattern, value in table:
+        if fnmatch.fnmatchcase(short(net), pattern):
+            return value
+    return None
+
+
+# ---- what moves on a read ----
+
+# Rising edges a read and the levels each rises between (V), from the circuit's operation: port A
+# reads row 0 (every bit 1) and row 1 (every bit 0) in turn, so a data net moves on every other
+# read. A bare number is a full-rail logic net. The partial levels of stack nodes, and the levels
+# of the bitlines, the replica pair and the amplifiers' s, x, d and t, are read off run
+# energy_probe (the energy bench at tt on commit 192cfb7, a copy of its deck with these nets
+# saved; reads at 140 to 170 ns): a bitline's low level at PRE's rise, once the amplifier's kick
+# has come back; s, d and t at SAE's fall.
+TRANSITIONS = [
+    # timing: START's copy, the latch T, the chains to PRE, WLEN, RWL, SAE, kl and LE
+    ("xtima.startn", 0.5), ("xtima.x", 0.5), ("xtima.tn", 0.5), ("xtima.t", 0.5),
+    ("xtima.tns", [(0.5, 0.0, 0.15)]), ("xtima.fp", [(0.5, 0.80, VDD)]),
+    ("xtima.fn", [(0.5, 0.0, 1.17)]), ("xtima.xn1", [(0.5, 0.0, 1.22)]),
+    ("xtima.xn3", [(0.5, 0.0, 1.21)]), ("xtima.xp", [(0.5, 0.63, VDD), (0.5, 1.55, VDD)]),
+    ("xtima.acp", [(1, 1.51, VDD)]), ("xtima.kp1", [(1, 0.55, VDD)]),
+    ("xtima.rwp", [(1, 0.66, VDD)]), ("xtima.wlp", [(1, 0.67, VDD)]),
+    ("xtima.le1", [(1, 0.0, 1.15)]), ("xtima.ss1", [(1, 0.0, 1.20)]),
+    ("xtima.ss2", [(1, 0.0, 1.37)]), ("xtima.wds", [(1, 0.87, 1.22)]),
+    ("xtima.wes", [(1, 0.88, 1.23)]), ("xtima.dns", [(1, 0.0, 0.10)]),
+    ("xtima.rks", [(1, 0.0, 0.07)]), ("xtima.kn1", [(1, 0.0, 0.08)]),
+    *[(f"xtima.{n}", 1) for n in ("actrn", "act", "actb", "actd", "ad1", "d1a", "det", "done", "doneb",
+                                  "donern", "lb1", "lb2", "len", "rdok", "rdokn", "rw1", "rw2", "saed",
+                                  "saen")],
+    *[(n, 1) for n in ("prea", "prena", "saea", "lea", "wlena", "rwla", "kla", "dbla", "routa")],
+    # the replica column's amplifier resolves a 1 on every read
+    ("xcolr.xsa_s", [(1, 0.212, 0.707)]), ("xcolr.xsa_x", [(1, 0.22, VDD)]),
+    ("xcolr.xsa_d", [(1, 1.447, 1.527)]), ("xcolr.xsa_t", [(1, 0.0, 0.11)]),
+    # decoder: rows 0 and 1 in turn, their predecode lines and NAND3 stacks
+    ("xdeca.a0n", 0.5), ("xdeca.p[01]n", 0.5), ("xdeca.p[01]s[12]", [(0.5, 0.0, 1.08)]),
+    ("xdeca.p[23]s1", [(1, 0.80, 1.16)]), ("xdeca.x[01]", [(0.5, 0.0, 1.70)]),
+    ("xdeca.y[01]", 0.5), ("xdeca.r[01]m", [(0.5, 1.45, VDD)]),
+    ("xdeca.r[4589]m", [(0.5, 0.65, 0.90)]), ("xdeca.r1[23]m", [(0.5, 0.65, 0.90)]),
+    ("xdeca.kx", [(1, 0.0, 0.69)]), ("wla[01]", 0.5),
+    # sense amplifiers: a 1 steers x low, a 0 steers d low
+    ("xcol*.xsa_s", [(0.5, 0.207, 0.706), (0.5, 0.403, 0.707)]),
+    ("xcol*.xsa_x", [(0.5, 0.22, VDD), (0.5, 1.757, VDD)]),
+    ("xcol*.xsa_d", [(0.5, 1.445, 1.51), (0.5, 1.218, 1.524)]),
+    ("xcol*.xsa_t", [(0.5, 0.0, 0.10), (0.5, 0.0, 0.25)]),
+    ("souta*", 0.5), ("xlata*.x", 0.5),
+    # output latches, DOUT and its load
+    ("xlata*.leb", 1), ("xlata*.qn", 0.5), ("xlata*.qs", [(0.5, 0.0, 0.075)]),
+    ("xlata*.fp", [(0.5, 0.80, VDD)]), ("xlata*.fn", [(0.5, 0.0, 1.20)]), ("douta*", 0.5),
+    # bitlines: the high line sags, the low line falls, both return with PRE
+    ("bla[0-9]*", [(0.5, 1.022, 1.209), (0.5, 0.857, 1.210)]),
+    ("blan[0-9]*", [(0.5, 0.824, 1.209), (0.5, 1.095, 1.210)]),
+    ("rbla", [(1, 1.033, 1.210)]), ("rblan", [(1, 0.835, 1.210)]),
+    # ctrl's pins: the clock, address bit 0 and START; its cells follow them
+    ("clka", 1), ("addra0", 0.5), ("starta", 0.5),
+]
+
+# Nets that are neither rails nor logic, at their level between reads (V, run energy_probe).
+ANALOG = [("bl[ab][0-9]*", 1.21), ("bl[ab]n[0-9]*", 1.21), ("rbl[ab]", 1.21), ("rbl[ab]n", 1.21),
+          ("vbn[ab]", 0.71), ("xcol*.xs[ab]_s", 0.71), ("xcol*.xs[ab]_d", 1.51), ("xcol*.xs[ab]_t", 0.0),
+          ("xcol*.xw[ab]_h", 1.45)]
+# Moving logic nets beside an analog net while it moves: SAE high, PRE low, the wordline killed.
+DURING_READ = [("prea", 0.0), ("prena", VDD), ("saea", VDD), ("wla[01]", 0.0), ("xcol*.xsa_x", VDD),
+               ("souta*", 0.0), ("routa", 0.0)]
+
+# The bench's static inputs during the reads (benches/gen/energy.stim.spice after 120 ns) and the
+# registers that hold them: rows 0 and 1, resets released, port B idle.
+STATIC_INPUTS = {"rst_n": 1, "ena": 1, "wea": 0, "addra1": 0, "addra2": 0, "addra3": 0, "clkb": 0,
+                 "enb": 0, "web": 1, "xdut.wea_q": 0, "xdut.addra_q1": 0, "xdut.addra_q2": 0,
+                 "xdut.addra_q3": 0, "xdut.rsta_n": 1, "xdut.rstb_n": 1}
+
+# The supply that charges a net whose channel paths reach more than one: the output latch's x
+# rises through its transmission gate from the sense output, the timing block's latch T through
+# its own from START (ctrl's flop), the bitlines from the precharge.
+PAID_BY = [("xlata*.x", "vdd_col"), ("xtima.x", "vdd_ctrl"), ("xlata*.fn", "vdd_lat"),
+           ("xtima.fn", "vdd_tim"), ("bl[ab]*", "vddar"), ("rbl[ab]*", "vddar"),
+           ("clka", "source"), ("addra0", "source")]
+
+# The bench's sources drive port A's pins through 1 kOhm with 100 ps ramps, slow against the pins'
+# RC, so a source takes back on the fall nearly all it gave on the rise. It pays the resistor's
+# loss, 2 (R C / ramp) C V^2 a cycle.
+SOURCE_R = 1e3
+SOURCE_RAMP = 100e-12
+
+# s, x and d discharge through the tail while SAE is high and are charged back from VDD after it,
+# so their charge is part of the tail's, which the ledger counts as a current.
+IN_TAIL = [("xcol*.xs[ab]_s", 1), ("xcol*.xs[ab]_x", 1), ("xcol*.xs[ab]_d", 1)]
+
+# From run energy_probe: SAE's mean high time over the four reads, VBN's mean rise while SAE is
+# high (the tails' drains lift it through their gate-drain capacitance), and the bitlines at
+# SAE's rise, where the tail's operating point is taken.
+SAE_HIGH_NS = 1.728
+VBN_LIFT = 0.0043
+READ_INPUTS = (1.12, 0.88)
+IDLE_LINE = 1.21
+
+# Stages whose input moves slowly, with that input's 10-90% rise and fall (ps) in run
+# energy_probe: (output nets, input net, rise, fall).
+CROWBAR = [
+    ("souta*", "xsa_x", 627, 1055),           # x slews at ISS / C_x
+    ("routa", "xsa_x", 630, 1062),
+    ("xtima.det", "dbla", 1012, 256),         # the dummy bitline rises through a 1 um PMOS
+    ("kla", "dbla", 1012, 256),
+    ("xtima.d1a", "routa", 471, 299),
+    ("xtima.lb1", "xtima.saed", 371, 264),    # the slow L 0.5 inverters of the LE pulse
+    ("xtima.lb2", "xtima.lb1", 293, 390),
+    ("xtima.donern", "xtima.lb2", 374, 151),
+    ("lea", "xtima.len", 270, 310),
+    ("prea", "xtima.act", 209, 189),
+    ("saea", "xtima.saen", 255, 99),
+    ("xlata*.leb", "lea", 373, 192),
+    ("xlata*.qn", "xlata*.x", 361, 279),
+    ("douta*", "xlata*.qn", 292, 353),
+    ("xdeca.y[01]", "xdeca.x[01]", 124, 400),  # the kill pulls x down slowly
+]
+
+
+# ---- netlists ----
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+DIRECTIVES = (".subckt", ".ends", ".end", ".param", ".option", ".options", ".global")
+
+
+def number(text):
+    """A SPICE number with its scale suffix (10f, 650000u, 1.2e-14)."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not m:
+        raise ValueError(f"not a number: {text!r}")
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+
+
+def read_netlist(text, where="netlist"):
+    """Subcircuits {name: (ports, elements)} and the top-level elements of one SPICE file.
+    Elements are ('x', name, nodes, cell, params) and ('c', name, (a, b), farads)."""
+    lines = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if not lines:
+                raise ValueError(f"{where}: a continuation line with nothing before it")
+            lines[-1] += " " + s[1:]
+        else:
+            lines.append(s)
+    subckts, top, cur = {}, [], None
+    for line in lines:
+        tokens = line.split()
+        key = tokens[0].lower()
+        if key.startswith("."):
+            if key not in DIRECTIVES:
+                raise ValueError(f"{where}: {tokens[0]} is not read by the ledger")
+            if key == ".subckt":
+                if cur is not None or len(tokens) < 2:
+                    raise ValueError(f"{where}: a .subckt inside {cur[0]} or with no name")
+                cur = (tokens[1].lower(), [t.lower() for t in tokens[2:] if "=" not in t], [])
+            elif key == ".ends":
+                if cur is None:
+                    raise ValueError(f"{where}: .ends with no .subckt")
+                subckts[cur[0]] = (cur[1], cur[2])
+                cur = None
+            continue
+        body = cur[2] if cur else top
+        if key[0] == "c":
+            if len(tokens) < 4:
+                raise ValueError(f"{where}: capacitor {tokens[0]} has no value")
+            body.append(("c", key, (tokens[1].lower(), tokens[2].lower()), number(tokens[3])))
+        elif key[0] == "x":
+            words = [t.lower() for t in tokens[1:] if "=" not in t]
+            if len(words) < 2:
+                raise ValueError(f"{where}: instance {tokens[0]} has no cell")
+            params = {k.lower(): number(v) for k, v in (t.split("=", 1) for t in tokens[1:] if "=" in t)}
+            body.append(("x", key, words[:-1], words[-1], params))
+        else:
+            raise ValueError(f"{where}: element {tokens[0]} is not read by the ledger")
+    if cur is not None:
+        raise ValueError(f"{where}: .subckt {cur[0]} has no .ends")
+    return subckts, top
+
+
+def read_files(paths):
+    subckts, top = {}, None
+    for path in paths:
+        full = os.path.join(ROOT, path)
+        if not os.path.exists(full):
+            hint = f" ({MAKES[path]})" if path in MAKES else ""
+            raise FileNotFoundError(f"missing netlist {path}{hint}")
+        with open(full) as f:
+            sub, elements = read_netlist(f.read(), path)
+        for name, body in sub.items():
+            subckts.setdefault(name, body)
+        if top is None:
+            top = elements
+    return subckts, top
+
+
+class Flat:
+    """A netlist flattened down to the kit's devices and capacitors (kit cells too)."""
+
+    def __init__(self, subckts, top):
+        self.devices = []    # (path, model, {d g s b: net}, params)
+        self.caps = []       # (path, a, b, farads)
+        self.cells = []      # (path, kit cell, {pin: net})
+        self.blocks = {}     # (subcircuit, the net on its vdd pin): instances
+        self.subckts = subckts
+        self.walk(top, "", {})
+
+    def walk(self, elements, prefix, ports):
+        net = lambda n: "0" if n == "0" else ports.get(n, prefix + n)  # noqa: E731
+        for e in elements:
+            if e[0] == "c":
+                self.caps.append((prefix + e[1], net(e[2][0]), net(e[2][1]), e[3]))
+                continue
+            _, name, nodes, cell, params = e
+            path = prefix + name
+            if cell.startswith("sky130_fd_pr__res"):
+                continue
+            if cell.startswith("sky130_fd_pr__"):
+                if len(nodes) != 4:
+                    raise ValueError(f"{path}: {cell} with {len(nodes)} terminals")
+                self.devices.append((path, cell, dict(zip("dgsb", map(net, nodes))), params))
+                continue
+            if cell not in self.subckts:
+                raise ValueError(f"{path}: no subcircuit {cell}")
+            pins, body = self.subckts[cell]
+            if len(pins) != len(nodes):
+                raise ValueError(f"{path}: {cell} has {len(pins)} ports, the instance {len(nodes)}")
+            inner = dict(zip(pins, map(net, nodes)))
+            if cell.startswith("sky130_fd_sc_"):
+                self.cells.append((path, cell, inner))
+            key = (cell, inner.get("vdd"))
+            self.blocks[key] = self.blocks.get(key, 0) + 1
+            self.walk(body, path + ".", inner)
+
+    def nets(self):
+        found = {c[1] for c in self.caps} | {c[2] for c in self.caps}
+        for _, _, nets, _ in self.devices:
+            found.update(nets.values())
+        return found
+
+
+def polarity(model):
+    for key, pol in (("nfet", "n"), ("pfet", "p")):
+        if key in model:
+            return pol
+    raise ValueError(f"no polarity for {model}")
+
+
+# ---- levels ----
+
+class Levels:
+    """Fixed levels: rails, analog nets between reads, the cells' stored nodes (q at VDD and qb at 0
+    in every real cell, which has one node at each rail whatever it holds; the dummy and replica
+    halves from their rail-tied inputs)."""
+
+    def __init__(self, flat):
+        self.storage = {}
+        for path, _, nets, _ in flat.devices:
+            for n in nets.values():
+                if ".xarr." in path and n.startswith("xdut.xarr.x_r"):
+                    self.storage[n] = {"q": VDD, "qb": 0.0}[n.rsplit(".", 1)[1]]
+        for path, model, nets, _ in flat.devices:
+            if (".xarr." in path and polarity(model) == "n" and nets["g"] in RAILS
+                    and nets["s"] == "0" and nets["d"].startswith("xdut.xarr.")):
+                self.storage[nets["d"]] = VDD - RAILS[nets["g"]]
+
+    def fixed(self, net):
+        if net in RAILS:
+            return RAILS[net]
+        if net in self.storage:
+            return self.storage[net]
+        return match(ANALOG, net)
+
+    def analog(self, net):
+        return net not in RAILS and net not in self.storage and match(ANALOG, net) is not None
+
+
+def static_levels(flat, moving, storage):
+    """0 or 1 for the logic nets that stay put on a read, by switch-level evaluation: a net is 1
+    when on devices join it to a supply and none that may be on joins it to ground, and the other
+    way round. Moving nets count as unknown; nodes in a loop (a flop's) stay unknown (None)."""
+    level = {n: int(v > VDD / 2) for n, v in RAILS.items()}
+    level.update({n: int(v > VDD / 2) for n, v in storage.items()})
+    level.update(STATIC_INPUTS)
+    chan = {}
+    for _, model, nets, _ in flat.devices:
+        for a, b in (("d", "s"), ("s", "d")):
+            chan.setdefault(nets[a], []).append((nets[b], nets["g"], polarity(model)))
+
+    def reach(start, rail, strict):
+        seen, stack = {start}, [start]
+        while stack:
+            for m, g, pol in chan.get(stack.pop(), ()):
+                v = None if g in moving else level.get(g)
+                on = None if v is None else v == (pol == "n")
+                if on is False or (strict and on is None):
+                    continue
+                if m in RAILS:
+                    if level[m] == rail:
+                        return True
+                elif m not in seen and m not in moving:
+                    seen.add(m)
+                    stack.append(m)
+        return False
+    for _ in range(12):
+        changed = False
+        for n in chan:
+            if n in RAILS or n in moving or n in storage or n in STATIC_INPUTS:
+                continue
+            up, down = reach(n, 1, True), reach(n, 0, True)
+            v = 1 if up and not reach(n, 0, False) else 0 if down and not reach(n, 1, False) else None
+            if v is not None and level.get(n) != v:
+                level[n] = v
+                changed = True
+        if not changed:
+            break
+    return level
+
+
+# ---- device charges from the kit ----
+
+GEOMETRY = ("w", "l", "ad", "as", "pd", "ps")
+CHARGES = ("qg", "qd", "qs", "cgdo", "cgso", "cgbo", "capbd", "capbs")
+POINTS = 5
+
+
+def states(device, net, lo, hi, levels, static, moving):
+    """Terminal voltages (d, g, s, b) of a device just before and just after a net rises from lo
+    to hi, which is when the net's supply gives its charge.
+
+    A terminal on a rail, an analog net or a logic net that stays put keeps its level (VDD / 2 for
+    a node in a flop's loop, the mean of its two). An analog net moves alone, and a moving logic
+    net beside it takes its level during a read. Where the net drives a gate, the device's logic
+    drain switches with it (the net's driver holds the gate through that Miller charge). Where the
+    net is a drain, its stage's input has already switched: a moving gate sits low, nfet off and
+    pfet on, and a logic node beyond an on device rises with the net."""
+    _, model, nets, _ = device
+    pol = polarity(model)
+    pull = 0.0 if pol == "n" else VDD
+
+    def fixed(n):
+        v = levels.fixed(n)
+        if v is None and n not in moving:
+            v = VDD / 2 if static.get(n) is None else static[n] * VDD
+        return v
+    gate = fixed(nets["g"]) if nets["g"] != net else None
+    on = (gate > VDD / 2) == (pol == "n") if gate is not None else pol == "p"
+    a, b = {}, {}
+    for t in "dgsb":
+        n = nets[t]
+        v = fixed(n)
+        if n == net:
+            a[t], b[t] = lo, hi
+        elif v is not None:
+            a[t] = b[t] = v
+        elif levels.analog(net):
+            v = match(DURING_READ, n)
+            if v is None:
+                raise ValueError(f"{device[0]}: no level for {n} while {net} moves")
+            a[t] = b[t] = v
+        elif nets["g"] == net:
+            other = nets["s" if t == "d" else "d"]
+            flips = fixed(other) is not None or t == "d"
+            high = VDD - pull if flips else pull
+            a[t], b[t] = (high, pull) if pol == "n" else (pull, high)
+        elif t == "g":
+            a[t] = b[t] = 0.0
+        elif on:
+            a[t], b[t] = lo, hi
+        else:
+            a[t] = b[t] = pull
+    return tuple(a[t] for t in "dgsb"), tuple(b[t] for t in "dgsb")
+
+
+def config_key(device, va, vb):
+    _, model, _, params = device
+    geometry = [round(params.get(k, 0.0), 4) for k in GEOMETRY]
+    return json.dumps([model, geometry, [round(v, 3) for v in va], [round(v, 3) for v in vb]])
+
+
+def node_name(v):
+    if abs(v) < 5e-5:
+        return "0"
+    return ("m" if v < 0 else "p") + str(abs(round(v * 1e4)))
+
+
+def kit_header():
+    c = os.path.join(KIT, "continuous")
+    return "\n".join([
+        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+        f".include {c}/parameters_fet_tt.spice", f".include {c}/parameters_res_nom.spice",
+        f".include {c}/parameters_cap_nom.spice", f".include {c}/models_global.spice",
+        f".include {c}/models_fet.spice", f".include {c}/models_resistors.spice",
+        f".include {c}/models_capacitors.spice", f".include {KIT}/corners/tt.spice",
+        f".include {KIT}/corners/tt/specialized_cells.spice",
+        f".include {KIT}/rescap/res_typical__cap_typical.spice",
+        f".include {KIT}/rescap/res_typical__cap_typical__lin.spice",
+        ".temp 25", f".param vdd={VDD}"])
+
+
+def ngspice(body, what, timeout=900):
+    """Run one deck on the kit at tt, 1.8 V, 25 C (one thread); returns its output. Any ngspice
+    error, or a deck that does not reach its last line, stops the ledger."""
+    with tempfile.TemporaryDirectory(dir="/tmp") as tmp:
+        with open(os.path.join(tmp, "deck.sp"), "w") as f:
+            f.write(f"* energy ledger: {what}\n{kit_header()}\n{body}\n.end\n")
+        with open(os.path.join(tmp, ".spiceinit"), "w") as f:
+            f.write(SPICEINIT)
+        try:
+            r = subprocess.run(["ngspice", "-b", "deck.sp"], capture_output=True, text=True,
+                               timeout=timeout, cwd=tmp)
+        except FileNotFoundError:
+            sys.exit("energy_ledger: ngspice is not on the PATH")
+    errors = [x for x in (r.stdout + r.stderr).splitlines() if re.search(r"\berror\b", x, re.I)]
+    if r.returncode != 0 or errors or f"{what} done" not in r.stdout:
+        sys.exit(f"energy_ledger: ngspice failed on {what}:\n" + "\n".join(errors[:10]) + r.stdout[-1500:])
+    return r.stdout
+
+
+def printed(text):
+    return {m.group(1).lower(): float(m.group(2))
+            for m in re.finditer(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)}
+
+
+def simpson(values, span):
+    """Integral over a span of values at equal steps (an odd count)."""
+    h = span / (len(values) - 1)
+    return h / 3 * (values[0] + values[-1] + 4 * sum(values[1:-1:2]) + 2 * sum(values[2:-1:2]))
+
+
+def terminal_charges(key, vals):
+    """Charge (C) into d, g and s over a configuration's move: the kit's intrinsic terminal charges
+    at its two ends, and its overlap and junction capacitances integrated over the move. `vals`
+    holds the operating-point values at POINTS equal steps."""
+    model, _, va, vb = json.loads(key)
+    sign = 1.0 if polarity(model) == "n" else -1.0        # ngspice gives a pfet's charges negated
+    q = {}
+    for end, v in ((0, va), (POINTS - 1, vb)):
+        qd, qs = vals[end]["qd"], vals[end]["qs"]
+        if (v[0] < v[2]) if sign > 0 else (v[0] > v[2]):  # reported for the source and drain as used
+            qd, qs = qs, qd
+        q[end] = {"g": sign * vals[end]["qg"], "d": sign * qd, "s": sign * qs}
+    dv = [y - x for x, y in zip(va, vb)]
+    col = lambda name: [vals[p][name] for p in range(POINTS)]  # noqa: E731
+    gd, gs, gb = dv[1] - dv[0], dv[1] - dv[2], dv[1] - dv[3]
+    out = {t: q[POINTS - 1][t] - q[0][t] for t in "gds"}
+    out["g"] += simpson(col("cgdo"), gd) + simpson(col("cgso"), gs) + simpson(col("cgbo"), gb)
+    out["d"] += simpson(col("cgdo"), -gd) + simpson(col("capbd"), dv[0] - dv[3])
+    out["s"] += simpson(col("cgso"), -gs) + simpson(col("capbs"), dv[2] - dv[3])
+    return out
+
+
+def charge_deck(keys):
+    """One operating point of every configuration at POINTS steps from its first state to its last."""
+    lines, nodes = [], set()
+    for i, key in enumerate(keys):
+        model, geometry, va, vb = json.loads(key)
+        par = " ".join(f"{k}={v:g}" for k, v in zip(GEOMETRY, geometry) if v)
+        for p in range(POINTS):
+            v = [x + (y - x) * p / (POINTS - 1) for x, y in zip(va, vb)]
+            nodes.update(node_name(x) for x in v)
+            lines.append(f"X{i}p{p} " + " ".join(node_name(x) for x in v) + f" {model} {par}")
+    for name in sorted(nodes - {"0"}):
+        lines.append(f"V{name} {name} 0 {(-1 if name[0] == 'm' else 1) * int(name[1:]) * 1e-4:.4f}")
+    probes = [f"@m.x{i}p{p}.m{json.loads(key)[0]}[{q}]"
+              for i, key in enumerate(keys) for p in range(POINTS) for q in CHARGES]
+    lines += [".control", "op"] + ["print " + " ".join(probes[j:j + 8]) for j in range(0, len(probes), 8)]
+    return "\n".join(lines + ['echo "charges done"', ".endc"])
+
+
+def device_charges(keys, cache_path, chunk=1500):
+    """{key: {d, g, s: C}} for every configuration, from the cache or from ngspice."""
+    cache = {}
+    if os.path.exists(cache_path):
+        with open(cache_path) as f:
+            cache = json.load(f)
+    todo = [k for k in keys if k not in cache]
+    for j in range(0, len(todo), chunk):
+        part = todo[j:j + chunk]
+        log(f"  device charges: {len(part) * POINTS} operating points in ngspice")
+        values = printed(ngspice(charge_deck(part), "charges"))
+        for i, key in enumerate(part):
+            model = json.loads(key)[0]
+            vals = []
+            for p in range(POINTS):
+                names = {q: f"@m.x{i}p{p}.m{model}[{q}]" for q in CHARGES}
+                if any(n not in values for n in names.values()):
+                    sys.exit(f"energy_ledger: ngspice printed no charges of configuration {key}")
+                vals.append({q: values[n] for q, n in names.items()})
+            cache[key] = terminal_charges(key, vals)
+        os.makedirs(os.path.dirname(cache_path), exist_ok=True)
+        with open(cache_path, "w") as f:
+            json.dump(cache, f)
+    return {k: cache[k] for k in keys}
+
+
+# ---- ctrl's kit cells ----
+
+OUTPUT_PINS = {"q", "q_n", "x", "y", "gclk"}
+POWER_PINS = {"vgnd", "vnb", "vpb", "vpwr"}
+
+
+def clock_nodes(devices, clock):
+    """Nets driven by an inverter from the clock, or from such a net."""
+    found = {clock}
+    for _ in range(3):
+        for nets in devices:
+            for out in (nets["d"], nets["s"]):
+                pair = [m for m in devices if out in (m["d"], m["s"])]
+                if len(pair) == 2 and {m["g"] for m in pair} <= found and len({m["g"] for m in pair}) == 1:
+                    found.add(out)
+    return found - {clock}
+
+
+def cell_activity(flat):
+    """Rising edges a read of the nets in and between the kit cells (ctrl, the DOUT loads). A
+    clocked cell's clock buffer moves with its clock; its other nodes and its output move with
+    its data input, and a gate's with its busiest input."""
+    rate = {}
+    for pins in (c[2] for c in flat.cells):
+        for n in pins.values():
+            ev = events(n)
+            if ev:
+                rate[n] = sum(r for r, *_ in ev)
+    seeds = set(rate)
+    inside = {path: [] for path, *_ in flat.cells}
+    for path, _, nets, _ in flat.devices:
+        cell = path.rsplit(".", 1)[0]
+        if cell in inside:
+            inside[cell].append(nets)
+    inner = {}
+    for _ in range(6):
+        for path, _, pins in flat.cells:
+            clock = pins.get("clk")
+            data = max((rate.get(n, 0.0) for p, n in pins.items()
+                        if p not in OUTPUT_PINS | POWER_PINS | {"clk"}), default=0.0)
+            clocked = clock_nodes(inside[path], clock) if clock else set()
+            for nets in inside[path]:
+                for n in nets.values():
+                    if n.startswith(path + "."):
+                        inner[n] = rate.get(clock, 0.0) if n in clocked else data
+            for p, n in pins.items():
+                if p in OUTPUT_PINS and n not in seeds:
+                    rate[n] = max(rate.get(n, 0.0), data)
+    rate.update(inner)
+    return {n: r for n, r in rate.items() if r > 0}
+
+
+# ---- who pays ----
+
+def payers(flat):
+    """The supply that charges a net: the nearest supply rail over channel paths (six devices at
+    most), unless PAID_BY names it. Two at one distance stop the ledger."""
+    chan = {}
+    for _, _, nets, _ in flat.devices:
+        if nets["d"] != nets["s"]:
+            chan.setdefault(nets["d"], set()).add(nets["s"])
+            chan.setdefault(nets["s"], set()).add(nets["d"])
+
+    def payer(net):
+        named = match(PAID_BY, net)
+        if named:
+            return named
+        seen, frontier = {net}, {net}
+        for _ in range(6):
+            nxt, found = set(), set()
+            for n in frontier:
+                for m in chan.get(n, ()):
+                    if m in RAILS:
+                        if RAILS[m] > 0:
+                            found.add(m)
+                    elif m not in seen:
+                        seen.add(m)
+                        nxt.add(m)
+            if len(found) > 1:
+                raise ValueError(f"{net} is charged from {sorted(found)}: name its supply in PAID_BY")
+            if found:
+                return found.pop()
+            frontier = nxt
+        raise ValueError(f"no supply charges {net}")
+    return payer
+
+
+# ---- the ledger ----
+
+def events(net):
+    """[(rises a read, lo, hi)] of a net, or [] for one that does not move on a read."""
+    ev = match(TRANSITIONS, net)
+    if ev is None:
+        return []
+    return [(ev, 0.0, VDD)] if isinstance(ev, (int, float)) else list(ev)
+
+
+def paired(a, b):
+    """The two lines of one bitline pair (or the replica pair), restored together through the
+    equalizer and the precharge: the capacitance between them moves no charge from VDDAR."""
+    a, b = short(a), short(b)
+    for x, y in ((a, b), (b, a)):
+        m = re.fullmatch(r"(r?bl[ab])(\d*)", x)
+        if m and y == f"{m.group(1)}n{m.group(2)}":
+            return True
+    return False
+
+
+def net_capacitors(caps, moving):
+    """Capacitance on each moving net from the capacitors (to a rail, or coupling to another net,
+    counted whole) and, apart, that between the two lines of a pair (F)."""
+    on_net, pair = {}, {}
+    for _, a, b, farads in caps:
+        for x, y in ((a, b), (b, a)):
+            if x in moving and x != y:
+                book = pair if paired(x, y) else on_net
+                book[x] = book.get(x, 0.0) + farads
+    return on_net, pair
+
+
+def group_name(net):
+    """Display name: the column, bit or cell instance replaced by a star."""
+    n = short(net)
+    n = re.sub(r"^xcol\d+\.", "xcol*.", n)
+    n = re.sub(r"^xlata\d+\.", "xlata*.", n)
+    n = re.sub(r"^(r?bl[ab]n?|douta|lda|souta)\d+$", r"\1*", n)
+    n = re.sub(r"^xctrl\.[^.]*\.", "xctrl.*.", n)
+    return re.sub(r"^xld[ab]\d+\.", "xld*.", n)
+
+
+def event_energy(rises, charge):
+    """Energy (J) a read of a net that rises `rises` times, taking `charge` (C) from VDD each time."""
+    return rises * charge * VDD
+
+
+def source_energy(rises, charge, swing):
+    """Energy (J) a read that a bench source pays for a pin: its resistor's loss on both edges."""
+    return rises * 2 * SOURCE_R * (charge / swing) / SOURCE_RAMP * charge * swing
+
+
+class Ledger:
+    """Every net that moves on a read, with its charge a rise, its supply and its energy."""
+
+    def __init__(self, flat, charges_cache, extra_caps=(), drop_caps=lambda cap: False):
+        self.levels = Levels(flat)
+        rates = cell_activity(flat)
+        moving = {}
+        for n in flat.nets() - set(RAILS):
+            ev = events(n) or ([(rates[n], 0.0, VDD)] if n in rates else [])
+            if ev:
+                moving[n] = ev
+        unmatched = [p for p, _ in TRANSITIONS if not any(fnmatch.fnmatchcase(short(n), p) for n in moving)]
+        if unmatched:
+            raise ValueError(f"no net in the netlist for {', '.join(unmatched)}")
+        self.moving = moving
+        self.static = static_levels(flat, moving, self.levels.storage)
+        kept = [c for c in flat.caps if not drop_caps(c)] + list(extra_caps)
+        self.caps, self.pair_caps = net_capacitors(kept, moving)
+        on_net = {}
+        for dev in flat.devices:
+            for t in "dgs":
+                if dev[2][t] in moving:
+                    on_net.setdefault(dev[2][t], []).append(dev)
+        keys, uses = set(), {}
+        for n, evs in moving.items():
+            for k, (_, lo, hi) in enumerate(evs):
+                for dev in {id(d): d for d in on_net.get(n, [])}.values():
+                    key = config_key(dev, *states(dev, n, lo, hi, self.levels, self.static, moving))
+                    keys.add(key)
+                    uses.setdefault((n, k), []).append((key, [t for t in "dgs" if dev[2][t] == n]))
+        log(f"  {len(moving)} nets move on a read; {len(keys)} device states")
+        q = device_charges(sorted(keys), charges_cache)
+        payer = payers(flat)
+        self.nets = {}
+        for n, evs in moving.items():
+            detail = []
+            for k, (rises, lo, hi) in enumerate(evs):
+                charge = sum(q[key][t] for key, ts in uses.get((n, k), []) for t in ts)
+                detail.append((rises, lo, hi, charge + self.caps.get(n, 0.0) * (hi - lo)))
+            supply = payer(n)
+            if supply == "source":
+                energy = sum(source_energy(r, qn, hi - lo) for r, lo, hi, qn in detail)
+            else:
+                energy = sum(event_energy(r, qn) for r, _, _, qn in detail)
+            self.nets[n] = dict(supply=supply, block=SHARES[supply], events=detail, energy=energy,
+                                in_tail=match(IN_TAIL, n) is not None)
+
+    def rows(self):
+        """(name, block, count, C fF, swing V, rises a read, energy pJ, added) for each group."""
+        groups = {}
+        for n, d in self.nets.items():
+            groups.setdefault((group_name(n), d["block"]), []).append(d)
+        rows = []
+        for (name, block), ds in groups.items():
+            rises = sum(r for r, *_ in ds[0]["events"])
+            swing = sum(r * (hi - lo) for r, lo, hi, _ in ds[0]["events"]) / rises
+            charge = sum(r * qn for d in ds for r, _, _, qn in d["events"]) / len(ds)
+            rows.append((name, block, len(ds), charge / (rises * swing) * 1e15, swing, rises,
+                         sum(d["energy"] for d in ds) * 1e12, not ds[0]["in_tail"]))
+        pairs = [n for n in self.pair_caps if n in self.nets]
+        if pairs:
+            c = sum(self.pair_caps[n] for n in pairs) / len(pairs) * 1e15
+            rows.append(("pair coupling, restored together", "bitlines", len(pairs),
+                         c, None, None, 0.0, True))
+        return rows
+
+
+# ---- currents that flow whatever the nets do ----
+
+def subckt_text(path, name):
+    with open(os.path.join(ROOT, path)) as f:
+        text = f.read()
+    m = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", text, re.S | re.M | re.I)
+    if not m:
+        raise ValueError(f"no subcircuit {name} in {path}")
+    return m.group(0)
+
+
+def device_named(subckts, cell, gate, beside):
+    """The device of a subcircuit with its gate on one net and its drain or source on another."""
+    for e in subckts[cell][1]:
+        if e[0] == "x" and e[3].startswith("sky130_fd_pr__"):
+            if e[2][1] == gate and beside in (e[2][0], e[2][2]):
+                return e[1], e[3]
+    raise ValueError(f"{cell}: no device with its gate on {gate} beside {beside}")
+
+
+def static_currents(subckts):
+    """Operating points on the kit at tt (A): the bias's own current; a tail's current and gm with
+    SAE high and the inputs at the read's levels; a common-source keeper's current; each block's
+    supply current between reads."""
+    tail, tail_model = device_named(subckts, "col_periph", "vbna", "xsa_t")
+    keeper, keeper_model = device_named(subckts, "col_periph", "vbna", "xsa_s")
+    hi, lo = READ_INPUTS
+    zeros = lambda n: " ".join(["0"] * n)  # noqa: E731
+    ctrl_pins = ("h 0 h 0 " + zeros(20) + " sa wa " + " ".join(f"aq{i}" for i in range(20)) + " ra 0 0 0 "
+                 + zeros(20) + " sb wb " + " ".join(f"bq{i}" for i in range(20)) + " rb")
+    body = [subckt_text("cells/sa_bias.spice", "sa_bias_open"), subckt_text("cells/sa_bias.spice", "sa_bias"),
+            subckt_text("build/extracted/col_periph.spice", "col_periph"),
+            subckt_text("cells/timing.spice", "timing"),
+            subckt_text("cells/row_decoder.spice", "row_decoder"),
+            subckt_text("cells/dout_latch.spice", "dout_latch"),
+            open(os.path.join(ROOT, "build/ctrl/jiaport_ctrl.spice")).read(),
+            "VBIAS vb 0 {vdd}", "XB vbn vb 0 sa_bias", "VAR vddar 0 {vdd}", "VH h 0 {vdd}",
+            f"VHI rhi 0 {hi}", f"VLO rlo 0 {lo}", f"VID idle 0 {IDLE_LINE}",
+            # a column sensing (SAE high, PRE low, the lines apart) and one between reads
+            "VC1 vc1 0 {vdd}",
+            "XC1 rhi rlo idle idle 0 h h 0 h 0 vbn vbn 0 0 0 0 oa1 ob1 vc1 vddar 0 col_periph",
+            "VC2 vc2 0 {vdd}",
+            "XC2 idle idle idle idle h 0 h 0 0 0 vbn vbn 0 0 0 0 oa2 ob2 vc2 vddar 0 col_periph",
+            "VT vt 0 {vdd}", "XT 0 h 0 0 pre pren wlen rwl kl h sae le wden vt 0 timing",
+            "VD vd 0 {vdd}", "XD 0 0 0 0 0 0 " + " ".join(f"w{i}" for i in range(16)) + " vd 0 row_decoder",
+            "VL vl 0 {vdd}", "XL 0 0 h q vl 0 dout_latch",
+            "VK vk 0 {vdd}", f"XK {ctrl_pins} vk 0 jiaport_ctrl"]
+    probe = lambda inst, dev, model, q: f"@m.{inst}.{dev}.m{model}[{q}]"  # noqa: E731
+    lets = {"itail": probe("xc1", tail, tail_model, "id"), "gm": probe("xc1", tail, tail_model, "gm"),
+            "ikeep": probe("xc2", keeper, keeper_model, "id"), "ibias": "-i(VBIAS)", "icol": "-i(VC2)",
+            "itim": "-i(VT)", "idec": "-i(VD)", "ilat": "-i(VL)", "ictrl": "-i(VK)"}
+    body += [".control", "op"] + [f"let {k} = {v}" for k, v in lets.items()]
+    body += [f'echo "{k} = $&{k}"' for k in lets] + ['echo "statics done"', ".endc"]
+    out = printed(ngspice("\n".join(body), "statics"))
+    missing = [k for k in lets if k not in out]
+    if missing:
+        sys.exit(f"energy_ledger: the operating point printed no {', '.join(missing)}")
+    return out
+
+
+# ---- crowbar ----
+
+def crowbar_stages(flat, ledger):
+    """[(output net, input net, devices, load F, rise s, fall s)] for every stage in CROWBAR: the
+    devices whose channel reaches the output through stack nodes (nets that drive no gate)."""
+    by_chan, gates = {}, set()
+    for dev in flat.devices:
+        gates.add(dev[2]["g"])
+        for t in "ds":
+            by_chan.setdefault(dev[2][t], []).append(dev)
+    stages = []
+    for out_pattern, in_pattern, rise, fall in CROWBAR:
+        outs = [n for n in ledger.nets if fnmatch.fnmatchcase(short(n), out_pattern)]
+        if not outs:
+            raise ValueError(f"crowbar: no moving net {out_pattern}")
+        for out in outs:
+            devices, frontier, seen = [], [out], {out}
+            while frontier:
+                n = frontier.pop()
+                for dev in by_chan.get(n, []):
+                    far = dev[2]["s"] if dev[2]["d"] == n else dev[2]["d"]
+                    if dev in devices or (far in gates and far not in RAILS and far != out):
+                        continue
+                    devices.append(dev)
+                    if far not in RAILS and far not in seen and ledger.levels.fixed(far) is None:
+                        seen.add(far)
+                        frontier.append(far)
+            inputs = {g for g in (d[2]["g"] for d in devices)
+                      if fnmatch.fnmatchcase(short(g), in_pattern) or short(g).endswith("." + in_pattern)}
+            if len(inputs) != 1:
+                raise ValueError(f"crowbar: no single input {in_pattern} in the stage of {out}")
+            _, lo, hi, charge = ledger.nets[out]["events"][0]
+            stages.append((out, inputs.pop(), devices, charge / (hi - lo), rise * 1e-12, fall * 1e-12))
+    return stages
+
+
+def crowbar_charges(stages, ledger):
+    """Crowbar charge (C) of each stage over one rise and one fall of its input, alone on the kit
+    and loaded with its output's capacitance: the integral of the lesser of the channel currents
+    from the supply and into ground, which is what passes straight through."""
+    lines, probes, sources = [], {}, set()
+    t_rise, t_fall, t_end = 1e-9, 8e-9, 16e-9
+    for k, (out, inp, devices, load, rise, fall) in enumerate(stages):
+        def node(n):
+            if n == inp:
+                return f"in{k}"
+            if n in RAILS:
+                return "0" if RAILS[n] == 0.0 else "sup"
+            v = ledger.levels.fixed(n)
+            if v is None and ledger.static.get(n) is not None:
+                v = ledger.static[n] * VDD
+            if v is not None and n != out:
+                sources.add(node_name(v))
+                return node_name(v)
+            return f"k{k}_{re.sub(r'[^a-z0-9_]', '_', n)}"
+        up, down = [], []
+        for j, (_, model, nets, params) in enumerate(devices):
+            par = " ".join(f"{p}={params[p]:g}" for p in GEOMETRY if params.get(p))
+            d, g, s = node(nets["d"]), node(nets["g"]), node(nets["s"])
+            lines.append(f"XC{k}d{j} {d} {g} {s} {'0' if polarity(model) == 'n' else 'sup'} {model} {par}")
+            current = f"abs(@m.xc{k}d{j}.m{model}[id])"
+            if "sup" in (d, s):
+                up.append(current)
+            if "0" in (d, s):
+                down.append(current)
+        if not up or not down:
+            raise ValueError(f"crowbar: the stage of {out} does not reach both rails")
+        probes[k] = (up, down)
+        r, f = rise / 0.8, fall / 0.8
+        lines += [f"VI{k} in{k} 0 PWL(0 0 {t_rise:.4g} 0 {t_rise + r:.4g} {VDD} {t_fall:.4g} {VDD} "
+                  f"{t_fall + f:.4g} 0)", f"CL{k} {node(out)} 0 {load:.4g}"]
+    lines.append(f"VSUP sup 0 {VDD}")
+    lines += [f"V{n} {n} 0 {(-1 if n[0] == 'm' else 1) * int(n[1:]) * 1e-4:.4f}"
+              for n in sorted(sources - {"0"})]
+    saved = [p[4:-1] for up, down in probes.values() for p in up + down]
+    lines += [f".tran 2p {t_end:.4g}", ".control", "save " + " ".join(saved), "run"]
+    for k, (up, down) in probes.items():
+        lines += [f"let up{k} = " + " + ".join(up), f"let dn{k} = " + " + ".join(down),
+                  f"let th{k} = (up{k} + dn{k} - abs(up{k} - dn{k})) / 2",
+                  f"meas tran q{k} integ th{k} from=0 to={t_end:.4g}", f'echo "cb{k} = $&q{k}"']
+    out = ngspice("\n".join(lines + ['echo "crowbar done"', ".endc"]), "crowbar")
+    found = {int(m.group(1)): float(m.group(2)) for m in re.finditer(r"^cb(\d+) = (\S+)$", out, re.M)}
+    if sorted(found) != list(range(len(stages))):
+        sys.exit("energy_ledger: the crowbar run measured too few stages")
+    return [found[k] for k in range(len(stages))]
+
+
+# ---- rows and shares ----
+
+def item_rows(flat, statics, stages, crowbar, ledger):
+    """Rows of the currents and the crowbar: (name, block, count, None, None, rises, pJ, True)."""
+    period = PERIOD_NS * 1e-9
+    count = lambda cell, supply: flat.blocks.get((cell, supply), 0)  # noqa: E731
+    pj = lambda amps, seconds: amps * seconds * VDD * 1e12  # noqa: E731
+    i_high = statics["itail"] + statics["gm"] * VBN_LIFT
+    col_leak = max(0.0, statics["icol"] - 2 * statics["ikeep"])
+    rows = []
+    for supply in ("vdd_col", "vdd_tim"):
+        n, block = count("col_periph", supply), SHARES[supply]
+        rows += [(f"tail {i_high * 1e6:.1f} uA while SAE is high {SAE_HIGH_NS} ns", block, n, None, None, 1,
+                  n * pj(i_high, SAE_HIGH_NS * 1e-9), True),
+                 (f"keepers {statics['ikeep'] * 1e6:.2f} uA, 10 ns", block, 2 * n, None, None, None,
+                  2 * n * pj(statics["ikeep"], period), True),
+                 ("col_periph leakage", block, n, None, None, None, n * pj(col_leak, period), True)]
+    n = count("sa_bias", "vdd_bias")
+    rows.append((f"sa_bias {statics['ibias'] * 1e6:.2f} uA, 10 ns", "bias", n, None, None, None,
+                 n * pj(statics["ibias"], period), True))
+    for cell, supply, key in (("timing", "vdd_tim", "itim"), ("row_decoder", "vdd_dec", "idec"),
+                              ("dout_latch", "vdd_lat", "ilat"), ("jiaport_ctrl", "vdd_ctrl", "ictrl")):
+        n = count(cell, supply)
+        rows.append((f"{cell} leakage", SHARES[supply], n, None, None, None,
+                     n * pj(statics[key], period), True))
+    groups = {}
+    for (out, *_), q in zip(stages, crowbar):
+        d = ledger.nets[out]
+        key = (f"crowbar into {group_name(out)}", d["block"])
+        e, n = groups.get(key, (0.0, 0))
+        groups[key] = (e + event_energy(d["events"][0][0], q) * 1e12, n + 1)
+    rows += [(name, block, n, None, None, None, e, True) for (name, block), (e, n) in groups.items()]
+    return rows
+
+
+def read_measured(run_dir=None, text=None):
+    """The energy bench's shares (pJ) from a run folder's log, or from "sense=2.010,timing=...". """
+    keys = BLOCKS + ["total"]
+    got = {}
+    if text is not None:
+        for part in text.split(","):
+            if "=" not in part:
+                raise ValueError(f"measured share {part!r} is not NAME=pJ")
+            k, v = part.split("=", 1)
+            got[k.strip()] = number(v)
+    else:
+        logs = []
+        for folder, _, files in os.walk(run_dir or ""):
+            logs += [os.path.join(folder, f) for f in files if f == "run.log"]
+        logs = [p for p in logs if "e_read_pj" in open(p, errors="replace").read()]
+        if len(logs) != 1:
+            raise ValueError(f"{run_dir}: {len(logs)} energy bench logs (run.log with e_read_pj), not one")
+        with open(logs[0], errors="replace") as f:
+            body = f.read()
+        for k in keys:
+            name = "e_read_pj" if k == "total" else f"e_{k}_pj"
+            found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", body, re.M)
+            if len(found) != 1:
+                raise ValueError(f"{logs[0]}: {name} printed {len(found)} times")
+            got[k] = number(found[0])
+    missing = [k for k in BLOCKS if k not in got]
+    unknown = [k for k in got if k not in keys]
+    if missing or unknown:
+        raise ValueError(f"measured shares: missing {missing}, unknown {unknown}")
+    bad = [k for k, v in got.items() if not v > 0]
+    if bad:
+        raise ValueError(f"measured shares not above zero: {', '.join(bad)}")
+    got.setdefault("total", sum(got[k] for k in BLOCKS))
+    return got
+
+
+def block_sums(rows):
+    sums = {b: 0.0 for b in BLOCKS}
+    for r in rows:
+        if r[7]:
+            sums[r[1]] += r[6]
+    return sums
+
+
+# ---- the coming floorplan ----
+
+# Each port's periphery at its own end of the array: at most 10 fF of drawn wiring on a bitline,
+# the replica pair and the dummy bitline; PRE, PREN, SAE and WDEN one metal2 line across the 16
+# columns and the replica at the 3.6 um pitch; no net of the other port beside a port's nets.
+FLOOR_LINE_FF = 10.0
+FLOOR_ROW_UM = 17 * 3.6
+FLOOR_BITLINES = ["bla[0-9]*", "blan[0-9]*", "rbla", "rblan"]
+FLOOR_ROWS = ["prea", "prena", "saea", "wdena"]
+
+
+def wire_ff_per_um(layer="m2", width=0.14, space=0.14):
+    """A minimum line between two neighbours at minimum spacing (fF/um), from the kit's Magic
+    technology file, extract section: area and fringe to substrate, sidewall to each neighbour."""
+    with open(MAGIC_TECH) as f:
+        text = f.read()
+
+    def value(key):
+        m = re.search(rf"^\s*{key}\s+all{layer}\s+metal\d\s+([-0-9.]+)(?:\s+([-0-9.]+))?", text, re.M)
+        if not m:
+            raise ValueError(f"no {key} for {layer} in {MAGIC_TECH}")
+        return float(m.group(1)), float(m.group(2) or 0.0)
+    area, fringe = value("defaultareacap")[0], value("defaultperimeter")[0]
+    side, offset = value("defaultsidewall")
+    return (area * width + 2 * fringe + 2 * side / (space + offset)) * 1e-3
+
+
+def port_of(net):
+    """'a' or 'b' for a net of one port in the column periphery, else None."""
+    n = short(net)
+    leaf = n.rsplit(".", 1)[-1]
+    if re.match(r"x[sw][ab]_", leaf):
+        return leaf[2]
+    m = re.fullmatch(r"(?:r?bl|pren?|sae|vbn|wden|din|sout|rout)([ab])(?:n|_q)?\d*", n)
+    return m.group(1) if m else None
+
+
+def floorplan(flat):
+    """The capacitors of the drawn block that the floorplan replaces, its named loads, and notes."""
+    sys.path.insert(0, os.path.join(ROOT, "scripts"))
+    import gen_array
+    per_um = wire_ff_per_um()
+    on_line = lambda n: any(fnmatch.fnmatchcase(short(n), p) for p in FLOOR_BITLINES)  # noqa: E731
+    on_row = lambda n: short(n) in FLOOR_ROWS  # noqa: E731
+    dummy = [c for c in flat.caps if c[0].endswith(".cdbla_eq")]
+    if len(dummy) != 1:
+        raise ValueError("floorplan: no single capacitor cdbla_eq on the dummy bitline")
+
+    def drop(cap):
+        path, a, b, _ = cap
+        if cap in dummy:
+            return True
+        if ".xcol" not in path:
+            return False
+        if any(on_line(n) or on_row(n) for n in (a, b)):
+            return True
+        return None not in (port_of(a), port_of(b)) and port_of(a) != port_of(b)
+    lines = sorted({n for c in flat.caps for n in c[1:3] if on_line(n)})
+    extra = [("floor.line." + n, n, "0", FLOOR_LINE_FF * 1e-15) for n in lines]
+    extra += [("floor.row." + n, "xdut." + n, "0", FLOOR_ROW_UM * per_um * 1e-15) for n in FLOOR_ROWS]
+    _, a, b, farads = dummy[0]
+    wire = gen_array.C_DBL_WIRE_FF["a"]
+    extra.append(("floor.dummy", a, b, farads - (wire - FLOOR_LINE_FF) * 1e-15))
+    notes = [f"{FLOOR_LINE_FF:g} fF of drawn wiring on each of port A's bitlines, the replica pair and "
+             f"the dummy bitline (today the extraction's, and {wire:g} fF on the dummy)",
+             f"PRE, PREN, SAE and WDEN each one metal2 line of {FLOOR_ROW_UM:.1f} um, "
+             f"{per_um * 1e3:.0f} aF/um ({FLOOR_ROW_UM * per_um:.1f} fF; sky130A.tech, minimum width "
+             "and spacing, a neighbour each side)",
+             "no capacitor between a net of port A and one of port B in the column periphery"]
+    return drop, extra, notes
+
+
+# ---- report ----
+
+def report(rows, measured=None, title=""):
+    log(title)
+    log(f"{'net or current':44s} {'block':9s} {'n':>3s} {'C fF':>7s} {'swing V':>7s} {'rises':>5s} "
+        f"{'pJ':>9s}")
+    for block in BLOCKS:
+        mine = sorted((r for r in rows if r[1] == block), key=lambda r: (-r[6], r[0]))
+        for name, _, n, c, v, rises, e, added in mine:
+            cells = f"{'' if c is None else f'{c:.1f}':>7s} {'' if v is None else f'{v:.3f}':>7s} "
+            cells += f"{'' if rises is None else f'{rises:.2f}':>5s}"
+            log(f"{name[:44]:44s} {block:9s} {n:3d} {cells} {f'{e:.4f}' if added else f'({e:.4f})':>9s}")
+    log("(in parentheses: charge that passes through the tail, not added again)")
+    sums = block_sums(rows)
+    total = sum(sums.values())
+    log(f"{'block':10s} {'ledger pJ':>10s}" + (f" {'measured pJ':>12s} {'ratio':>6s}" if measured else ""))
+    for b in BLOCKS + ["total"]:
+        e = total if b == "total" else sums[b]
+        log(f"{b:10s} {e:10.3f}" + (f" {measured[b]:12.3f} {e / measured[b]:6.3f}" if measured else ""))
+    return sums, total
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Energy ledger of a read on port A at tt, net by net.")
+    given = ap.add_mutually_exclusive_group()
+    given.add_argument("--run", help="an energy bench run folder (signoff sim ... energy --out FOLDER)")
+    given.add_argument("--measured", help="the bench's shares in pJ: sense=2.010,timing=2.465,...")
+    ap.add_argument("--floorplan", action="store_true",
+                    help="each port's periphery at its own end of the array")
+    ap.add_argument("--cache", default=os.path.join(ROOT, "build", "ledger", "charges.json"),
+                    help="the devices' charges from earlier runs")
+    a = ap.parse_args(argv)
+    try:
+        measured = read_measured(a.run, a.measured) if (a.run or a.measured) else None
+        log("energy_ledger: reading the netlists")
+        subckts, top = read_files(NETLISTS)
+        flat = Flat(subckts, top)
+        drop, extra, notes = floorplan(flat) if a.floorplan else (lambda cap: False, [], [])
+        log("energy_ledger: the moving nets' charges")
+        ledger = Ledger(flat, a.cache, extra, drop)
+        log("energy_ledger: currents at the operating point")
+        statics = static_currents(subckts)
+        log("energy_ledger: crowbar of the slow stages")
+        stages = crowbar_stages(flat, ledger)
+        crowbar = crowbar_charges(stages, ledger)
+    except (OSError, ValueError) as e:
+        log(f"energy_ledger: {e}")
+        return 2
+    rows = ledger.rows() + item_rows(flat, statics, stages, crowbar, ledger)
+    title = "one read of port A at tt, 1.8 V, 25 C, on today's netlist"
+    if a.floorplan:
+        title = title.replace("on today's netlist", "with the coming floorplan's loads:\n  " + "\n  ".join(notes))
+    sums, total = report(rows, measured, title)
+    if measured and not a.floorplan:
+        off = [b for b in BLOCKS if abs(sums[b] / measured[b] - 1) > 0.15]
+        if off:
+            log("energy_ledger: blocks more than 15% off their measured share: " + ", ".join(off))
+        if abs(total / measured["total"] - 1) > 0.15:
+            log(f"energy_ledger: FAIL, {total:.3f} pJ in all against {measured['total']:.3f} pJ measured")
+            return 1
+        log(f"energy_ledger: the sum is within 15% of the measured total ({total / measured['total']:.3f})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

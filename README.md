@@ -403,6 +403,8 @@ and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the k
   benches, planted faults), `col_periph.toml` (the drawn column periphery alone, with its row and
   its planted layout fault) and `pending` (every open item).
 - `tests/faults/`: planted faults, each a patch applied to a copy by signoff.
+- `scripts/energy_ledger.py`: the energy of a read on port A net by net, beside the energy bench's
+  shares (`make ledger RUN=FOLDER`, doc/energy_ledger.md), tested by `tests/test_energy_ledger.py`.
 - `doc/design_review.rst`: the review table (R1 to R10, the second reading's S1 to S4, and D1 to D8
   from the review of the first landing); `doc/crossings.md`: each block's shortest bench at the
   crossings of the specification's ranges (`make crossings`, outside CI, with
