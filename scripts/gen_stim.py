@@ -13,6 +13,8 @@ hand-written):
                               each DOUT loaded by a sky130_fd_sc_hd__inv_1 input and 10 fF
   BENCH.stim.spice            sources and `.param t_end`
   BENCH.ic.spice              .ic of the cells' storage nodes where the bench needs known data
+                              (standby: with .nodeset of the sense bias, for the operating point
+                              that it starts from)
   BENCH.expect                the bench's expected events, read by its post script
   read.seq                    the read bench's sequence for the model's testbench
                               (benches/model_tb.sv): cell words, reset, each port's edges
@@ -23,7 +25,8 @@ func_corners (512 read bits: checkerboard and inverse, then 20 ns more of idle),
 opposite bits, each with the other cells of its column opposite, set by .ic), leakage (the array
 alone, a checkerboard set by .ic), energy (every row written, then port A reads words whose 16
 bits all toggle), model_char (the model's block runs on jiaport_crit: both ports read, write
-and read again on one edge). Whole-macro benches write every row before they measure rather than set 512 storage
+and read again on one edge), standby (the whole macro idle after the reset release, clocks
+stopped, a checkerboard). Whole-macro benches write every row before they measure rather than set 512 storage
 nodes by .ic, whose operating point took about 6 minutes against 45 s without it.
 """
 import sys
@@ -143,29 +146,30 @@ BIAS_OP = {
 VTH = "sw_vth0_sky130_fd_pr__nfet_01v8"
 
 
-def bias_ic(supplies):
-    """.ic of both ports' bias nodes at the corner's settled values, and of the supply nodes."""
-    out = [".ic " + " ".join(f"v({n})={{vdd}}" for n in supplies)]
+def bias_ic(supplies, card=".ic"):
+    """.ic (or .nodeset) of both ports' bias nodes at the corner's settled values, and of the
+    supply nodes if any are named."""
+    out = [f"{card} " + " ".join(f"v({n})={{vdd}}" for n in supplies)] if supplies else []
     for i, node in enumerate(BIAS_NODES):
         v = {c: BIAS_OP[c][i] for c in BIAS_OP}
         expr = (f"{{vdd > 1.9 ? {v['ff']} : vdd > 1.7 ? {v['tt']} : {VTH} < -0.01 ? {v['sf']} : "
                 f"{VTH} > 0.02 ? {v['fs']} : {v['ss']}}}")
         for p in "ab":
             net = f"xdut.vbn{p}" if node == "vbn" else f"xdut.xbias{p}.{node}"
-            out.append(f".ic v({net})={expr}")
+            out.append(f"{card} v({net})={expr}")
     return "\n".join(out) + "\n"
 IDLE = 20e-9        # func_corners: idle added after its last cycle
 IDLE_WINDOW = 10e-9
 
 
-def ic_lines(states, cols=range(NCOL), array="xdut.xarr"):
-    """.ic of q and qb for {(row, col): bit}, in the array instance `array`."""
+def ic_lines(states, cols=range(NCOL), array="xdut.xarr", card=".ic"):
+    """.ic (or .nodeset) of q and qb for {(row, col): bit}, in the array instance `array`."""
     out = []
     for (r, c), b in sorted(states.items()):
         if c not in cols:
             continue
         cell = f"{array}.x_r{r}_c{c}"
-        out.append(f".ic v({cell}.q)={'{vdd}' if b else '0'} v({cell}.qb)={'0' if b else '{vdd}'}")
+        out.append(f"{card} v({cell}.q)={'{vdd}' if b else '0'} v({cell}.qb)={'0' if b else '{vdd}'}")
     return "\n".join(out) + "\n"
 
 
@@ -400,6 +404,25 @@ def leakage_bench():
     return None, ic_lines(states, array="xarr"), None, None
 
 
+# standby: RST_N released at 2 ns, each port's two release edges with EN low, then the clocks
+# stop; the supply currents are averaged from 30 to 50 ns
+STANDBY_RST = 2e-9
+STANDBY_EDGES = (5e-9, 15e-9)
+STANDBY_WINDOW = (30e-9, 50e-9)
+
+
+def standby_bench():
+    """The whole macro idles with its clocks stopped after the reset release. It starts from the
+    macro's own operating point, bitlines at their idle level (benches/standby.sp): the cells'
+    checkerboard is set by .ic, and both biases' settled levels are .nodeset."""
+    a, b = idle_ports(STANDBY_EDGES, STANDBY_EDGES)
+    states = {(r, c): (checker(r) >> c) & 1 for r in range(NROW) for c in range(NCOL)}
+    ic = ic_lines(states) + bias_ic((), card=".nodeset")
+    t0, t1 = STANDBY_WINDOW
+    expect = ["# window_from_s window_to_s", f"window {t0:.5e} {t1:.5e}"]
+    return stim([a, b], [(0, 0), (STANDBY_RST, 1)], t1), ic, expect, None
+
+
 def energy_bench():
     """Both ports write every row (row 0 all ones, row 1 all zeros, the rest a checkerboard);
     then port A reads row 0 and row 1 in turn, so every DOUT bit toggles at every read. The
@@ -452,6 +475,7 @@ def main(argv):
             f.write(dut(name))
     benches = {"func_tt": lambda: func("func_tt"), "func_corners": lambda: func("func_corners"),
                "read": read_bench, "write": write_bench, "leakage": leakage_bench,
+               "standby": standby_bench,
                "energy": energy_bench, "model_char": model_char_bench}
     with open(f"{out}/bias.ic.spice", "w") as f:
         f.write("* sense bias settled, supplies on: " + note[2:] + bias_ic(("vdd", "vddar")))
@@ -464,8 +488,9 @@ def main(argv):
             with open(f"{out}/{bench}.stim.spice", "w") as f:
                 f.write(f"* {bench} stimuli: " + note[2:] + st)
         if ic is not None:
+            what = "cell states and sense bias guesses" if ".nodeset" in ic else "initial cell states"
             with open(f"{out}/{bench}.ic.spice", "w") as f:
-                f.write(f"* {bench} initial cell states: " + note[2:] + ic)
+                f.write(f"* {bench} {what}: " + note[2:] + ic)
         if ex is not None:
             with open(f"{out}/{bench}.expect", "w") as f:
                 f.write(f"# {bench} expected events: generated by scripts/gen_stim.py; not hand-written.\n")

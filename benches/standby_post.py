@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Figures of the standby bench, from SIGNOFF_DIR/standby.txt, the window in EXPECT and the cells'
+states in NODESET_FILE.
+
+Usage: standby_post.py EXPECT NODESET_FILE
+
+Prints i_standby_ua (VDD and VDDAR), i_standby_vdd_ua and i_standby_vddar_ua, each averaged over
+the window, once these hold: RST_N stands high and both clocks low through the window; the sampled
+cells hold the data that NODESET_FILE gives them; each supply current over the window's second
+half is within 1% (or 1 pA) of its first half; no saved bitline moves by more than 1 mV.
+"""
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import measure as m  # noqa: E402
+
+DRIFT_FRACTION = 0.01
+DRIFT_FLOOR_A = 1e-12
+BITLINE_DRIFT_V = 1e-3
+BITLINES = ("v(xdut.bla0)", "v(xdut.blan0)", "v(xdut.blb15)", "v(xdut.blbn15)", "v(xdut.rbla)",
+            "v(xdut.rblan)", "v(xdut.dbla)", "v(xdut.dblb)")
+SUPPLIES = (("vdd", "i(vdd)"), ("vddar", "i(vddar)"))
+
+
+def window(path):
+    """(t_from, t_to) of the `window` line of the expect file."""
+    try:
+        with open(path) as f:
+            rows = [line.split() for line in f if line.startswith("window")]
+    except OSError as e:
+        raise m.MeasureError(f"cannot read {path}: {e}") from e
+    if len(rows) != 1 or len(rows[0]) != 3:
+        raise m.MeasureError(f"{path} holds no single window line")
+    try:
+        t0, t1 = float(rows[0][1]), float(rows[0][2])
+    except ValueError as e:
+        raise m.MeasureError(f"{path}: unparsed window: {e}") from e
+    if not 0 <= t0 < t1:
+        raise m.MeasureError(f"{path}: empty window {t0} to {t1}")
+    return t0, t1
+
+
+def stored_bits(path):
+    """{cell: bit} from the .nodeset (or .ic) lines of q."""
+    bits = {}
+    try:
+        with open(path) as f:
+            for line in f:
+                for cell, value in re.findall(r"v\((\S+)\.q\)=(\S+)", line):
+                    bits[cell] = 0 if value == "0" else 1
+    except OSError as e:
+        raise m.MeasureError(f"cannot read {path}: {e}") from e
+    if not bits:
+        raise m.MeasureError(f"{path} sets no cell")
+    return bits
+
+
+def figures(waves, t0, t1, bits, vdd):
+    """{name: value} of the standby figures, after the checks."""
+    t = m.wave(waves, "time")
+    tm = (t0 + t1) / 2
+    inside = (t >= t0) & (t <= t1)
+    if t[0] > t0 or t[-1] < t1:
+        raise m.MeasureError(f"the run ends before the window {t0:.4g} to {t1:.4g} s")
+
+    # check the controls: reset released, clocks stopped
+    if np.any(m.wave(waves, "v(rst_n)")[inside] < 0.9 * vdd):
+        raise m.MeasureError("RST_N is not high through the window")
+    for clk in ("v(clka)", "v(clkb)"):
+        if np.any(m.wave(waves, clk)[inside] > 0.1 * vdd):
+            raise m.MeasureError(f"{clk} is not stopped low through the window")
+
+    # check the sampled cells
+    sampled = [c for c in bits if f"v({c}.q)" in waves]
+    if not sampled:
+        raise m.MeasureError("no cell of the operating-point guesses was saved")
+    for cell in sampled:
+        q = m.value_at(t, m.wave(waves, f"v({cell}.q)"), t1)
+        qb = m.value_at(t, m.wave(waves, f"v({cell}.qb)"), t1)
+        hi, lo = (q, qb) if bits[cell] else (qb, q)
+        if hi < 0.9 * vdd or lo > 0.1 * vdd:
+            raise m.MeasureError(f"{cell} lost its {bits[cell]} (q {q:.3f} V, qb {qb:.3f} V)")
+    print(f"cells checked: {len(sampled)}, each holds its bit")
+
+    # check that each supply current and the bitlines are flat
+    out = {}
+    for name, probe in SUPPLIES:
+        current = -m.wave(waves, probe)
+        first = m.average(t, current, t0, tm)
+        second = m.average(t, current, tm, t1)
+        print(f"i_{name}_first_half_ua = {first * 1e6:.6g}")
+        print(f"i_{name}_second_half_ua = {second * 1e6:.6g}")
+        if abs(second - first) > max(DRIFT_FRACTION * abs(first), DRIFT_FLOOR_A):
+            raise m.MeasureError(f"{name} current drifts {(second - first) * 1e6:.3g} uA in the "
+                                 "window: not settled")
+        out[name] = m.average(t, current, t0, t1)
+    moved = 0.0
+    for name in BITLINES:
+        v = m.wave(waves, name)
+        moved = max(moved, abs(m.value_at(t, v, t1) - m.value_at(t, v, t0)))
+        print(f"{name}: {m.value_at(t, v, t1):.4f} V")
+    print(f"bitline_drift_mv = {moved * 1e3:.4g}")
+    if moved > BITLINE_DRIFT_V:
+        raise m.MeasureError(f"a bitline moves {moved * 1e3:.3g} mV in the window: not at its idle level")
+    for vbn in ("v(xdut.vbna)", "v(xdut.vbnb)"):
+        print(f"{vbn}: {m.value_at(t, m.wave(waves, vbn), t1):.4f} V")
+    return {"i_standby_ua": (out["vdd"] + out["vddar"]) * 1e6, "i_standby_vdd_ua": out["vdd"] * 1e6,
+            "i_standby_vddar_ua": out["vddar"] * 1e6}
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit(__doc__)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    t0, t1 = window(argv[1])
+    bits = stored_bits(argv[2])
+    waves = m.load_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "standby.txt"))
+    for name, value in figures(waves, t0, t1, bits, vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except m.MeasureError as e:
+        sys.exit(f"standby_post: {e}")

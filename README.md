@@ -66,6 +66,7 @@ of the sections further down.
 | write_time, ns (at most 2) | 0.50 | 1.35 | 0.36 | 0.63 | 0.65 | extracted periphery |
 | standby_leakage, i_array, uA (at most 5) | 0.0053 | 0.0037 | 0.183 | 0.0103 | 0.0037 | schematic (array, precharge, wordline drivers) |
 | whole-macro standby current i_macro, uA (func_corners, printed) | 21.4 | 19.3 | 63.2 | 20.6 | 22.0 | extracted periphery |
+| whole-macro settled standby current i_standby, uA (standby, printed) | 16.82 | 15.22 | 56.08 | 15.01 | 17.95 | extracted periphery |
 | sa_offset_sigma, mV (at most 8; stretch 5), 40 samples at tt | 5.39 | | | | | schematic |
 | sa_common_mode, mV (at least 0) | 268 | 62.7 | 7.9 | 82.7 | 29.1 | schematic |
 | read_energy, pJ (at most 4), tt only | 6.77 (unmet, pending) | | | | | extracted periphery |
@@ -165,7 +166,7 @@ run on across all sixteen columns); signoff takes them as joined. One substrate 
 ties every p-tap.
 
 `signoff/col_periph.toml` (kind analog) checks the cell alone: Magic's full rules and the kit's
-KLayout deck, netgen LVS against the four SPICE files, capacitance extraction, and one row
+KLayout deck, netgen LVS against the four SPICE files, capacitance extraction, and two rows
 simulated on the extracted netlist at the five corners of `signoff/jiaport.limits.toml`. The bench
 `benches/col_periph_sense.sp` gives port A a 120 mV split (each bitline at the column's own
 precharge level from an operating point, driven through 1 kOhm with 100 ps edges, and loaded with
@@ -191,6 +192,46 @@ port B's output crosses port A's zone with 15 fF, which is why port B is slower.
 puts 32 to 35 fF of wiring on each of port A's bitlines (which run its whole height) and 17 to 19
 fF on port B's (doc/failures.md says why a shorter arrangement did not fit). The planted fault (`tests/faults/col_periph_blan_on_bla.patch`, port A's BLAN
 drops on BLA's track) makes the lvs item fail. Open points are in `signoff/pending`.
+
+The second row, sae_to_out_floating (at most 1.2 ns), puts port A on the macro's bitlines with
+`benches/col_periph_float.sp` (bench `sense_float`). Each line carries the same metal and 15 access
+drains, and a real `bitcell` holding 1 is the sixteenth cell. The read bench's slowest reads come
+one cycle after their own port's opposing write, so the bench first writes 0 on port A with no
+wordline up. The block's own precharge and equalizer then bring the lines to their level (1.24 V
+at tt, as in the read bench), PRE falls and the cell's wordline rises. SAE rises when the split
+reaches that of the read bench's slowest read at the corner, the wordline falls as it rises, and
+both lines then float for the slowest read's SAE high time. The time to that split comes from a
+first run. A second run moves SAE on by the split lost, because the kill stops the cell during its
+100 ps edge (35 mV at tt, where the cell splits the lines at 1.5 mV/ps). The bench prints
+`sae_to_out_float_ns` and the higher input's least level while SAE is high (`high_min_float_v`).
+
+| Figure (limit) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| sae_to_out_floating, port A, extracted, ns (at most 1.2) | 1.337 (unmet) | 1.837 (unmet) | 1.006 | 1.471 (unmet) | 1.576 (unmet) |
+| read bench, slowest sense output (port B, column 15), ns | 1.271 | 1.861 | 0.933 | 1.418 | 1.627 |
+| floating bench against the read bench | +5.2% | -1.3% | +7.8% | +3.7% | -3.1% |
+| higher input's least level while SAE is high, floating bench, V | 0.927 | 0.706 | 1.238 | 0.859 | 0.703 |
+| the same in that read, V | 0.918 | 0.703 | 1.163 | 0.835 | 0.692 |
+| split at SAE taken from that read, mV | 268.2 | 289.9 | 227.7 | 248.2 | 237.9 |
+| SAE high time taken from that read, ns | 2.062 | 3.002 | 1.565 | 2.390 | 2.619 |
+
+The floating figures are from `signoff sim signoff/col_periph.toml sense_float --corner C` on
+commit 192cfb7 with this bench added (about 27 s of CPU a corner). The read bench's figures are
+from `signoff sim signoff/jiaport.toml read --corner C` on commit 192cfb7, whose sae_to_out_ns
+equals run CI-e686cf9's at every corner. The slowest read is b@102.0ns_row15 at tt and ss and
+b@70.5ns_row15 at ff, sf and fs. The row misses 1.2 ns at four corners, and stands in
+`signoff/pending` while the amplifier is redesigned.
+
+The floating bench and the read bench agree within 8% at every corner. The floating bench reads
+port A under the conditions of port B's slowest read, and two differences between it and the macro
+partly cancel. Port B's output, which crosses port A's zone, makes port B slower by 0.13 to 0.27 ns
+in the held case. In the macro sixteen more tails switch on with the amplifier, and their drains
+lift VBN by about 5 mV at tt through the tails' gate-drain capacitance. With sixteen schematic
+sense amplifiers added on VBN in a plain ngspice copy of the deck at tt, the floating read took
+1.252 ns instead of 1.337. Port A's own slowest read in the read bench (a@81.0ns_row14, after its
+own write, both ports reading that row) takes 1.119 ns at tt and 1.642 ns at ss, 16% and 11% under
+the floating bench. The VBN lift accounts for 0.085 ns of that at tt, and the rest is not
+explained.
 
 ## The model
 
@@ -379,7 +420,9 @@ and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the k
 - The macro benches start powered up: the supplies and the sense bias's nodes take the corner's
   settled values as initial conditions (`benches/gen/bias.ic.spice`, from `scripts/bias_sizing.py
   ic`; a deck sees only the supply and the kit's threshold shift, which pick the row), so no macro
-  bench spends the 2 us power-up wait; the read bench keeps its RST_N pulse case.
+  bench spends the 2 us power-up wait; the read bench keeps its RST_N pulse case. The standby
+  bench starts from the macro's operating point instead, with the cells set by .ic and the bias
+  by .nodeset, so that its bitlines stand at their idle level (doc/failures.md says why).
 - `jiaport_crit` (read and write benches) keeps every device of the macro except the cross-coupled
   inverters of the 14 non-critical columns' cells, which become `bitcell_load` (the four access
   devices on storage tied to the rails): every wordline and bitline keeps its real-device load.
@@ -437,10 +480,15 @@ once on 8 cores these are close to CPU time.
 | sa_icmr | precharge_eq, loaded bitline pair, three sense_amp, sa_bias | 0.5 to 0.6 min | 5 | 2.8 | default |
 | leakage | array, 34 precharge_eq, both row_decoders | 0.2 to 1.0 min | 5 | 2.5 | default |
 | sense (col_periph.toml) | extracted col_periph, sa_bias, dout_latch | 0.4 to 0.5 min | 5 | 2.3 | default |
+| standby (not in CI-0ef2b66) | jiaport, its operating point and 50 ns | 3.0 to 4.7 min | 5 | 19.1 | 10 |
+| sense_float (col_periph.toml, not in CI-0ef2b66) | extracted col_periph, sa_bias, dout_latch, one bitcell | 0.5 min | 5 | 2.3 | default |
 | logic | synthesis, the model's parameter runs at tt, two Icarus tests | 1.9 min | 1 | 1.9 | default |
 | sa_offset | sense_amp, sa_bias | under 0.1 min a sample | 40 samples at tt | 1.7 | default |
 | flow | the OpenROAD flow on ctrl | 1.2 min | 1 | 1.2 | default |
 | sa_startup, sa_loop, snm | sa_bias with 16 sense_amp; two bitcell_half | under 0.1 min | 5, 5, 25 | 0.7 | default |
+
+The standby and sense_float times are the user time of `signoff sim` runs made one at a time at
+each corner, after run CI-0ef2b66. The standby bench adds about 19 CPU-minutes to CI.
 
 The whole `bash .ci/run` took 43 minutes of wall time and 145 CPU-minutes (`time`: user). The
 planted faults took 8.7 minutes of wall time, most of it cell_access_long, which reruns

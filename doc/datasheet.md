@@ -149,7 +149,8 @@ itself is shown on the sense bias with its 16 amplifiers alone.
 ## Figures
 
 Every figure below comes from run CI-e686cf9, a `bash .ci/run` (which runs `make ci`) in a clean
-clone of commit e686cf9. The circuit has not changed since. The Netlist column says what the
+clone of commit e686cf9, except the floating-bitline row and the settled standby current, whose
+runs are named beside them. The circuit has not changed since. The Netlist column says what the
 bench simulates:
 
 - extracted periphery: the whole macro (`jiaport`, `jiaport_crit` or `jiaport_e`) or one column,
@@ -183,10 +184,17 @@ missed. Empty cells are corners at which a row does not run.
 | Write time with mismatch, one column, worst of 20 samples, ns | at most 2 | -0.48 | | 2.48 | | | 1.79 | extracted periphery (one column) | CI-e686cf9 |
 | Wrong reads at a 120 mV split with mismatch, 20 samples | 0 | met | | 0 | | | 0 | schematic (one column) | CI-e686cf9 |
 | SAE to port A's sense output, drawn column periphery alone, ns | at most 1.0 | -0.020 | 0.731 | 0.945 | 0.744 | 1.020 | 0.730 | extracted periphery (col_periph alone) | CI-e686cf9 |
+| SAE to port A's sense output on floating bitlines, drawn column periphery alone, ns | at most 1.2 | -0.637 | 1.337 | 1.837 | 1.006 | 1.471 | 1.576 | extracted periphery (col_periph alone) | signoff sim, 192cfb7 with the bench |
 
 The first eight rows and the two function rows are the specification's. The rows from the sense
-bias start-up on are the project's own, and the last row is judged in the column periphery's own
-configuration (`signoff/col_periph.toml`). The write time row is specified at ss and held at every
+bias start-up on are the project's own, and the last two rows are judged in the column periphery's
+own configuration (`signoff/col_periph.toml`). The last row's bench, sense_float, puts the drawn
+block on the macro's bitlines: a real cell reads a 1 one cycle after the port's opposing write,
+its wordline is killed as SAE rises, and both lines float while SAE is high, with the split at SAE
+and the SAE high time of the read bench's slowest read at each corner. Its figures are from
+`signoff sim signoff/col_periph.toml sense_float` at each corner, on commit 192cfb7 with the bench
+added, and agree with the read bench's slowest sense output within 8% at every corner (the README
+compares them). The write time row is specified at ss and held at every
 corner, and the leakage row is specified at ff and held at every corner.
 
 These figures are printed by the benches beside their rows and gate nothing:
@@ -194,17 +202,34 @@ These figures are printed by the benches beside their rows and gate nothing:
 | Figure | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
 | Supply current of the whole macro (VDD and VDDAR), 10 to 20 ns after its last access, uA | 21.4 | 19.3 | 63.2 | 20.6 | 22.0 | extracted periphery |
+| Settled standby current of the whole macro (VDD and VDDAR), clocks stopped, uA | 16.82 | 15.22 | 56.08 | 15.01 | 17.95 | extracted periphery |
+| its VDD part, uA | 16.82 | 15.21 | 55.90 | 14.99 | 17.94 | extracted periphery |
+| its VDDAR part, uA | 0.0053 | 0.0038 | 0.180 | 0.0137 | 0.0037 | extracted periphery |
 | SAE to the slowest sense output in the read bench, ns | 1.27 | 1.86 | 0.93 | 1.42 | 1.63 | extracted periphery |
 | SAE to port B's sense output, drawn column periphery alone, ns | 0.870 | 1.101 | 0.934 | 1.285 | 0.857 | extracted periphery (col_periph alone) |
 | Mean of the sense amplifier's offset over 40 samples, mV | 9.14 | | | | | schematic |
 
-The supply current is not the macro's settled standby current. In that window the bitlines are
-still charging to their idle level through the precharge devices, so its VDDAR part (3.4 to
-5.1 uA) is far above the array's settled leakage in the table above. The macro's settled standby
-current is not measured. The offset bench finds the input at which the amplifier's output
-inverter switches, so each offset includes the mirror's systematic part, and the mean of 9.14 mV
-is that part. The sigma row measures the spread about it, and every one of the 40 samples lies
-between 0.19 and 20.8 mV.
+The first supply current comes from the function bench at each corner (func_corners), 10 to
+20 ns after its last access, and is not the macro's settled standby current. In that window the
+bitlines are still charging to their idle level through the precharge devices, so its VDDAR part
+(3.4 to 5.1 uA) is far above the array's settled leakage in the table above.
+
+The settled standby current comes from the standby bench. The whole macro, with the extracted
+column periphery, starts from its own operating point with RST_N low, the cells holding a
+checkerboard and the sense biases at their settled levels, so the bitlines stand at their idle
+level (1.53 V at tt, 1.95 V at ff). RST_N is released, each port's clock gives its two release
+edges with EN low and stops, and the currents are averaged from 30 to 50 ns, once each is flat
+within 1% and no bitline moves by 1 mV. Nearly all of it is on VDD: at tt the two sense biases
+(2.9 uA each) and the 34 amplifiers' common-source keepers (about 0.31 uA each, whether or not a
+read runs) come to about 16.3 of its 16.8 uA. The VDD part also holds the leakage of the bench's
+32 DOUT load inverters. The VDDAR part is the array's leakage, within 2% of the leakage row at tt,
+ss, ff and fs. At sf it is 33% above it (0.0137 against 0.0103 uA), which is not traced yet.
+These figures are from `signoff sim signoff/jiaport.toml standby --corner C` at each corner, on
+commit 192cfb7 with the bench added.
+
+The offset bench finds the input at which the amplifier's output inverter switches, so each
+offset includes the mirror's systematic part, and the mean of 9.14 mV is that part. The sigma row
+measures the spread about it, and every one of the 40 samples lies between 0.19 and 20.8 mV.
 
 ## Plots
 
@@ -259,6 +284,10 @@ project item among them with its reason.
   write at ss, where the reading port's wordline is killed, takes 1.35 ns.
 - SAE to port A's sense output on the drawn column periphery alone is 1.020 ns at sf against
   1.0 ns, because of the amplifier's internal node wiring (6.3 fF) and the bitlines' wiring.
+- On floating bitlines, as the macro drives it, SAE to port A's sense output is 1.337 ns at tt,
+  1.837 ns at ss, 1.471 ns at sf and 1.576 ns at fs against 1.2 ns (1.006 ns at ff). Fully
+  steered, the amplifier slews its output node at its tail current over that node's capacitance,
+  while both lines sag under the pair's kickback.
 - In the read bench the higher sense input falls below the steered tail floor late in SAE's high
   time at ss (0.661 V against 0.763 V) and fs (0.692 V against 0.780 V). The reads settle and are
   captured, and the sense window row, on one column's schematic, holds there (25.8 and 3.5 mV).

@@ -262,6 +262,23 @@ signoff/col_periph.toml --only drc,lvs`.
   all`: 18,988 against 19,108 Newton iterations and 3,067 against 3,107 accepted time points at
   tt), run one at a time, since CPU seconds moved by 5 to 15% with the machine's load. Run: plain
   ngspice on the two run decks that `signoff sim` wrote for func_corners at tt.
+- **The whole-macro standby bench's cells came up metastable.** With the cells' checkerboard as
+  .nodeset, the operating point fell back to gmin stepping and ended with every cell at its
+  metastable point (q and qb both 0.735 V at tt), and the cells then fell to 0 in the transient.
+  Fix: the cells are set by .ic, and only the sense bias is guided by .nodeset (VBN 0.7074 V at
+  tt, its settled 0.707 V). Run: `signoff sim signoff/jiaport.toml standby --corner tt`, first cut.
+- **From initial conditions the standby bench's bitlines stood 0.55 V above their idle level.**
+  The cells, the bias, the supplies and every bitline were set by .ic (the lines at 1.529 V, their
+  level in the macro's operating point at tt) and the run started with uic. Every other node
+  started at 0, and PRE and the amplifiers' common sources, rising, lifted the floating lines
+  through the devices' gates to 2.07 V, where they stayed. The VDDAR current then read -0.002 uA.
+  Fix: the bench starts from the operating point. Run: a plain ngspice copy of the bench's run
+  deck at tt with those .ic lines and uic.
+- **The standby bench's VDD current seemed to drift by 0.4%** (16.84 and 16.92 uA over the
+  window's halves at tt). Cause: after the clock edges the trapezoidal rule left the current
+  alternating between +101 and -68 uA from one step to the next, and the halves' boundaries split
+  a pair. Fix: Gear integration for this bench (16.82 and 16.81 uA). Runs: `signoff sim
+  signoff/jiaport.toml standby --corner tt`, second and third cuts.
 
 ## Clock gate on DIN
 
@@ -332,6 +349,25 @@ are plain ngspice decks of one block outside the project.
   port A's bitlines and 18 to 19 fF to port B's, which the dummy bitlines lacked, and the W 0.55
   equalizer was slow against it. Fix: each dummy bitline carries its port's wiring (from the
   extraction), and the equalizer is W 1. Runs: read at five corners on the extracted block, twice.
+- **The first floating-bitline bench of the drawn block started its read 0.3 V too high.** From
+  the operating point with PRE on, port A's lines stood at 1.56 V at tt, their idle level, while
+  the read bench's reads start at 1.21 to 1.30 V, because the precharge NMOS creeps up for
+  microseconds. Its SAE to out (0.76 ns at tt, aiming at a trial 200 mV split with 2 ns of SAE) meant
+  nothing for the macro. Fix: the bench writes 0 on port A one cycle before the read, as the read
+  bench's slowest reads follow their port's opposing write, and the block's own precharge brings
+  the lines to 1.24 V. The write also lifts the common source to 1.05 V, as it does in the macro.
+  Run: `signoff sim signoff/col_periph.toml sense_float --corner tt`, first cut.
+- **SAE at the wordline's time to the aimed split gave 35 mV less.** At tt the cell splits the
+  lines at 1.5 mV/ps, and the kill's 100 ps edge, centred on SAE's rise, stops it early: 233 mV at
+  SAE against 268 mV aimed at. Fix: a second run moves SAE on by the split lost over the first
+  run's slope (268.3 mV). Run: the same bench at tt.
+- **The floating bench reads port A 16% slower than port A's own slowest read in the macro at tt
+  (11% at ss)**, though it agrees with the read bench's slowest read, port B's, within 8% at
+  every corner. Neither SAE's edge (200 ps in the macro against 80 ps, 10 to 90%: 1.336 against
+  1.337 ns), the write's polarity (1.353 ns with a 1 written before) nor port B reading the same
+  cell at once (1.343 ns) moved it. Sixteen more sense amplifiers on VBN, as the macro has, lift
+  VBN by 5 mV when SAE rises and took it to 1.252 ns. The rest is open. Runs: plain ngspice copies
+  of the bench's run deck at tt, one change each.
 
 ## Energy per read
 
