@@ -19,7 +19,7 @@ VDD vdd 0 {vdd}
 VDDAR vddar 0 {vdd}
 
 * column periphery, each port's own static bias, port A's output latch (transparent) and DOUT load
-XDUT bla blan blb blbn prea prena preb prenb saea saeb vbna vbnb wdena wdenb da db souta soutb
+XDUT bla blan blb blbn prea prena preb prenb saea saeb saea saeb vbna vbnb wdena wdenb da db souta soutb
 + vdd vddar 0 col_periph
 XBA vbna vdd 0 sa_bias
 XBB vbnb vdd 0 sa_bias

@@ -9,11 +9,12 @@ For every access (reads, and the other port's writes): |BL - BLN| of columns 15 
 starts (a read's wordline rise; a write's PRE fall, since its driver acts first), after the port's
 previous read or write. For every read: SAE to the slowest
 rising sense output, the margins of LE's rise and fall over the last sense output's settling,
-and the least level of the higher input while SAE is high.
+the least level of the higher input while SAE is high, and that level less the steered floor
+(from the floor probes of benches/read.sp).
 Prints a line per case, then t_access_ns (worst), split_mv (least), wl_unaddressed_peak_mv,
 eq_after_read_mv, eq_after_write_mv, eq_mv (the larger), sae_to_out_ns, le_margin_ns,
-capture_margin_ns, sense_high_min_v and wl_fall_after_sae_ns (the addressed wordline's 50% fall
-after SAE's 50% rise, the latest of the reads).
+capture_margin_ns, sense_high_min_v, wl_fall_after_sae_ns (the addressed wordline's 50% fall
+after SAE's 50% rise, the latest of the reads) and window_margin_mv.
 """
 import os
 import sys
@@ -24,13 +25,16 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import measure as m  # noqa: E402
 
 BL = {"a": ("bla", "blan"), "b": ("blb", "blbn")}
+# floor probes of benches/read.sp: inputs (V) and the tail's Vdsat that sa_icmr also uses
+PROBE_LEVELS = (0.95, 1.15)
+VDSAT_TAIL = 0.094
 
 
 def figures(waves, lines, vdd):
     t = m.wave(waves, "time")
     access, split, wlpk = {}, {}, {}
     eq = {"read": {}, "write": {}}
-    sense, lem, cap, high, kill = {}, {}, {}, {}, {}
+    sense, lem, cap, high, kill, window = {}, {}, {}, {}, {}, {}
     last = {}
     for line in lines:
         f = line.split()
@@ -66,6 +70,9 @@ def figures(waves, lines, vdd):
             high[f"{case}_col{col}"] = m.high_input_min_v(
                 waves, f"v(xdut.{bl}{col})", f"v(xdut.{bln}{col})", bit, f"v(xdut.sae{p})", vdd,
                 te, te + 9e-9)
+            window[f"{case}_col{col}"] = m.window_margin_mv(
+                waves, f"v(xdut.{bl}{col})", f"v(xdut.{bln}{col})", bit, f"v(xdut.sae{p})",
+                (f"v(xf1{p}.t)", f"v(xf2{p}.t)"), PROBE_LEVELS, VDSAT_TAIL, vdd, te, te + 9e-9)
             if do_split:
                 split[f"{case}_col{col}"] = m.split_mv(
                     waves, f"v(xdut.{bl}{col})", f"v(xdut.{bln}{col})", f"v(xdut.sae{p})",
@@ -73,7 +80,7 @@ def figures(waves, lines, vdd):
         win = (t >= te) & (t <= te + 6e-9)
         peaks = [np.max(m.wave(waves, f"v(xdut.wl{p}{r})")[win]) for r in range(16) if r != row]
         wlpk[case] = 1e3 * max(peaks)
-    return access, split, wlpk, eq, sense, lem, cap, high, kill
+    return access, split, wlpk, eq, sense, lem, cap, high, kill, window
 
 
 def main(argv):
@@ -83,13 +90,15 @@ def main(argv):
         lines = [x for x in f if x.strip() and not x.startswith("#")]
     vdd = float(os.environ["SIGNOFF_VDD"])
     waves = m.load_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "read.txt"))
-    access, split, wlpk, eq, sense, lem, cap, high, kill = figures(waves, lines, vdd)
+    access, split, wlpk, eq, sense, lem, cap, high, kill, window = figures(waves, lines, vdd)
     for k, v in access.items():
         so = f"{sense[k]:.3f} ns" if k in sense else "none rising"
         print(f"case {k}: access {v:.3f} ns, unaddressed wordline peak {wlpk[k]:.1f} mV, "
               f"SAE to out {so}, LE margins {lem[k]:.3f} / {cap[k]:.3f} ns")
     for k, v in split.items():
         print(f"case {k}: split {v:.1f} mV")
+    for k, v in window.items():
+        print(f"case {k}: higher input {high[k]:.3f} V, {v:.1f} mV above the steered floor")
     for kind in ("read", "write"):
         for k, v in eq[kind].items():
             print(f"case {k}: lines {v:.1f} mV apart at the wordline's rise, after a {kind}")
@@ -103,10 +112,11 @@ def main(argv):
     mc, kmc = m.worst(cap, "min")
     hi, khi = m.worst(high, "min")
     wk, kwk = m.worst(kill, "max")
+    wm, kwm = m.worst(window, "min")
     print(f"worst access at {ka}; least split at {ks}; highest unaddressed wordline at {kw}")
     print(f"lines furthest apart at {ker} (after a read) and {kew} (after a write); slowest sense "
           f"output at {kso}; least LE margins at {kml} and {kmc}; lowest higher input at {khi}; "
-          f"latest wordline fall at {kwk}")
+          f"latest wordline fall at {kwk}; least window at {kwm}")
     print(f"t_access_ns = {ta:.4f}")
     print(f"split_mv = {sp:.2f}")
     print(f"wl_unaddressed_peak_mv = {wp:.1f}")
@@ -118,6 +128,7 @@ def main(argv):
     print(f"capture_margin_ns = {mc:.4f}")
     print(f"sense_high_min_v = {hi:.4f}")
     print(f"wl_fall_after_sae_ns = {wk:.4f}")
+    print(f"window_margin_mv = {wm:.2f}")
 
 if __name__ == "__main__":
     try:

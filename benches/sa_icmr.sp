@@ -1,31 +1,44 @@
-* sa_icmr: the sense amplifier's input common-mode margin against the bitline's run in a read
-* Netlist: precharge_eq on one bitline pair (port A of a column: 16 bitcells, 50 fF each line),
-* the sense_amp on that pair, its sa_bias; a write emulated by the write driver's devices (an NMOS
-* pull-down on one line and a PMOS pull-up on the other, kit devices, gates through 1 kOhm).
+* sa_icmr: the sense amplifier's input common-mode margin, and its window while SAE is high
+* Netlist: precharge_eq on one bitline pair with the load of a line of the floorplan that puts each
+* port's periphery at its own end of the array (16 bitcells, the array's 48 um of metal2 with its
+* coupling to the shield and to the partner line, and at most 10 fF of drawn wiring, half of it
+* beside the partner line), the sense_amp on that pair, its sa_bias with the port's 16 other
+* amplifiers on VBN; a write emulated by the write driver's devices.
 * Figure margin_mv (mV) = the least of
 *   upper: VCM,max - V_idle, with V_idle the pair's idle level from the operating point with PRE
 *          on (the NMOS precharge creeps up while idle: the highest the inputs sit);
 *   lower: V_low - VCM,min, with V_low = the lowest bitline level at the end of the precharge
 *          phases of 100 MHz cycling (reads and writes; 5 ns of precharge each), less
-*          (180 mV split at SAE + the droop while WL falls) / 2.
-* VCM,min and VCM,max come from a DC sweep of the common mode with balanced inputs (node
-* voltages, so the method holds in any sign-off run): the tail is saturated while its VDS
-* v(t) >= VDSAT_TAIL (t: the tail's drain, under the series switch on SAE, so VCM,min includes
-* the switch's I*R); the pair while v(d) - v(s) >= VDSAT_PAIR and v(x) - v(s) >= VDSAT_PAIR.
-* The two Vdsat are the kit model's, from scripts/gmid.py (cells' sizes and currents), taken as
-* the largest over the five corners, so the window is never read wider than it is.
-* Figure window_margin_mv (mV): while SAE is high the pair must stay in its window too. The
-* least level of the higher input over the SAE high times of the reads in the cycling (the
-* amplifier's kickback and the wordline's fall included) less the tail's floor with the pair
-* fully steered: the input level at which the tail's VDS reaches its Vdsat with the other input
-* 0.3 V lower (a third sense_amp, DC sweep), which is VGS of the on device at ISS, plus the
-* tail's Vdsat, plus the switch's I*R. In DC the higher input is inn: its device's drain is the
-* mirror's diode, which carries ISS; inp's drain (x) has no DC path once steered.
-* Inputs: ideal pulses with 100 ps edges through 1 kOhm. Time: 17 to 20 s a corner (one thread).
+*          (the macro's split at SAE + the droop while WL falls) / 2.
+* VCM,min and VCM,max come from a DC sweep of the common mode with balanced inputs: the tail is
+* saturated while v(t) >= VDSAT_TAIL (t: the tail's drain, under the switch on SAE, so VCM,min
+* includes the switch's I*R); the pair while v(d) - v(s) and v(x) - v(s) >= VDSAT_PAIR. The two
+* Vdsat are the kit model's from scripts/gmid.py, the largest over the five corners.
+* Figure window_margin_mv (mV, benches/sa_icmr_post.py): the least level of the higher input
+* while SAE is high in the cycling, less the steered floor at the tail current that flows then.
+* Two floor probes on a copy of VBN, whose other 16 amplifiers lift it as in the macro, hold their
+* higher inputs at 0.95 and 1.15 V with the other input 0.3 V lower; their tails' drains,
+* extrapolated to VDSAT_TAIL, give the floor. floor_static_v is the same floor from a DC sweep (a
+* third sense_amp), at the bias's static current.
+* SAE rises at the macro's split at SAE, stays high as long as in the macro and the x hold is
+* released (REL) until LE's fall, all from the read bench at the corner (below).
+* Inputs: ideal pulses with 100 ps edges through 1 kOhm.
 .include ../cells/precharge_eq.spice
 .include ../cells/sense_amp.spice
+* read timing of the macro at the corner: the split at SAE's rise, SAE's high time and REL's
+* (SAE's rise to LE's fall), the largest over the read bench's reads (run named in the comment
+* below). A deck sees only {vdd} and the kit's parameters, so the corner is told from the supply
+* and the kit's NMOS threshold shift, as in benches/gen/bias.ic.spice.
+.param corner_index = {vdd > 1.9 ? 2 : vdd > 1.7 ? 0
++ : sw_vth0_sky130_fd_pr__nfet_01v8 < -0.01 ? 3 : sw_vth0_sky130_fd_pr__nfet_01v8 > 0.02 ? 4 : 1}
+.func corner(tt, ss, ff, sf, fs) {corner_index == 0 ? tt : corner_index == 1 ? ss
++ : corner_index == 2 ? ff : corner_index == 3 ? sf : fs}
+* MACRO_TIMING
+.param split_sae = {corner(0.28, 0.26, 0.28, 0.22, 0.26)}
+.param sae_high = {corner(1.6n, 2.2n, 1.3n, 1.9n, 2.0n)}
+.param rel_high = {corner(2.0n, 2.9n, 1.6n, 2.4n, 2.6n)}
 .param twl = 1.3n
-.param tsae = {vdd > 1.9 ? 0.25n : vdd > 1.7 ? 0.55n : sw_vth0_sky130_fd_pr__nfet_01v8 < -0.01 ? 0.9n : sw_vth0_sky130_fd_pr__nfet_01v8 > 0.02 ? 0.95n : 1.3n}
+.csparam split_target = {split_sae}
 VDD vdd 0 {vdd}
 VDDAR vddar 0 {vdd}
 XB vbn vdd 0 sa_bias
@@ -33,19 +46,27 @@ XB vbn vdd 0 sa_bias
 VFR fr 0 0.5
 ECM cmd 0 fr 0 {vdd}
 RCD cmd cmdi 1k
-XSD cmdi cmdi vdd vbn outd vdd 0 sense_amp
+XSD cmdi cmdi vdd vdd vbn outd vdd 0 sense_amp
 COD outd 0 3f
 * ---- DC part: a third sense_amp fully steered (inp 0.3 V under inn), SAE high ----
 ECL cml 0 cmd 0 1
 VST cml cmls 0.3
 RCL cmls cmli 1k
-XSS cmli cmdi vdd vbn outs vdd 0 sense_amp
+XSS cmli cmdi vdd vdd vbn outs vdd 0 sense_amp
 COS outs 0 3f
 * ---- transient part: 10 ns cycles: precharge 0 to 5 ns, access 5 to 10 ns ----
 * cycle order (from 10 ns): read, write bl=0, read, write bln=0, read, read
 XPE bla blan pre pren vddar 0 precharge_eq
-CBL bla 0 50f
-CBLN blan 0 50f
+* the array's metal2 (python3 scripts/gen_array.py --print-caps): to ground, to the VSS shield
+* and to the partner line; then the drawn wiring
+CGA bla 0 3.7426f
+CGAN blan 0 3.7426f
+CSA bla 0 5.4545f
+CSAN blan 0 5.4545f
+CCA bla blan 5.4545f
+CWA bla 0 5f
+CWAN blan 0 5f
+CWC bla blan 5f
 * the column: 16 cells, each two bitcell_half as in cells/bitcell.spice (port B's lines held at VDDAR)
 XC0a q0 qb0 bla vddar wl0 0 vddar 0 bitcell_half
 XC0b qb0 q0 blan vddar wl0 0 vddar 0 bitcell_half
@@ -104,18 +125,67 @@ VPRE pres 0 pulse {vdd} 0 15n 100p 100p 4.9n 10n
 RPRE pres pre 1k
 VPREN prens 0 pulse 0 {vdd} 15n 100p 100p 4.9n 10n
 RPREN prens pren 1k
-VSAE saes 0 pwl 0 0 {15.2n+twl} 0 {15.3n+twl} {vdd} {16.3n+twl+tsae} {vdd} {16.4n+twl+tsae} 0
-+ {35.2n+twl} 0 {35.3n+twl} {vdd} {36.3n+twl+tsae} {vdd} {36.4n+twl+tsae} 0
-+ {55.2n+twl} 0 {55.3n+twl} {vdd} {56.3n+twl+tsae} {vdd} {56.4n+twl+tsae} 0
-+ {65.2n+twl} 0 {65.3n+twl} {vdd} {66.3n+twl+tsae} {vdd} {66.4n+twl+tsae} 0
+VSAE saes 0 pwl 0 0 {15.2n+twl} 0 {15.3n+twl} {vdd} {15.2n+twl+sae_high} {vdd} {15.3n+twl+sae_high} 0
++ {35.2n+twl} 0 {35.3n+twl} {vdd} {35.2n+twl+sae_high} {vdd} {35.3n+twl+sae_high} 0
++ {55.2n+twl} 0 {55.3n+twl} {vdd} {55.2n+twl+sae_high} {vdd} {55.3n+twl+sae_high} 0
++ {65.2n+twl} 0 {65.3n+twl} {vdd} {65.2n+twl+sae_high} {vdd} {65.3n+twl+sae_high} 0
 RSAE saes sae 1k
-* SAE high tsae + 1 ns: the longest SAE high time of the read bench at the corner, rounded up
-* (1.45 ns at tt, 2.20 at ss, 1.15 at ff, 1.77 at sf, 1.83 at fs), so the sag of the higher input
-* under the amplifier's kickback is followed to SAE's end. A deck sees only {vdd} and the kit's
-* parameters: the supply and the NMOS threshold shift (tt 0, ss +0.015, sf -0.027, fs +0.027 V)
-* pick the corner
-XSA bla blan sae vbn out vdd 0 sense_amp
+VRELs rels 0 pwl 0 0 {15.2n+twl} 0 {15.3n+twl} {vdd} {15.2n+twl+rel_high} {vdd} {15.3n+twl+rel_high} 0
++ {35.2n+twl} 0 {35.3n+twl} {vdd} {35.2n+twl+rel_high} {vdd} {35.3n+twl+rel_high} 0
++ {55.2n+twl} 0 {55.3n+twl} {vdd} {55.2n+twl+rel_high} {vdd} {55.3n+twl+rel_high} 0
++ {65.2n+twl} 0 {65.3n+twl} {vdd} {65.2n+twl+rel_high} {vdd} {65.3n+twl+rel_high} 0
+RREL rels rel 1k
+XSA bla blan sae rel vbn out vdd 0 sense_amp
 CO out 0 3f
+* the port's 16 other amplifiers on VBN, their inputs copies of this pair's lines
+EOA oa 0 bla 0 1
+EOB ob 0 blan 0 1
+XO0 oa ob sae rel vbn oo0 vdd 0 sense_amp
+COO0 oo0 0 3f
+XO1 oa ob sae rel vbn oo1 vdd 0 sense_amp
+COO1 oo1 0 3f
+XO2 oa ob sae rel vbn oo2 vdd 0 sense_amp
+COO2 oo2 0 3f
+XO3 oa ob sae rel vbn oo3 vdd 0 sense_amp
+COO3 oo3 0 3f
+XO4 oa ob sae rel vbn oo4 vdd 0 sense_amp
+COO4 oo4 0 3f
+XO5 oa ob sae rel vbn oo5 vdd 0 sense_amp
+COO5 oo5 0 3f
+XO6 oa ob sae rel vbn oo6 vdd 0 sense_amp
+COO6 oo6 0 3f
+XO7 oa ob sae rel vbn oo7 vdd 0 sense_amp
+COO7 oo7 0 3f
+XO8 oa ob sae rel vbn oo8 vdd 0 sense_amp
+COO8 oo8 0 3f
+XO9 oa ob sae rel vbn oo9 vdd 0 sense_amp
+COO9 oo9 0 3f
+XO10 oa ob sae rel vbn oo10 vdd 0 sense_amp
+COO10 oo10 0 3f
+XO11 oa ob sae rel vbn oo11 vdd 0 sense_amp
+COO11 oo11 0 3f
+XO12 oa ob sae rel vbn oo12 vdd 0 sense_amp
+COO12 oo12 0 3f
+XO13 oa ob sae rel vbn oo13 vdd 0 sense_amp
+COO13 oo13 0 3f
+XO14 oa ob sae rel vbn oo14 vdd 0 sense_amp
+COO14 oo14 0 3f
+XO15 oa ob sae rel vbn oo15 vdd 0 sense_amp
+COO15 oo15 0 3f
+* floor probes on a copy of VBN (no load on it)
+EVBN fvbn 0 vbn 0 1
+VFL1 fl1 0 0.95
+VFL1N fl1n 0 0.65
+VFL2 fl2 0 1.15
+VFL2N fl2n 0 0.85
+RFP1 fl1n fp1 1k
+RFN1 fl1 fn1 1k
+RFP2 fl2n fp2 1k
+RFN2 fl2 fn2 1k
+XF1 fp1 fn1 sae rel fvbn fo1 vdd 0 sense_amp
+XF2 fp2 fn2 sae rel fvbn fo2 vdd 0 sense_amp
+CFO1 fo1 0 3f
+CFO2 fo2 0 3f
 * write emulation: cycle at 20 ns writes 0 (bla low, blan high), at 40 ns writes 1
 VWN1s wn1s 0 pwl 0 0 25.2n 0 25.3n {vdd} 27.9n {vdd} 28n 0
 RWN1 wn1s wn1 1k
@@ -131,7 +201,7 @@ RWP2 wp2s wp2 1k
 XWP2 bla wp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ic v(q0)={vdd} v(qb0)=0 v(q1)=0 v(qb1)={vdd} v(q2)=0 v(qb2)={vdd} v(q3)=0 v(qb3)={vdd} v(q4)=0 v(qb4)={vdd} v(q5)=0 v(qb5)={vdd} v(q6)=0 v(qb6)={vdd} v(q7)=0 v(qb7)={vdd} v(q8)=0 v(qb8)={vdd} v(q9)=0 v(qb9)={vdd} v(q10)=0 v(qb10)={vdd} v(q11)=0 v(qb11)={vdd} v(q12)=0 v(qb12)={vdd} v(q13)=0 v(qb13)={vdd} v(q14)=0 v(qb14)={vdd} v(q15)=0 v(qb15)={vdd}
 .control
-save v(xsd.s) v(xsd.t) v(xsd.d) v(xsd.x) v(xss.t) v(cmd) v(bla) v(blan) v(wl0) v(sae) v(out) v(vbn)
+save v(xsd.s) v(xsd.t) v(xsd.d) v(xsd.x) v(xss.t) v(cmd) v(bla) v(blan) v(wl0) v(sae) v(out) v(vbn) v(xf1.t) v(xf2.t)
 * ---- ICMR edges: DC sweep of the common mode (as a share of VDD), balanced inputs ----
 dc VFR 0.15 1.0 0.0025
 let vds_tail = v(xsd.t)
@@ -209,12 +279,12 @@ if v(blan) > vi
   let vi = v(blan)
 end
 set vidle = $&vi
-* ---- first run: time to a 180 mV split in a read from the idle level ----
+* ---- first run: time to the macro's split at SAE in a read from the idle level ----
 tran 5p 17.5n
 let split = abs(v(bla) - v(blan))
 meas tran twl0 when v(wl0)=0.9 rise=1
-meas tran t180 when split=0.18 rise=1 from=15n
-let tw = t180 - twl0 + 0.05n
+meas tran t_split when split=split_target rise=1 from=15n
+let tw = t_split - twl0 + 0.05n
 set twlx = $&tw
 alterparam twl = $twlx
 reset
@@ -246,27 +316,11 @@ let droop = s_pk - s_sae
 if droop < 0
   let droop = 0
 end
-let v_low = vp - (0.18 + droop) / 2
-* the higher input's least level while SAE is high (every read of the cycling)
-let hh = vecmax(v(sae)) / 2
-let vsae = v(sae)
-let va = v(bla)
-let vb = v(blan)
-let hmin = 99
-let k = 0
-while k < length(vsae)
-  if vsae[k] > hh
-    let vh = va[k]
-    if vb[k] > vh
-      let vh = vb[k]
-    end
-    if vh < hmin
-      let hmin = vh
-    end
-  end
-  let k = k + 1
-end
-let win_mv = (hmin - $vfloorv) * 1000
+let v_low = vp - (split_target + droop) / 2
+* the window's figures come from benches/sa_icmr_post.py
+set wr_singlescale
+set wr_vecnames
+wrdata window.txt v(sae) v(bla) v(blan) v(xf1.t) v(xf2.t)
 let up_mv = ($vcmmax - $vidle) * 1000
 let lo_mv = (v_low - $vcmmin) * 1000
 let margin = up_mv
@@ -286,8 +340,6 @@ echo "v_low_v = $&v_low"
 echo "upper_margin_mv = $&up_mv"
 echo "lower_margin_mv = $&lo_mv"
 echo "margin_mv = $&margin"
-echo "floor_steered_v = $vfloorv"
-echo "high_min_v = $&hmin"
-echo "window_margin_mv = $&win_mv"
+echo "floor_static_v = $vfloorv"
 .endc
 .end

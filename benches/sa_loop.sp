@@ -11,23 +11,22 @@ VI xg x dc 0 ac 0
 II 0 x dc 0 ac 0
 
 * 16 amplifiers, SAE low, inputs at VDD
-XSA0 vdd vdd 0 vbn out0 vdd 0 sense_amp
-XSA1 vdd vdd 0 vbn out1 vdd 0 sense_amp
-XSA2 vdd vdd 0 vbn out2 vdd 0 sense_amp
-XSA3 vdd vdd 0 vbn out3 vdd 0 sense_amp
-XSA4 vdd vdd 0 vbn out4 vdd 0 sense_amp
-XSA5 vdd vdd 0 vbn out5 vdd 0 sense_amp
-XSA6 vdd vdd 0 vbn out6 vdd 0 sense_amp
-XSA7 vdd vdd 0 vbn out7 vdd 0 sense_amp
-XSA8 vdd vdd 0 vbn out8 vdd 0 sense_amp
-XSA9 vdd vdd 0 vbn out9 vdd 0 sense_amp
-XSA10 vdd vdd 0 vbn out10 vdd 0 sense_amp
-XSA11 vdd vdd 0 vbn out11 vdd 0 sense_amp
-XSA12 vdd vdd 0 vbn out12 vdd 0 sense_amp
-XSA13 vdd vdd 0 vbn out13 vdd 0 sense_amp
-XSA14 vdd vdd 0 vbn out14 vdd 0 sense_amp
-XSA15 vdd vdd 0 vbn out15 vdd 0 sense_amp
-
+XSA0 vdd vdd 0 0 vbn out0 vdd 0 sense_amp
+XSA1 vdd vdd 0 0 vbn out1 vdd 0 sense_amp
+XSA2 vdd vdd 0 0 vbn out2 vdd 0 sense_amp
+XSA3 vdd vdd 0 0 vbn out3 vdd 0 sense_amp
+XSA4 vdd vdd 0 0 vbn out4 vdd 0 sense_amp
+XSA5 vdd vdd 0 0 vbn out5 vdd 0 sense_amp
+XSA6 vdd vdd 0 0 vbn out6 vdd 0 sense_amp
+XSA7 vdd vdd 0 0 vbn out7 vdd 0 sense_amp
+XSA8 vdd vdd 0 0 vbn out8 vdd 0 sense_amp
+XSA9 vdd vdd 0 0 vbn out9 vdd 0 sense_amp
+XSA10 vdd vdd 0 0 vbn out10 vdd 0 sense_amp
+XSA11 vdd vdd 0 0 vbn out11 vdd 0 sense_amp
+XSA12 vdd vdd 0 0 vbn out12 vdd 0 sense_amp
+XSA13 vdd vdd 0 0 vbn out13 vdd 0 sense_amp
+XSA14 vdd vdd 0 0 vbn out14 vdd 0 sense_amp
+XSA15 vdd vdd 0 0 vbn out15 vdd 0 sense_amp
 .control
 op
 echo "vbn_v = $&v(vbn)"

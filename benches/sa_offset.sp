@@ -19,7 +19,7 @@ EP inps cm vid 0 0.5
 EN inns cm vid 0 -0.5
 RP inps inp 1k
 RN inns inn 1k
-XSA inp inn sae vbn out vdd 0 sense_amp
+XSA inp inn sae sae vbn out vdd 0 sense_amp
 CO out 0 3f
 .control
 save v(out) v(half) v(vid) v(vbn)

@@ -12,22 +12,22 @@ XB vbn vdd 0 sa_bias
 
 * 16 amplifiers, SAE low through 1 kOhm, inputs on the amplifiers' supply through 1 kOhm
 VSAE saes 0 0
-XSA0 in in sae0 vbn out0 vdda 0 sense_amp
-XSA1 in in sae1 vbn out1 vdda 0 sense_amp
-XSA2 in in sae2 vbn out2 vdda 0 sense_amp
-XSA3 in in sae3 vbn out3 vdda 0 sense_amp
-XSA4 in in sae4 vbn out4 vdda 0 sense_amp
-XSA5 in in sae5 vbn out5 vdda 0 sense_amp
-XSA6 in in sae6 vbn out6 vdda 0 sense_amp
-XSA7 in in sae7 vbn out7 vdda 0 sense_amp
-XSA8 in in sae8 vbn out8 vdda 0 sense_amp
-XSA9 in in sae9 vbn out9 vdda 0 sense_amp
-XSA10 in in sae10 vbn out10 vdda 0 sense_amp
-XSA11 in in sae11 vbn out11 vdda 0 sense_amp
-XSA12 in in sae12 vbn out12 vdda 0 sense_amp
-XSA13 in in sae13 vbn out13 vdda 0 sense_amp
-XSA14 in in sae14 vbn out14 vdda 0 sense_amp
-XSA15 in in sae15 vbn out15 vdda 0 sense_amp
+XSA0 in in sae0 sae0 vbn out0 vdda 0 sense_amp
+XSA1 in in sae1 sae1 vbn out1 vdda 0 sense_amp
+XSA2 in in sae2 sae2 vbn out2 vdda 0 sense_amp
+XSA3 in in sae3 sae3 vbn out3 vdda 0 sense_amp
+XSA4 in in sae4 sae4 vbn out4 vdda 0 sense_amp
+XSA5 in in sae5 sae5 vbn out5 vdda 0 sense_amp
+XSA6 in in sae6 sae6 vbn out6 vdda 0 sense_amp
+XSA7 in in sae7 sae7 vbn out7 vdda 0 sense_amp
+XSA8 in in sae8 sae8 vbn out8 vdda 0 sense_amp
+XSA9 in in sae9 sae9 vbn out9 vdda 0 sense_amp
+XSA10 in in sae10 sae10 vbn out10 vdda 0 sense_amp
+XSA11 in in sae11 sae11 vbn out11 vdda 0 sense_amp
+XSA12 in in sae12 sae12 vbn out12 vdda 0 sense_amp
+XSA13 in in sae13 sae13 vbn out13 vdda 0 sense_amp
+XSA14 in in sae14 sae14 vbn out14 vdda 0 sense_amp
+XSA15 in in sae15 sae15 vbn out15 vdda 0 sense_amp
 RIN vdda in 1k
 RS0 saes sae0 1k
 RS1 saes sae1 1k

@@ -27,7 +27,9 @@
 .param pren_to_pre = {corner(0.063n, 0.084n, 0.056n, 0.076n, 0.070n)}
 .param sae_to_wl = {corner(0.023n, 0.066n, 0.008n, 0.035n, 0.043n)}
 .param sae_high = {corner(1.253n, 1.846n, 0.984n, 1.493n, 1.520n)}
-.param sae_to_pre = {corner(0.185n, 0.296n, 0.126n, 0.233n, 0.233n)}
+.param rel_high = {corner(1.6n, 2.3n, 1.3n, 1.9n, 2.0n)}
+.param rel_to_pre = {corner(0.25n, 0.35n, 0.2n, 0.3n, 0.3n)}
+.param rel_fall = {corner(0.06n, 0.08n, 0.05n, 0.08n, 0.07n)}
 .param v_start = {corner(1.191, 0.900, 1.487, 1.147, 0.880)}
 
 * read timing
@@ -38,7 +40,8 @@
 .param t_wl = {t_pre + pre_to_wl}
 .param t_sae = {t_wl + t_sense}
 .param t_sae_off = {t_sae + sae_high}
-.param t_pre_on = {t_sae_off + sae_to_pre}
+.param t_rel_off = {t_sae + rel_high}
+.param t_pre_on = {t_rel_off + rel_to_pre}
 
 VDD vdd 0 {vdd}
 VDDAR vddar 0 {vdd}
@@ -75,7 +78,7 @@ ccbn blbn 0 5.4545f
 
 * port A's read path
 xpa bla blan prea prena vddar 0 precharge_eq
-xsa bla blan sae vbn out vdd 0 sense_amp
+xsa bla blan sae rel vbn out vdd 0 sense_amp
 xl out vdd vdd q vdd 0 dout_latch
 cq q 0 12f
 xbias vbn vdd 0 sa_bias
@@ -90,22 +93,21 @@ rpreo vdd preo 1k
 rpreno preno 0 1k
 xpo bo bon preo preno vddar 0 precharge_eq
 rsaeo saeo 0 1k
-xso0 bo bon saeo vbn out0 vdd 0 sense_amp
-xso1 bo bon saeo vbn out1 vdd 0 sense_amp
-xso2 bo bon saeo vbn out2 vdd 0 sense_amp
-xso3 bo bon saeo vbn out3 vdd 0 sense_amp
-xso4 bo bon saeo vbn out4 vdd 0 sense_amp
-xso5 bo bon saeo vbn out5 vdd 0 sense_amp
-xso6 bo bon saeo vbn out6 vdd 0 sense_amp
-xso7 bo bon saeo vbn out7 vdd 0 sense_amp
-xso8 bo bon saeo vbn out8 vdd 0 sense_amp
-xso9 bo bon saeo vbn out9 vdd 0 sense_amp
-xso10 bo bon saeo vbn out10 vdd 0 sense_amp
-xso11 bo bon saeo vbn out11 vdd 0 sense_amp
-xso12 bo bon saeo vbn out12 vdd 0 sense_amp
-xso13 bo bon saeo vbn out13 vdd 0 sense_amp
-xso14 bo bon saeo vbn out14 vdd 0 sense_amp
-
+xso0 bo bon saeo saeo vbn out0 vdd 0 sense_amp
+xso1 bo bon saeo saeo vbn out1 vdd 0 sense_amp
+xso2 bo bon saeo saeo vbn out2 vdd 0 sense_amp
+xso3 bo bon saeo saeo vbn out3 vdd 0 sense_amp
+xso4 bo bon saeo saeo vbn out4 vdd 0 sense_amp
+xso5 bo bon saeo saeo vbn out5 vdd 0 sense_amp
+xso6 bo bon saeo saeo vbn out6 vdd 0 sense_amp
+xso7 bo bon saeo saeo vbn out7 vdd 0 sense_amp
+xso8 bo bon saeo saeo vbn out8 vdd 0 sense_amp
+xso9 bo bon saeo saeo vbn out9 vdd 0 sense_amp
+xso10 bo bon saeo saeo vbn out10 vdd 0 sense_amp
+xso11 bo bon saeo saeo vbn out11 vdd 0 sense_amp
+xso12 bo bon saeo saeo vbn out12 vdd 0 sense_amp
+xso13 bo bon saeo saeo vbn out13 vdd 0 sense_amp
+xso14 bo bon saeo saeo vbn out14 vdd 0 sense_amp
 * controls through 1 kOhm, linear ramps centred on the 50% points
 vpre pres 0 pwl(0 {vdd} {t_pre - pre_fall / 1.6} {vdd} {t_pre + pre_fall / 1.6} 0
 + {t_pre_on - pre_rise / 1.6} 0 {t_pre_on + pre_rise / 1.6} {vdd})
@@ -122,6 +124,9 @@ rwl wls wl 1k
 vsae saes 0 pwl(0 0 {t_sae - sae_rise / 1.6} 0 {t_sae + sae_rise / 1.6} {vdd}
 + {t_sae_off - sae_fall / 1.6} {vdd} {t_sae_off + sae_fall / 1.6} 0)
 rsae saes sae 1k
+vrel rels 0 pwl(0 0 {t_sae - sae_rise / 1.6} 0 {t_sae + sae_rise / 1.6} {vdd}
++ {t_rel_off - rel_fall / 1.6} {vdd} {t_rel_off + rel_fall / 1.6} 0)
+rrel rels rel 1k
 
 * start: lines at the corner's lowest level, cells by bit
 .ic v(bla)={v_start} v(blan)={v_start}
@@ -137,7 +142,7 @@ rsae saes sae 1k
 
 .option noinit
 .control
-save v(vdd) v(wl) v(sae) v(prea) v(prena) v(bla) v(blan) v(out) v(q) v(xsa.x) v(xsa.s) v(vbn)
+save v(vdd) v(wl) v(sae) v(rel) v(prea) v(prena) v(bla) v(blan) v(out) v(q) v(xsa.x) v(xsa.s) v(vbn)
 set wr_singlescale
 set wr_vecnames
 
@@ -196,7 +201,7 @@ foreach b 1 0
   alterparam t_sense = $d_next
   reset
   tran 2p 3.5n 0 10p
-  wrdata sense{$b}.txt v(wl) v(sae) v(prea) v(prena) v(bla) v(blan) v(out) v(q) v(xsa.x) v(xsa.s) v(vbn)
+  wrdata sense{$b}.txt v(wl) v(sae) v(rel) v(prea) v(prena) v(bla) v(blan) v(out) v(q) v(xsa.x) v(xsa.s) v(vbn)
 end
 .endc
 .end

@@ -3,7 +3,8 @@
 
 Each file is one read of the stored bit in its name, with SAE at the delay at which this sample's
 cell gave a 120 mV split. A read is wrong unless the sense output stands at or above 90% of VDD
-(1) or at or below 10% (0) when SAE falls. Prints a line and its figures for each read, then errors,
+(1) or at or below 10% (0) when REL falls, with LE, the latch's capture (SAE falls first, and x
+holds its level until then). Prints a line and its figures for each read, then errors,
 the count of wrong reads.
 """
 import os
@@ -22,7 +23,8 @@ def read(path, bit, vdd):
     waves = m.load_wrdata(path)
     t = m.wave(waves, "time")
     t_wl = m.crossing(t, m.wave(waves, "v(wl)"), vdd / 2, "rise")
-    t_on, t_off = m.sae_window(waves, "v(sae)", vdd, t_wl, t[-1])
+    t_on, _ = m.sae_window(waves, "v(sae)", vdd, t_wl, t[-1])
+    _, t_off = m.sae_window(waves, "v(rel)", vdd, t_wl, t[-1])
     split = m.split_mv(waves, "v(bla)", "v(blan)", "v(sae)", bit, vdd, t_wl, t[-1])
     t_start = m.crossing(t, m.wave(waves, "v(wl)"), 0.1 * vdd, "rise")
     start = m.value_at(t, m.wave(waves, "v(bla)"), t_start)
@@ -41,9 +43,9 @@ def read(path, bit, vdd):
     if bit == 0:
         figures["out_peak_0_mv"] = 1e3 * float(np.max(out[win]))
     end = m.value_at(t, out, t_off)
-    verdict = "right" if right else f"WRONG, out at {end:.3f} V when SAE falls"
+    verdict = "right" if right else f"WRONG, out at {end:.3f} V at the capture"
     print(f"read of {bit}: {verdict}; split at SAE {split:.1f} mV, {1e9 * (t_on - t_wl):.3f} ns "
-          f"after the wordline; SAE high {1e9 * (t_off - t_on):.3f} ns")
+          f"after the wordline; capture {1e9 * (t_off - t_on):.3f} ns after SAE")
     return right, figures
 
 

@@ -24,7 +24,7 @@
 * unit inverter (N 0.5, P 1.0) FO1 26 ps at tt, 39 ps at ss; slow inverter 'invL' (N 0.42, P 0.84,
 * L 0.5) FO1 126 ps at tt, 180 ps at ss, 149 ps at fs.
 * Junction areas: ad = as = W * 0.29 um, pd = ps = 2 (W + 0.29) um (single finger).
-.subckt timing start rst_n we rout pre pren wlen rwl kl dbl sae le wden vdd vss
+.subckt timing start rst_n we rout pre pren wlen rwl kl dbl sae rel le wden vdd vss
 * ---- START complement: 2 x unit inverter into one AOI22 input (6 um of gate, FO 2)
 XMSTIN startn start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSTIP startn start vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -101,21 +101,29 @@ XMRKP1 rdokn act vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMRKP2 rdokn wen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRKIN rdok rdokn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRKIP rdok rdokn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- saen = NAND3(det, rdok, donern): det next to the output (it arrives last); N 3.0 in a
-* stack of three, P 2.0, into the 9 um SAE driver. donern, the LE pulse's end, drops SAE as it
-* closes LE (two stages each): the sense output holds for the 0.2 ns that x takes to rise back
-* through the output inverter's trip, so SAE need not outlast LE (with two more stages it did,
-* about 0.07 ns of the tails' current at tt)
+* ---- saen = NAND3(det, rdok, d1a): SAE rises with the detector and falls once the replica
+* amplifier has resolved (d1a, one stage after rout), so the tails stop while the on devices are
+* still saturated; det is next to the output since it arrives last
 XMSN1 saen det ss1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMSN2 ss1 rdok ss2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMSN3 ss2 donern vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSN3 ss2 d1a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMSP1 saen det vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSP2 saen rdok vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSP3 saen donern vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* SAE = !saen: 16 sense amplifiers (pass, clamp inverter and hold gates, about 3 fF each) and
-* wire, 60 fF: P 6.0, N 3.0
+XMSP3 saen d1a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* SAE = !saen: 17 tail switches and their wire
 XMSAN sae saen vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMSAP sae saen vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* ---- reln = NAND3(det, rdok, donern): REL, the release of the amplifiers' x holds, rises with
+* SAE and falls with LE, so x keeps its level through the capture
+XMRLN1 reln det rl1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRLN2 rl1 rdok rl2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRLN3 rl2 donern vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRLP1 reln det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRLP2 reln rdok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRLP3 reln donern vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* REL = !reln: 17 hold gates of W 0.42 and their wire
+XMRLDN rel reln vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRLDP rel reln vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- write end: wdetn = NAND2(det, we), unit; then six slow inverters (invL; 149 ps each at fs,
 * 180 at ss) give the write margin, about 0.9 ns at fs: the write's wordline stays up about 1 ns
 * longer than a read's (write budget 2 ns at fs, -40 C)
@@ -183,8 +191,8 @@ XMRW3P rwl rw2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 * on the replica bitlines, whose cell on the addressed row reads with the real ones). rout rises
 * once the replica amplifier has resolved, in the slow direction (x falling); two unit inverters
 * to saed, then len and the LE driver, are the margin for the real amplifiers' offsets
-XMD1AN d1a rout vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMD1AP d1a rout vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1AN d1a rout vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD1AP d1a rout vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD1BN saed d1a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMD1BP saed d1a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- LE width: donern = !saed delayed by two invL and a unit inverter (the latch's

@@ -187,7 +187,7 @@ def amp_op(bias_text, sa_text, point, vcm):
     t = "xsa.xmt"
     body = "\n".join([
         bias_text, sa_text, "VDD vdd 0 {vdd}", "VSA vdda 0 {vdd}", "XB vbn vdd 0 sa_bias",
-        f"VCM cm 0 {vcm}", "VSAE sae 0 {vdd}", "XSA cm cm sae vbn out vdda 0 sense_amp",
+        f"VCM cm 0 {vcm}", "VSAE sae 0 {vdd}", "XSA cm cm sae sae vbn out vdda 0 sense_amp",
         ".control",
         "save all " + " ".join(probe(t, "nfet_01v8", k) for k in ("id", "vds", "vdsat")),
         "op",
@@ -305,7 +305,7 @@ def droop(bias_text, point, vcm):
              f"VCM cm 0 {vcm}", f"VCN cmn 0 {vcm - 0.18}", "VSAE saes 0 pulse 0 {vdd} 20n 100p 100p 1.2n 10n"]
     for i in range(16):
         lines += [f"RS{i} saes sae{i} 1k", f"RP{i} cm inp{i} 1k", f"RN{i} cmn inn{i} 1k",
-                  f"XSA{i} inp{i} inn{i} sae{i} vbn out{i} vdd 0 sense_amp", f"CO{i} out{i} 0 3f"]
+                  f"XSA{i} inp{i} inn{i} sae{i} sae{i} vbn out{i} vdd 0 sense_amp", f"CO{i} out{i} 0 3f"]
     it = probe("xsa0.xmt", "nfet_01v8", "id")
     lines += [".tran 10p 40n", ".control", f"save v(vbn) {it}", "run",
               f"wrdata waves.txt v(vbn) {it}", 'echo "done = 1"', ".endc"]
@@ -419,7 +419,7 @@ def amps_off(n=16):
     """n sense_amps on VBN with SAE low through 1 kOhm and inputs on VDD through 1 kOhm."""
     lines = ["RIN vdd in 1k", "VSAE saes 0 0"]
     for i in range(n):
-        lines += [f"RS{i} saes sae{i} 1k", f"XSA{i} in in sae{i} vbn out{i} vdd 0 sense_amp", f"CO{i} out{i} 0 3f"]
+        lines += [f"RS{i} saes sae{i} 1k", f"XSA{i} in in sae{i} sae{i} vbn out{i} vdd 0 sense_amp", f"CO{i} out{i} 0 3f"]
     return "\n".join(lines)
 
 

@@ -53,7 +53,7 @@ RIGHT_SIDE = ".x"                 # gates on this net take the right-hand pad co
 TRANSITIONS = {"B": 4.4, "A": 3.9}   # extra channel height for the met3/met4 turns above a zone
 JOINED = "vdd"                    # in pieces, one for each n-well
 DOWNWARD = ("souta", "soutb")     # the outputs leave their stacks toward the bottom edge
-PORT_LINES = ["prea", "prena", "preb", "prenb", "saea", "saeb", "vbna", "vbnb", "wdena", "wdenb",
+PORT_LINES = ["prea", "prena", "preb", "prenb", "saea", "saeb", "rela", "relb", "vbna", "vbnb", "wdena", "wdenb",
               "vdd", "vddar", "vss"]
 
 
@@ -244,17 +244,15 @@ def floorplan(devices):
                 + chain(d(w + "XMDB"), d(w + "XMDC")) + [tap("vss", False)])
 
     def sense(p):
-        """Tail, keeper, switch and pair; then the output inverter, hold and load, whose x nodes
-        meet the pair's on the shortest run. The tail is drawn as one finger on its side: split
-        into fingers of 2 um its current, which mirrors the bias diode, fell by a fifth (the kit's
-        narrow-width bins) and SAE to out at ss grew by 0.27 ns. The keeper lies between the tail
-        and the switch so that the common source, whose capacitance sets how fast the pair starts,
-        never crosses the tail (SAE to out at sf 1.09 ns with it across, 1.02 ns without)."""
+        """Tail, switch and pair; then the output inverter, hold and load, whose x nodes meet the
+        pair's on the shortest run. The tail is drawn as one finger on its side: split into
+        fingers of 2 um its current, which mirrors the bias diode, fell by a fifth (the kit's
+        narrow-width bins) and SAE to out at ss grew by 0.27 ns."""
         s = f"XS{p}."
         pair = common_centroid(d(s + "XMIN"), d(s + "XMIP"))
         # Move the pair off the first trunk, which carries SAE across it to the hold
         pair.shift = 0.135
-        main = ([upright(d(s + "XMT"), TRUNKS[2], TRUNKS[4])] + chain(d(s + "XMSL")) + chain(d(s + "XMS"))
+        main = ([upright(d(s + "XMT"), TRUNKS[2], TRUNKS[4])] + chain(d(s + "XMS"))
                 + [tap("vss", False), pair])
         out = (chain(d(s + "XMON")) + chain(d(s + "XMH")) + chain(d(s + "XMOP"))
                + [tap("vdd", True), common_centroid(d(s + "XMLD"), d(s + "XMLX"))])

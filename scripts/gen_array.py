@@ -172,8 +172,9 @@ CRIT_COLS = (14, 15)      # full-cell columns of array_crit
 C_DRAIN_FF = 0.3          # one access device's drain junction on a bitline (W 0.42, ad 0.12 um^2)
 # Periphery-equivalent load on a dummy bitline beyond the timing block's own detector and hold
 # devices: a real bitline's periphery measured 9.1 to 9.3 fF (precharge, sense pair, write driver);
-# the timing block puts an estimated 12 to 14 fF on DBL itself; k = 4 and the detector were tuned
-# with 5 fF in the timing block's unit bench.
+# the timing block puts an estimated 12 to 14 fF on DBL itself. The detector was tuned with 5 fF
+# in the timing block's unit bench at k = 4; k = 5 fires SAE and the wordline's kill at a split
+# near 180 mV at ss instead of 250, which cuts the low line's swing and its pull on the high one.
 C_DBL_PERIPH_FF = 5.0
 # The drawn col_periph's own wiring on a bitline, from its extracted netlist (`signoff extract
 # signoff/col_periph.toml col_periph`, capacitance on bla/blan and blb/blbn, the pair's mean):
@@ -182,7 +183,7 @@ C_DBL_PERIPH_FF = 5.0
 C_DBL_WIRE_FF = {"a": 33.6, "b": 18.1}
 
 
-def write_array(f, k=4, cmdline="python3 scripts/gen_array.py", name="array"):
+def write_array(f, k=5, cmdline="python3 scripts/gen_array.py", name="array"):
     if not 1 <= k <= ROWS:
         raise ValueError(f"k = {k}: the dummy bitline has {ROWS} cells")
     header(f, k, cmdline)
@@ -266,7 +267,7 @@ def write_top(f, name, array, cmdline, split=False):
             ", ".join(f"{v} {k}" for k, v in SPLIT.items()) + "),")
         add("* for the energy bench's shares; the replica column's periphery is in the timing share.")
     add("* Needs jiaport_ctrl (build/ctrl/jiaport_ctrl.spice, made by the Makefile), col_periph and")
-    add("* the leaf cells. LE's wire: {0} fF (PRE, PREN, SAE and WDEN are drawn in col_periph); "
+    add("* the leaf cells. LE's wire: {0} fF (PRE, PREN, SAE, REL and WDEN are drawn in col_periph); "
         "address and data wires {1} fF.".format(C_CTRL_FF, C_DATA_FF))
     add(f".subckt {name}")
     for i in range(0, len(pins), 12):
@@ -286,13 +287,13 @@ def write_top(f, name, array, cmdline, split=False):
         P = p.upper()
         add(f"* port {P}")
         add(f"XTIM{P} start{p} rst{p}_n we{p}_q rout{p} pre{p} pren{p} wlen{p} rwl{p} kl{p} dbl{p}")
-        add(f"+ sae{p} le{p} wden{p} {sup['timing']} vss timing")
+        add(f"+ sae{p} rel{p} le{p} wden{p} {sup['timing']} vss timing")
         add(f"XDEC{P} " + " ".join(f"addr{p}_q{i}" for i in range(4)) + f" wlen{p} kl{p}")
         add("+ " + " ".join(f"wl{p}{r}" for r in range(ROWS)) + f" {sup['decoder']} vss row_decoder")
         add(f"XBIAS{P} vbn{p} {sup['bias']} vss sa_bias")
         for c in range(COLS):
             add(f"XLAT{P}{c} sout{p}{c} le{p} rst{p}_n dout{p}{c} {sup['latches']} vss dout_latch")
-        # PRE, PREN, SAE and WDEN run inside the drawn col_periph, whose extracted netlist carries
+        # PRE, PREN, SAE, REL and WDEN run inside the drawn col_periph, whose extracted netlist carries
         # their metal; LE runs along the latches
         add(f"Cw_le{p} le{p} vss {C_CTRL_FF}f")
         for c in range(COLS):
@@ -301,7 +302,7 @@ def write_top(f, name, array, cmdline, split=False):
             add(f"Cw_addr{p}{i} addr{p}_q{i} vss {C_DATA_FF}f")
     add("* columns")
     for c in range(COLS):
-        add(f"XCOL{c} bla{c} blan{c} blb{c} blbn{c} prea prena preb prenb saea saeb vbna vbnb")
+        add(f"XCOL{c} bla{c} blan{c} blb{c} blbn{c} prea prena preb prenb saea saeb rela relb vbna vbnb")
         add(f"+ wdena wdenb dina_q{c} dinb_q{c} souta{c} soutb{c} {sup['columns']} vddar vss col_periph")
     add("* replica column: the same periphery on the replica bitlines; its sense outputs end each")
     add("* port's sensing in the timing block. Its write drivers swing the replica pair on each of")
@@ -309,7 +310,7 @@ def write_top(f, name, array, cmdline, split=False):
     add("* state as the real ones (common source lifted by the written line's full swing). Data 1:")
     add("* the addressed replica cell holds RBLAN (RBLBN) low, so the driver lifts RBLA (RBLB) to VDD")
     add("* unopposed (with data 0 the cell held the line the driver had to lift)")
-    add("XCOLR rbla rblan rblb rblbn prea prena preb prenb saea saeb vbna vbnb")
+    add("XCOLR rbla rblan rblb rblbn prea prena preb prenb saea saeb rela relb vbna vbnb")
     add(f"+ wdena wdenb {sup['timing']} {sup['timing']} routa routb {sup['timing']} vddar vss col_periph")
     ap = ports()
     add("XARR")
@@ -321,7 +322,7 @@ def write_top(f, name, array, cmdline, split=False):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--k", type=int, default=4, help="reading cells on each dummy bitline")
+    ap.add_argument("--k", type=int, default=5, help="reading cells on each dummy bitline")
     here = os.path.dirname(os.path.abspath(__file__))
     ap.add_argument("outdir", nargs="?", default=os.path.join(here, "..", "cells", "gen"))
     ap.add_argument("--print-caps", action="store_true")
@@ -331,7 +332,7 @@ def main():
             print(f"{key} = {v:.4f}")
         return
     os.makedirs(a.outdir, exist_ok=True)
-    cmd = "python3 scripts/gen_array.py" + (f" --k {a.k}" if a.k != 4 else "")
+    cmd = "python3 scripts/gen_array.py" + (f" --k {a.k}" if a.k != 5 else "")
     for name in ("array", "array_crit"):
         with open(os.path.join(a.outdir, f"{name}.spice"), "w") as f:
             write_array(f, a.k, cmd, name)

@@ -15,13 +15,19 @@ Conventions (the architecture's bench table):
 - equalization: |BL - BLN| when the access starts (the wordline's rise through 10% of VDD; PRE's
   fall through 90% for a write, whose driver acts with PRE's fall), the mismatch left by the
   precharge and equalizer.
-- sense output: SAE's 50% rise to the output's 50% rise where the bit is 1; an output reading 0
-  must stay under 10% of VDD while SAE is high. It has settled at its 90% (1) or at SAE (0).
+- sense output: SAE's 50% rise to the output's 50% rise where the bit is 1, which must reach 90%
+  of VDD within the read (SAE may end first, x then floats until LE's fall); an output reading 0
+  must stay under 10% of VDD until LE opens. It has settled at its 90% (1) or at SAE (0).
 - read at the floor: a sense output reads right if it stands at or above 90% of VDD (1) or at or
   below 10% (0) when SAE falls, and it settles where it last enters that band.
 - LE margin: LE's 50% rise (the latch opens, DOUT follows) and LE's 50% fall (the latch captures)
   less the last sense output's settling.
 - sensing floor: the least level of the higher input while SAE is high.
+- sense window: that least level less the steered floor, the input level at which a tail's VDS
+  reaches its Vdsat with the other input 0.3 V lower. Two floor probes (sense amplifiers on the
+  port's SAE and VBN, inputs held at two levels) give their tails' drains; extrapolated linearly
+  to Vdsat they give the floor, whose median while SAE is above 90% of VDD is used (the probes
+  settle within about 0.2 ns of SAE's rise).
 - output hold: CLK's 50% rise to LE's next 50% rise, since DOUT cannot move before its latch opens.
 - settling: from the supply's 90% rising crossing to the time after which a node stays within a
   band around its value at the end of the run, which must by then be still and above a floor.
@@ -212,12 +218,12 @@ def sae_window(waves, sae, vdd, t_from, t_to):
 
 
 def sense_settle(waves, out, bit, vdd, t_on, t_off):
-    """Settling time (s) of a sense output in SAE's window [t_on, t_off], and its 50% rise.
+    """Settling time (s) of a sense output in [t_on, t_off], and its 50% rise.
 
-    bit 1: the output must rise through 90% of VDD before SAE falls; it settles there, and its
-    50% crossing is returned too. bit 0: it must stay under 10% of VDD until t_off (pass LE's
-    rise: once the latch opens, its held 1 shares charge with the output); it settles at t_on and
-    has no rise (None). Any other behaviour is a wrong or late decision and raises MeasureError.
+    bit 1: the output must rise through 90% of VDD before t_off; it settles there, and its 50%
+    crossing is returned too. bit 0: it must stay under 10% of VDD until t_off; it settles at t_on
+    and has no rise (None). Any other behaviour is a wrong or late decision and raises
+    MeasureError.
     """
     if bit not in (0, 1):
         raise ValueError("bit must be 0 or 1")
@@ -262,21 +268,23 @@ def sense_read(waves, out, bit, vdd, t_on, t_off):
 
 def sense_timing(waves, sae, le, outs, bits, vdd, t_from, t_to):
     """One read's sense figures: (SAE to the slowest rising output ns or None, LE-rise margin ns,
-    capture margin ns). The margins are LE's 50% rise and 50% fall less the last settling."""
+    capture margin ns). The margins are LE's 50% rise and 50% fall less the last settling, so a
+    1 settling after the capture gives a negative margin; a 0 must stay low until LE's rise (SAE
+    may fall before either, x then floats)."""
     if len(outs) != len(bits) or not outs:
         raise MeasureError("one expected bit per sense output is needed")
     t = wave(waves, "time")
-    t_on, t_off = sae_window(waves, sae, vdd, t_from, t_to)
+    t_on, _ = sae_window(waves, sae, vdd, t_from, t_to)
     v = wave(waves, le)
     t_le = crossing(t, v, vdd / 2, "rise", t_on, t_to)
+    t_cap = crossing(t, v, vdd / 2, "fall", t_le, t_to)
     settle, rises = [], []
     for out, bit in zip(outs, bits):
-        ts, th = sense_settle(waves, out, bit, vdd, t_on, t_off if bit else min(t_le, t_off))
+        ts, th = sense_settle(waves, out, bit, vdd, t_on, t_to if bit else t_le)
         settle.append(ts)
         if th is not None:
             rises.append(th - t_on)
     t_set = max(settle)
-    t_cap = crossing(t, v, vdd / 2, "fall", t_le, t_to)
     sae_out = 1e9 * max(rises) if rises else None
     return sae_out, 1e9 * (t_le - t_set), 1e9 * (t_cap - t_set)
 
@@ -292,6 +300,30 @@ def high_input_min_v(waves, bl, bln, bit, sae, vdd, t_from, t_to):
     if not np.any(win):
         raise MeasureError("no sample while SAE is high")
     return float(min(np.min(v[win]), value_at(t, v, t_on), value_at(t, v, t_off)))
+
+
+def window_margin_mv(waves, bl, bln, bit, sae, probes, levels, vdsat, vdd, t_from, t_to):
+    """The higher input's least level while SAE is high less the steered floor, mV.
+
+    probes: the tails' drain voltages of two floor probes whose higher inputs sit at levels (V).
+    While SAE is above 90% of VDD, floor(t) = v1 - (d1 - vdsat) (v2 - v1) / (d2 - d1), and its
+    median is taken, since the probes settle within about 0.2 ns of SAE's rise. Probes that do
+    not follow their inputs over most of that time (d2 - d1 under a tenth of v2 - v1 in more than
+    a quarter of it) raise MeasureError, since their tails are then not in saturation.
+    """
+    t = wave(waves, "time")
+    t_on, t_off = sae_window(waves, sae, vdd, t_from, t_to)
+    high = high_input_min_v(waves, bl, bln, bit, sae, vdd, t_from, t_to)
+    on = (t >= t_on) & (t <= t_off) & (wave(waves, sae) >= 0.9 * vdd)
+    if not np.any(on):
+        raise MeasureError("SAE never reaches 90% of VDD")
+    (v1, v2), d1, d2 = levels, wave(waves, probes[0])[on], wave(waves, probes[1])[on]
+    slope = d2 - d1
+    good = slope >= 0.1 * (v2 - v1)
+    if np.count_nonzero(good) < 0.75 * len(slope):
+        raise MeasureError("floor probes do not follow their inputs")
+    floor = v1 - (d1[good] - vdsat) * (v2 - v1) / slope[good]
+    return 1e3 * (high - float(np.median(floor)))
 
 
 def worst(cases, kind):

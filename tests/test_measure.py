@@ -408,3 +408,63 @@ def test_output_hold_missing_waveform_fails():
     del w["le"]
     with pytest.raises(m.MeasureError):
         m.output_hold_ns(w, "clk", "le", VDD, 0, 6e-9)
+
+
+def test_sense_output_may_settle_after_sae_falls():
+    # SAE falls at 2.3 ns (0.3 ns after its rise), the 1 output rises 0.5 ns after SAE's rise,
+    # before LE's fall at 3.3 ns: x floats in between and the read still settles
+    w = sense_waves()
+    t = w["time"]
+    w["sae"] = ramp(t, 1.95e-9, 2.05e-9, 0, VDD) - ramp(t, 2.25e-9, 2.35e-9, 0, VDD)
+    so, _, m_cap = m.sense_timing(w, "sae", "le", ["o0", "o1"], [1, 0], VDD, 1e-9, 5e-9)
+    assert so == pytest.approx(0.5, abs=0.005)
+    assert m_cap == pytest.approx(1.3 - 0.54, abs=0.005)
+
+
+def window_waves(bit, sag_to=0.80, probe_gain=0.8):
+    """SAE high 2 to 4 ns; the higher input sags linearly from 1.0 V to sag_to; two floor probes
+    at 0.95 and 1.15 V whose tails' drains follow their inputs with gain probe_gain above a
+    0.75 V floor, where the drain is at 94 mV."""
+    t = np.linspace(0, 6e-9, 6001)
+    on = (t > 2e-9) & (t < 4e-9)
+    high = np.where(on, 1.0 - (1.0 - sag_to) * (t - 2e-9) / 2e-9, 1.0)
+    low = np.full_like(t, 0.75)
+    sae = ramp(t, 1.95e-9, 2.05e-9, 0, VDD) - ramp(t, 3.95e-9, 4.05e-9, 0, VDD)
+    gate = (sae > VDD / 2).astype(float)
+    return {"time": t, "bl": high if bit else low, "bln": low if bit else high, "sae": sae,
+            "p1": gate * (0.094 + probe_gain * (0.95 - 0.75)),
+            "p2": gate * (0.094 + probe_gain * (1.15 - 0.75))}
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_known_window_margin(bit):
+    w = window_waves(bit)
+    got = m.window_margin_mv(w, "bl", "bln", bit, "sae", ("p1", "p2"), (0.95, 1.15), 0.094, VDD,
+                             1e-9, 5e-9)
+    assert got == pytest.approx(50.0, abs=2.0)
+    w = window_waves(bit, sag_to=0.70)
+    got = m.window_margin_mv(w, "bl", "bln", bit, "sae", ("p1", "p2"), (0.95, 1.15), 0.094, VDD,
+                             1e-9, 5e-9)
+    assert got == pytest.approx(-50.0, abs=2.0)
+
+
+def test_window_margin_takes_the_settled_floor():
+    # the probes lag SAE's rise by 0.2 ns of the 2 ns: the median floor is the settled one
+    w = window_waves(1)
+    t = w["time"]
+    late = (t > 2e-9) & (t < 2.2e-9)
+    w["p1"] = np.where(late, 0.0, w["p1"])
+    w["p2"] = np.where(late, 0.0, w["p2"])
+    got = m.window_margin_mv(w, "bl", "bln", 1, "sae", ("p1", "p2"), (0.95, 1.15), 0.094, VDD,
+                             1e-9, 5e-9)
+    assert got == pytest.approx(50.0, abs=2.0)
+
+
+def test_window_margin_with_probes_swapped_or_missing_fails():
+    w = window_waves(1)
+    with pytest.raises(m.MeasureError):
+        m.window_margin_mv(w, "bl", "bln", 1, "sae", ("p2", "p1"), (0.95, 1.15), 0.094, VDD,
+                           1e-9, 5e-9)
+    with pytest.raises(m.MeasureError):
+        m.window_margin_mv(w, "bl", "bln", 1, "sae", ("p1", "absent"), (0.95, 1.15), 0.094, VDD,
+                           1e-9, 5e-9)

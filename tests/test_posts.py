@@ -108,19 +108,21 @@ def test_leakage_lost_cell_fails(tmp_path):
 
 # ---- sense_margin
 
-def sense_columns(bit, split_mv=120.0, out_ok=True):
-    """Wordline 50% at 0.55 ns, SAE high 0.70 to 2.50 ns; the low line falls from 0.9 V from
-    0.55 ns so that the split at SAE is split_mv; a 1 output passes 90% of VDD at 1.78 ns."""
+def sense_columns(bit, split_mv=120.0, out_ok=True, out_at=1.6e-9):
+    """Wordline 50% at 0.55 ns, SAE high 0.70 to 1.20 ns, REL (the capture) 0.70 to 2.50 ns; the
+    low line falls from 0.9 V from 0.55 ns so that the split at SAE is split_mv; a 1 output
+    passes 90% of VDD 0.18 ns after out_at (1.78 ns), after SAE has fallen."""
     t = np.linspace(0, 3.5e-9, 3501)
     slope = split_mv * 1e-3 / 0.15e-9
     low = np.where(t > 0.55e-9, 0.9 - slope * (t - 0.55e-9), 0.9)
     high = np.full_like(t, 0.9)
     bl, bln = (high, low) if bit == 1 else (low, high)
-    out = ramp(t, 1.6e-9, 1.8e-9, 0, VDD) if bit == 1 and out_ok else np.zeros_like(t)
+    out = ramp(t, out_at, out_at + 0.2e-9, 0, VDD) if bit == 1 and out_ok else np.zeros_like(t)
     if bit == 0 and not out_ok:
-        out = ramp(t, 1.6e-9, 1.8e-9, 0, VDD)
+        out = ramp(t, out_at, out_at + 0.2e-9, 0, VDD)
     return {"time": t, "v(wl)": ramp(t, 0.5e-9, 0.6e-9, 0, VDD) - ramp(t, 0.75e-9, 0.8e-9, 0, VDD),
-            "v(sae)": ramp(t, 0.65e-9, 0.75e-9, 0, VDD) - ramp(t, 2.45e-9, 2.55e-9, 0, VDD),
+            "v(sae)": ramp(t, 0.65e-9, 0.75e-9, 0, VDD) - ramp(t, 1.15e-9, 1.25e-9, 0, VDD),
+            "v(rel)": ramp(t, 0.65e-9, 0.75e-9, 0, VDD) - ramp(t, 2.45e-9, 2.55e-9, 0, VDD),
             "v(bla)": bl, "v(blan)": bln, "v(out)": out}
 
 
@@ -146,6 +148,13 @@ def test_sense_margin_wrong_reads_count(tmp_path):
     assert r.returncode == 0, r.stderr
     assert figure(r.stdout, "errors") == 2
     r = run_sense(tmp_path, sense_columns(1), sense_columns(0, out_ok=False))
+    assert figure(r.stdout, "errors") == 1
+
+
+def test_sense_margin_read_after_the_capture_is_wrong(tmp_path):
+    # the 1 output rises only after REL (the capture) has fallen at 2.5 ns
+    r = run_sense(tmp_path, sense_columns(1, out_at=2.6e-9), sense_columns(0))
+    assert r.returncode == 0, r.stderr
     assert figure(r.stdout, "errors") == 1
 
 

@@ -2,7 +2,7 @@
 * GENERATED FILE, not hand-written: typed out by scripts/gen_array.py
 * (python3 scripts/gen_array.py); edit the script and run it again, not this file.
 * Needs bitcell and bitcell_half (cells/bitcell.spice, cells/bitcell_half.spice).
-* Dummy bitlines: k = 4 reading cells each (stored 0, gates on rwla / rwlb), 12 with gates at vss.
+* Dummy bitlines: k = 5 reading cells each (stored 0, gates on rwla / rwlb), 11 with gates at vss.
 * Wire capacitance, from the kit's Magic technology file sky130A.tech, extract section,
 * nominal values (area aF/um^2 to substrate, fringe and sidewall aF/um; sidewall C * L /
 * (spacing + offset)):
@@ -296,7 +296,7 @@ x_dum2a dq2 vddar dbla dblb rwla rwlb vddar vss bitcell_half
 x_dum2b dqb2 vss vddar vddar rwla rwlb vddar vss bitcell_half
 x_dum3a dq3 vddar dbla dblb rwla rwlb vddar vss bitcell_half
 x_dum3b dqb3 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum4a dq4 vss vddar vddar rwla rwlb vddar vss bitcell_half
+x_dum4a dq4 vddar dbla dblb rwla rwlb vddar vss bitcell_half
 x_dum4b dqb4 vss vddar vddar rwla rwlb vddar vss bitcell_half
 x_dum5a dq5 vss vddar vddar rwla rwlb vddar vss bitcell_half
 x_dum5b dqb5 vss vddar vddar rwla rwlb vddar vss bitcell_half
@@ -320,11 +320,11 @@ x_dum14a dq14 vss vddar vddar rwla rwlb vddar vss bitcell_half
 x_dum14b dqb14 vss vddar vddar rwla rwlb vddar vss bitcell_half
 x_dum15a dq15 vss vddar vddar rwla rwlb vddar vss bitcell_half
 x_dum15b dqb15 vss vddar vddar rwla rwlb vddar vss bitcell_half
-* dummy bitlines: the 12 access drains they lack (0.3 fF each) and the periphery's load
+* dummy bitlines: the 11 access drains they lack (0.3 fF each) and the periphery's load
 * on a real bitline (5.0 fF: sense pair gate, precharge and write driver drains)
 * and the drawn column periphery's wiring on each port's bitlines
-cdbla_eq dbla vss 42.20f
-cdblb_eq dblb vss 26.70f
+cdbla_eq dbla vss 41.90f
+cdblb_eq dblb vss 26.40f
 * replica column: on each row a 1 held by rail-tied halves (the 0 half pulls rblan, rblbn)
 x_rep0a rq0 vss rbla rblb wla0 wlb0 vddar vss bitcell_half
 x_rep0b rqb0 vddar rblan rblbn wla0 wlb0 vddar vss bitcell_half

@@ -1,7 +1,7 @@
 * jiaport_crit: top level of jiaport on `array_crit`.
 * GENERATED FILE, not hand-written: typed out by scripts/gen_array.py (python3 scripts/gen_array.py).
 * Needs jiaport_ctrl (build/ctrl/jiaport_ctrl.spice, made by the Makefile), col_periph and
-* the leaf cells. LE's wire: 10.0 fF (PRE, PREN, SAE and WDEN are drawn in col_periph); address and data wires 8.0 fF.
+* the leaf cells. LE's wire: 10.0 fF (PRE, PREN, SAE, REL and WDEN are drawn in col_periph); address and data wires 8.0 fF.
 .subckt jiaport_crit
 + vdd vddar vss rst_n clka ena wea addra0 addra1 addra2 addra3 dina0
 + dina1 dina2 dina3 dina4 dina5 dina6 dina7 dina8 dina9 dina10 dina11 dina12
@@ -22,7 +22,7 @@ XCTRL
 + jiaport_ctrl
 * port A
 XTIMA starta rsta_n wea_q routa prea prena wlena rwla kla dbla
-+ saea lea wdena vdd vss timing
++ saea rela lea wdena vdd vss timing
 XDECA addra_q0 addra_q1 addra_q2 addra_q3 wlena kla
 + wla0 wla1 wla2 wla3 wla4 wla5 wla6 wla7 wla8 wla9 wla10 wla11 wla12 wla13 wla14 wla15 vdd vss row_decoder
 XBIASA vbna vdd vss sa_bias
@@ -65,7 +65,7 @@ Cw_addra2 addra_q2 vss 8.0f
 Cw_addra3 addra_q3 vss 8.0f
 * port B
 XTIMB startb rstb_n web_q routb preb prenb wlenb rwlb klb dblb
-+ saeb leb wdenb vdd vss timing
++ saeb relb leb wdenb vdd vss timing
 XDECB addrb_q0 addrb_q1 addrb_q2 addrb_q3 wlenb klb
 + wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vdd vss row_decoder
 XBIASB vbnb vdd vss sa_bias
@@ -107,37 +107,37 @@ Cw_addrb1 addrb_q1 vss 8.0f
 Cw_addrb2 addrb_q2 vss 8.0f
 Cw_addrb3 addrb_q3 vss 8.0f
 * columns
-XCOL0 bla0 blan0 blb0 blbn0 prea prena preb prenb saea saeb vbna vbnb
+XCOL0 bla0 blan0 blb0 blbn0 prea prena preb prenb saea saeb rela relb vbna vbnb
 + wdena wdenb dina_q0 dinb_q0 souta0 soutb0 vdd vddar vss col_periph
-XCOL1 bla1 blan1 blb1 blbn1 prea prena preb prenb saea saeb vbna vbnb
+XCOL1 bla1 blan1 blb1 blbn1 prea prena preb prenb saea saeb rela relb vbna vbnb
 + wdena wdenb dina_q1 dinb_q1 souta1 soutb1 vdd vddar vss col_periph
-XCOL2 bla2 blan2 blb2 blbn2 prea prena preb prenb saea saeb vbna vbnb
+XCOL2 bla2 blan2 blb2 blbn2 prea prena preb prenb saea saeb rela relb vbna vbnb
 + wdena wdenb dina_q2 dinb_q2 souta2 soutb2 vdd vddar vss col_periph
-XCOL3 bla3 blan3 blb3 blbn3 prea prena preb prenb saea saeb vbna vbnb
+XCOL3 bla3 blan3 blb3 blbn3 prea prena preb prenb saea saeb rela relb vbna vbnb
 + wdena wdenb dina_q3 dinb_q3 souta3 soutb3 vdd vddar vss col_periph
-XCOL4 bla4 blan4 blb4 blbn4 prea prena preb prenb saea saeb vbna vbnb
+XCOL4 bla4 blan4 blb4 blbn4 prea prena preb prenb saea saeb rela relb vbna vbnb
 + wdena wdenb dina_q4 dinb_q4 souta4 soutb4 vdd vddar vss col_periph
-XCOL5 bla5 blan5 blb5 blbn5 prea prena preb prenb saea saeb vbna vbnb
+XCOL5 bla5 blan5 blb5 blbn5 prea prena preb prenb saea saeb rela relb vbna vbnb
 + wdena wdenb dina_q5 dinb_q5 souta5 soutb5 vdd vddar vss col_periph
-XCOL6 bla6 blan6 blb6 blbn6 prea prena preb prenb saea saeb vbna vbnb
+XCOL6 bla6 blan6 blb6 blbn6 prea prena preb prenb saea saeb rela relb vbna vbnb
 + wdena wdenb dina_q6 dinb_q6 souta6 soutb6 vdd vddar vss col_periph
-XCOL7 bla7 blan7 blb7 blbn7 prea prena preb prenb saea saeb vbna vbnb
+XCOL7 bla7 blan7 blb7 blbn7 prea prena preb prenb saea saeb rela relb vbna vbnb
 + wdena wdenb dina_q7 dinb_q7 souta7 soutb7 vdd vddar vss col_periph
-XCOL8 bla8 blan8 blb8 blbn8 prea prena preb prenb saea saeb vbna vbnb
+XCOL8 bla8 blan8 blb8 blbn8 prea prena preb prenb saea saeb rela relb vbna vbnb
 + wdena wdenb dina_q8 dinb_q8 souta8 soutb8 vdd vddar vss col_periph
-XCOL9 bla9 blan9 blb9 blbn9 prea prena preb prenb saea saeb vbna vbnb
+XCOL9 bla9 blan9 blb9 blbn9 prea prena preb prenb saea saeb rela relb vbna vbnb
 + wdena wdenb dina_q9 dinb_q9 souta9 soutb9 vdd vddar vss col_periph
-XCOL10 bla10 blan10 blb10 blbn10 prea prena preb prenb saea saeb vbna vbnb
+XCOL10 bla10 blan10 blb10 blbn10 prea prena preb prenb saea saeb rela relb vbna vbnb
 + wdena wdenb dina_q10 dinb_q10 souta10 soutb10 vdd vddar vss col_periph
-XCOL11 bla11 blan11 blb11 blbn11 prea prena preb prenb saea saeb vbna vbnb
+XCOL11 bla11 blan11 blb11 blbn11 prea prena preb prenb saea saeb rela relb vbna vbnb
 + wdena wdenb dina_q11 dinb_q11 souta11 soutb11 vdd vddar vss col_periph
-XCOL12 bla12 blan12 blb12 blbn12 prea prena preb prenb saea saeb vbna vbnb
+XCOL12 bla12 blan12 blb12 blbn12 prea prena preb prenb saea saeb rela relb vbna vbnb
 + wdena wdenb dina_q12 dinb_q12 souta12 soutb12 vdd vddar vss col_periph
-XCOL13 bla13 blan13 blb13 blbn13 prea prena preb prenb saea saeb vbna vbnb
+XCOL13 bla13 blan13 blb13 blbn13 prea prena preb prenb saea saeb rela relb vbna vbnb
 + wdena wdenb dina_q13 dinb_q13 souta13 soutb13 vdd vddar vss col_periph
-XCOL14 bla14 blan14 blb14 blbn14 prea prena preb prenb saea saeb vbna vbnb
+XCOL14 bla14 blan14 blb14 blbn14 prea prena preb prenb saea saeb rela relb vbna vbnb
 + wdena wdenb dina_q14 dinb_q14 souta14 soutb14 vdd vddar vss col_periph
-XCOL15 bla15 blan15 blb15 blbn15 prea prena preb prenb saea saeb vbna vbnb
+XCOL15 bla15 blan15 blb15 blbn15 prea prena preb prenb saea saeb rela relb vbna vbnb
 + wdena wdenb dina_q15 dinb_q15 souta15 soutb15 vdd vddar vss col_periph
 * replica column: the same periphery on the replica bitlines; its sense outputs end each
 * port's sensing in the timing block. Its write drivers swing the replica pair on each of
@@ -145,7 +145,7 @@ XCOL15 bla15 blan15 blb15 blbn15 prea prena preb prenb saea saeb vbna vbnb
 * state as the real ones (common source lifted by the written line's full swing). Data 1:
 * the addressed replica cell holds RBLAN (RBLBN) low, so the driver lifts RBLA (RBLB) to VDD
 * unopposed (with data 0 the cell held the line the driver had to lift)
-XCOLR rbla rblan rblb rblbn prea prena preb prenb saea saeb vbna vbnb
+XCOLR rbla rblan rblb rblbn prea prena preb prenb saea saeb rela relb vbna vbnb
 + wdena wdenb vdd vdd routa routb vdd vddar vss col_periph
 XARR
 + bla0 bla1 bla2 bla3 bla4 bla5 bla6 bla7 bla8 bla9 bla10 bla11
