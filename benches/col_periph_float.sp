@@ -15,6 +15,7 @@
 .param sae_high = {vdd > 1.9 ? 1.565n : vdd > 1.7 ? 2.062n : vth < -0.01 ? 2.390n : vth > 0.02 ? 2.619n : 3.002n}
 .param twrite = {vdd > 1.9 ? 1.900n : vdd > 1.7 ? 2.421n : vth < -0.01 ? 3.072n : vth > 0.02 ? 2.819n : 3.428n}
 .csparam split_sae = {split_sae}
+.param rel_high = {sae_high + 0.5n}
 .csparam sae_high = {sae_high}
 
 * SAE's rise, moved by the runs in the control section
@@ -24,7 +25,7 @@ VDD vdd 0 {vdd}
 VDDAR vddar 0 {vdd}
 
 * column periphery, each port's own static bias, both outputs' latches (transparent) and DOUT loads
-XDUT bla blan blb blbn prea prena preb prenb saea saeb vbna vbnb wdena wdenb da db souta soutb
+XDUT bla blan blb blbn prea prena preb prenb saea saeb rela relb vbna vbnb wdena wdenb da db souta soutb
 + vdd vddar 0 col_periph
 XBA vbna vdd 0 sa_bias
 XBB vbnb vdd 0 sa_bias
@@ -89,6 +90,9 @@ RWL wls wla 1k
 VSAE saes 0 pwl 0 0 {tsae - 50p} 0 {tsae + 50p} {vdd} {tsae + sae_high - 50p} {vdd}
 + {tsae + sae_high + 50p} 0
 RSAEA saes saea 1k
+VREL rels 0 pwl 0 0 {tsae - 50p} 0 {tsae + 50p} {vdd} {tsae + rel_high - 50p} {vdd}
++ {tsae + rel_high + 50p} 0
+RRELA rels rela 1k
 VIDLE idle 0 0
 RDA idle da 1k
 
@@ -97,6 +101,7 @@ VHIGH high 0 {vdd}
 RPREB high preb 1k
 RPRENB idle prenb 1k
 RSAEB idle saeb 1k
+RRELB idle relb 1k
 RWLB idle wlb 1k
 RWDENB idle wdenb 1k
 RDB idle db 1k
