@@ -14,8 +14,14 @@ CTRL_SP  := build/ctrl/jiaport_ctrl.spice
 GEN      := cells/gen/array.spice cells/gen/array_crit.spice cells/gen/jiaport.spice cells/gen/jiaport_crit.spice
 STIM     := benches/gen/func_tt.stim.spice benches/gen/func_corners.stim.spice
 
-.PHONY: all ctrl ctrl-verilog netlists stim layout layout-png test signoff clean ci func crossings datasheet-plots flow ledger
+.PHONY: all setup ctrl ctrl-verilog netlists stim layout layout-png test signoff clean ci func crossings datasheet-plots flow ledger
 all: ctrl netlists stim layout
+
+# Python packages that the scripts, the layout and the tests import, installed where missing
+PIP_PACKAGES := numpy pytest gdstk
+setup:
+	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check $(PIP_PACKAGES)
 
 ctrl: $(CTRL_SP)
 
@@ -45,7 +51,7 @@ netlists: scripts/gen_array.py
 
 # The drawn column periphery, its sizes read from the cells' SPICE (never committed). It always
 # runs, since it takes about a second and a planted fault patches the script in place.
-layout:
+layout: setup
 	$(PYTHON) scripts/col_periph_layout.py build/gds/col_periph.gds
 
 # The README's picture of it (committed); needs the klayout module.
@@ -62,7 +68,7 @@ stim: scripts/gen_stim.py
 	rm -f benches/gen/*
 	$(PYTHON) scripts/gen_stim.py benches/gen
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -19,7 +19,8 @@ VDDAR vddar 0 {vdd}
 * floor probes: two sense_amps per port on copies of the port's VBN, SAE and REL (no load on
 * them), inputs held at 0.95 and 1.15 V with the other input 0.3 V lower. While SAE is high each
 * tail's drain follows its input; extrapolating the two to the tail's Vdsat gives the steered
-* floor at the tail current that flows in the macro (benches/read_post.py)
+* floor at the tail current that flows in the macro (benches/read_post.py). The first probe's
+* ground current, integrated while SAE is high, is one amplifier's tail charge a read.
 .include ../cells/sense_amp.spice
 VFL1 fl1 0 0.95
 VFL1N fl1n 0 0.65
@@ -32,7 +33,8 @@ RFP1a fl1n fp1a 1k
 RFN1a fl1 fn1a 1k
 RFP2a fl2n fp2a 1k
 RFN2a fl2 fn2a 1k
-XF1a fp1a fn1a fsaea frela fvbna fo1a vdd 0 sense_amp
+XF1a fp1a fn1a fsaea frela fvbna fo1a vdd fvssa sense_amp
+VFSSa fvssa 0 0
 XF2a fp2a fn2a fsaea frela fvbna fo2a vdd 0 sense_amp
 CFO1a fo1a 0 3f
 CFO2a fo2a 0 3f
@@ -43,7 +45,8 @@ RFP1b fl1n fp1b 1k
 RFN1b fl1 fn1b 1k
 RFP2b fl2n fp2b 1k
 RFN2b fl2 fn2b 1k
-XF1b fp1b fn1b fsaeb frelb fvbnb fo1b vdd 0 sense_amp
+XF1b fp1b fn1b fsaeb frelb fvbnb fo1b vdd fvssb sense_amp
+VFSSb fvssb 0 0
 XF2b fp2b fn2b fsaeb frelb fvbnb fo2b vdd 0 sense_amp
 CFO1b fo1b 0 3f
 CFO2b fo2b 0 3f
@@ -60,7 +63,7 @@ save v(clka) v(clkb) v(douta15) v(douta14) v(doutb15) v(doutb14) v(xdut.saea) v(
 + v(xdut.bla15) v(xdut.blan15) v(xdut.bla14) v(xdut.blan14)
 + v(xdut.blb15) v(xdut.blbn15) v(xdut.blb14) v(xdut.blbn14)
 + v(xdut.lea) v(xdut.leb) v(xdut.souta15) v(xdut.souta14) v(xdut.soutb15) v(xdut.soutb14)
-+ v(xf1a.t) v(xf2a.t) v(xf1b.t) v(xf2b.t) v(xdut.rela) v(xdut.relb)
++ v(xf1a.t) v(xf2a.t) v(xf1b.t) v(xf2b.t) v(xdut.rela) v(xdut.relb) i(vfssa) i(vfssb)
 + v(xdut.routa) v(xdut.routb) v(xdut.kla) v(xdut.klb) v(xdut.rwla) v(xdut.dbla) v(xdut.rwlb) v(xdut.dblb) v(xdut.prea) v(xdut.preb)
 + v(xdut.wla0) v(xdut.wla1) v(xdut.wla2) v(xdut.wla3) v(xdut.wla4) v(xdut.wla5) v(xdut.wla6) v(xdut.wla7) v(xdut.wla8) v(xdut.wla9) v(xdut.wla10) v(xdut.wla11) v(xdut.wla12) v(xdut.wla13) v(xdut.wla14) v(xdut.wla15) 
 + v(xdut.wlb0) v(xdut.wlb1) v(xdut.wlb2) v(xdut.wlb3) v(xdut.wlb4) v(xdut.wlb5) v(xdut.wlb6) v(xdut.wlb7) v(xdut.wlb8) v(xdut.wlb9) v(xdut.wlb10) v(xdut.wlb11) v(xdut.wlb12) v(xdut.wlb13) v(xdut.wlb14) v(xdut.wlb15) 
@@ -71,7 +74,7 @@ wrdata read.txt v(clka) v(clkb) v(douta15) v(douta14) v(doutb15) v(doutb14) v(xd
 + v(xdut.bla15) v(xdut.blan15) v(xdut.bla14) v(xdut.blan14)
 + v(xdut.blb15) v(xdut.blbn15) v(xdut.blb14) v(xdut.blbn14)
 + v(xdut.lea) v(xdut.leb) v(xdut.souta15) v(xdut.souta14) v(xdut.soutb15) v(xdut.soutb14)
-+ v(xf1a.t) v(xf2a.t) v(xf1b.t) v(xf2b.t) v(xdut.rela) v(xdut.relb)
++ v(xf1a.t) v(xf2a.t) v(xf1b.t) v(xf2b.t) v(xdut.rela) v(xdut.relb) i(vfssa) i(vfssb)
 + v(xdut.routa) v(xdut.routb) v(xdut.kla) v(xdut.klb) v(xdut.rwla) v(xdut.dbla) v(xdut.rwlb) v(xdut.dblb) v(xdut.prea) v(xdut.preb)
 + v(xdut.wla0) v(xdut.wla1) v(xdut.wla2) v(xdut.wla3) v(xdut.wla4) v(xdut.wla5) v(xdut.wla6) v(xdut.wla7) v(xdut.wla8) v(xdut.wla9) v(xdut.wla10) v(xdut.wla11) v(xdut.wla12) v(xdut.wla13) v(xdut.wla14) v(xdut.wla15) 
 + v(xdut.wlb0) v(xdut.wlb1) v(xdut.wlb2) v(xdut.wlb3) v(xdut.wlb4) v(xdut.wlb5) v(xdut.wlb6) v(xdut.wlb7) v(xdut.wlb8) v(xdut.wlb9) v(xdut.wlb10) v(xdut.wlb11) v(xdut.wlb12) v(xdut.wlb13) v(xdut.wlb14) v(xdut.wlb15) 

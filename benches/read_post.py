@@ -14,7 +14,8 @@ the least level of the higher input while SAE is high, and that level less the s
 Prints a line per case, then t_access_ns (worst), split_mv (least), wl_unaddressed_peak_mv,
 eq_after_read_mv, eq_after_write_mv, eq_mv (the larger), sae_to_out_ns, le_margin_ns,
 capture_margin_ns, sense_high_min_v, wl_fall_after_sae_ns (the addressed wordline's 50% fall
-after SAE's 50% rise, the latest of the reads) and window_margin_mv.
+after SAE's 50% rise, the latest of the reads), window_margin_mv and tail_charge_fc (one
+amplifier's tail charge while SAE is high, from the first floor probe's ground current).
 """
 import os
 import sys
@@ -34,7 +35,7 @@ def figures(waves, lines, vdd):
     t = m.wave(waves, "time")
     access, split, wlpk = {}, {}, {}
     eq = {"read": {}, "write": {}}
-    sense, lem, cap, high, kill, window = {}, {}, {}, {}, {}, {}
+    sense, lem, cap, high, kill, window, charge = {}, {}, {}, {}, {}, {}, {}
     last = {}
     for line in lines:
         f = line.split()
@@ -62,7 +63,9 @@ def figures(waves, lines, vdd):
         if so is not None:
             sense[case] = so
         lem[case], cap[case] = ml, mc
-        t_sae = m.crossing(t, m.wave(waves, f"v(xdut.sae{p})"), vdd / 2, "rise", te, te + 9e-9)
+        t_sae, t_sae_off = m.sae_window(waves, f"v(xdut.sae{p})", vdd, te, te + 9e-9)
+        charge[case] = 1e15 * (t_sae_off - t_sae) * m.average(t, m.wave(waves, f"i(vfss{p})"),
+                                                              t_sae, t_sae_off)
         t_wl = m.crossing(t, m.wave(waves, f"v(xdut.wl{p}{row})"), vdd / 2, "rise", te, t_sae)
         kill[case] = 1e9 * (m.crossing(t, m.wave(waves, f"v(xdut.wl{p}{row})"), vdd / 2, "fall",
                                         t_wl, te + 9e-9) - t_sae)
@@ -80,7 +83,7 @@ def figures(waves, lines, vdd):
         win = (t >= te) & (t <= te + 6e-9)
         peaks = [np.max(m.wave(waves, f"v(xdut.wl{p}{r})")[win]) for r in range(16) if r != row]
         wlpk[case] = 1e3 * max(peaks)
-    return access, split, wlpk, eq, sense, lem, cap, high, kill, window
+    return access, split, wlpk, eq, sense, lem, cap, high, kill, window, charge
 
 
 def main(argv):
@@ -90,11 +93,12 @@ def main(argv):
         lines = [x for x in f if x.strip() and not x.startswith("#")]
     vdd = float(os.environ["SIGNOFF_VDD"])
     waves = m.load_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "read.txt"))
-    access, split, wlpk, eq, sense, lem, cap, high, kill, window = figures(waves, lines, vdd)
+    access, split, wlpk, eq, sense, lem, cap, high, kill, window, charge = figures(waves, lines, vdd)
     for k, v in access.items():
         so = f"{sense[k]:.3f} ns" if k in sense else "none rising"
         print(f"case {k}: access {v:.3f} ns, unaddressed wordline peak {wlpk[k]:.1f} mV, "
-              f"SAE to out {so}, LE margins {lem[k]:.3f} / {cap[k]:.3f} ns")
+              f"SAE to out {so}, LE margins {lem[k]:.3f} / {cap[k]:.3f} ns, "
+              f"tail charge {charge[k]:.1f} fC")
     for k, v in split.items():
         print(f"case {k}: split {v:.1f} mV")
     for k, v in window.items():
@@ -113,10 +117,11 @@ def main(argv):
     hi, khi = m.worst(high, "min")
     wk, kwk = m.worst(kill, "max")
     wm, kwm = m.worst(window, "min")
+    qc, kqc = m.worst(charge, "max")
     print(f"worst access at {ka}; least split at {ks}; highest unaddressed wordline at {kw}")
     print(f"lines furthest apart at {ker} (after a read) and {kew} (after a write); slowest sense "
           f"output at {kso}; least LE margins at {kml} and {kmc}; lowest higher input at {khi}; "
-          f"latest wordline fall at {kwk}; least window at {kwm}")
+          f"latest wordline fall at {kwk}; least window at {kwm}; most tail charge at {kqc}")
     print(f"t_access_ns = {ta:.4f}")
     print(f"split_mv = {sp:.2f}")
     print(f"wl_unaddressed_peak_mv = {wp:.1f}")
@@ -129,6 +134,7 @@ def main(argv):
     print(f"sense_high_min_v = {hi:.4f}")
     print(f"wl_fall_after_sae_ns = {wk:.4f}")
     print(f"window_margin_mv = {wm:.2f}")
+    print(f"tail_charge_fc = {qc:.2f}")
 
 if __name__ == "__main__":
     try:
