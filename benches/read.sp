@@ -64,7 +64,7 @@ save v(clka) v(clkb) v(douta15) v(douta14) v(doutb15) v(doutb14) v(xdut.saea) v(
 + v(xdut.blb15) v(xdut.blbn15) v(xdut.blb14) v(xdut.blbn14)
 + v(xdut.lea) v(xdut.leb) v(xdut.souta15) v(xdut.souta14) v(xdut.soutb15) v(xdut.soutb14)
 + v(xf1a.t) v(xf2a.t) v(xf1b.t) v(xf2b.t) v(xdut.rela) v(xdut.relb) i(vfssa) i(vfssb)
-+ v(xdut.routa) v(xdut.routb) v(xdut.kla) v(xdut.klb) v(xdut.rwla) v(xdut.dbla) v(xdut.rwlb) v(xdut.dblb) v(xdut.prea) v(xdut.preb)
++ v(xdut.routa) v(xdut.routb) v(xdut.kla) v(xdut.klb) v(xdut.rwla) v(xdut.dbla) v(xdut.rwlb) v(xdut.dblb) v(xdut.prea) v(xdut.preb) v(xdut.prena) v(xdut.prenb)
 + v(xdut.wla0) v(xdut.wla1) v(xdut.wla2) v(xdut.wla3) v(xdut.wla4) v(xdut.wla5) v(xdut.wla6) v(xdut.wla7) v(xdut.wla8) v(xdut.wla9) v(xdut.wla10) v(xdut.wla11) v(xdut.wla12) v(xdut.wla13) v(xdut.wla14) v(xdut.wla15) 
 + v(xdut.wlb0) v(xdut.wlb1) v(xdut.wlb2) v(xdut.wlb3) v(xdut.wlb4) v(xdut.wlb5) v(xdut.wlb6) v(xdut.wlb7) v(xdut.wlb8) v(xdut.wlb9) v(xdut.wlb10) v(xdut.wlb11) v(xdut.wlb12) v(xdut.wlb13) v(xdut.wlb14) v(xdut.wlb15) 
 run
@@ -75,7 +75,7 @@ wrdata read.txt v(clka) v(clkb) v(douta15) v(douta14) v(doutb15) v(doutb14) v(xd
 + v(xdut.blb15) v(xdut.blbn15) v(xdut.blb14) v(xdut.blbn14)
 + v(xdut.lea) v(xdut.leb) v(xdut.souta15) v(xdut.souta14) v(xdut.soutb15) v(xdut.soutb14)
 + v(xf1a.t) v(xf2a.t) v(xf1b.t) v(xf2b.t) v(xdut.rela) v(xdut.relb) i(vfssa) i(vfssb)
-+ v(xdut.routa) v(xdut.routb) v(xdut.kla) v(xdut.klb) v(xdut.rwla) v(xdut.dbla) v(xdut.rwlb) v(xdut.dblb) v(xdut.prea) v(xdut.preb)
++ v(xdut.routa) v(xdut.routb) v(xdut.kla) v(xdut.klb) v(xdut.rwla) v(xdut.dbla) v(xdut.rwlb) v(xdut.dblb) v(xdut.prea) v(xdut.preb) v(xdut.prena) v(xdut.prenb)
 + v(xdut.wla0) v(xdut.wla1) v(xdut.wla2) v(xdut.wla3) v(xdut.wla4) v(xdut.wla5) v(xdut.wla6) v(xdut.wla7) v(xdut.wla8) v(xdut.wla9) v(xdut.wla10) v(xdut.wla11) v(xdut.wla12) v(xdut.wla13) v(xdut.wla14) v(xdut.wla15) 
 + v(xdut.wlb0) v(xdut.wlb1) v(xdut.wlb2) v(xdut.wlb3) v(xdut.wlb4) v(xdut.wlb5) v(xdut.wlb6) v(xdut.wlb7) v(xdut.wlb8) v(xdut.wlb9) v(xdut.wlb10) v(xdut.wlb11) v(xdut.wlb12) v(xdut.wlb13) v(xdut.wlb14) v(xdut.wlb15) 
 .endc

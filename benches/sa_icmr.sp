@@ -1,8 +1,9 @@
 * sa_icmr: the sense amplifier's input common-mode margin, and its window while SAE is high
 * Netlist: precharge_eq on one bitline pair with the load of a line of the floorplan that puts each
 * port's periphery at its own end of the array (16 bitcells, the array's 48 um of metal2 with its
-* coupling to the shield and to the partner line, and at most 10 fF of drawn wiring, half of it
-* beside the partner line), the sense_amp on that pair, its sa_bias with the port's 16 other
+* coupling to the shield and to the partner line, and 10 fF of drawn wiring, the most that floorplan
+* allows, 2 fF of it beside the partner line over the 20 um that a line runs in the drawn cell),
+* the sense_amp on that pair, its sa_bias with the port's 16 other
 * amplifiers on VBN; a write emulated by the write driver's devices.
 * Figure margin_mv (mV) = the least of
 *   upper: VCM,max - V_idle, with V_idle the pair's idle level from the operating point with PRE
@@ -64,9 +65,9 @@ CGAN blan 0 3.7426f
 CSA bla 0 5.4545f
 CSAN blan 0 5.4545f
 CCA bla blan 5.4545f
-CWA bla 0 5f
-CWAN blan 0 5f
-CWC bla blan 5f
+CWA bla 0 8f
+CWAN blan 0 8f
+CWC bla blan 2f
 * the column: 16 cells, each two bitcell_half as in cells/bitcell.spice (port B's lines held at VDDAR)
 XC0a q0 qb0 bla vddar wl0 0 vddar 0 bitcell_half
 XC0b qb0 q0 blan vddar wl0 0 vddar 0 bitcell_half
@@ -100,11 +101,12 @@ XC14a q14 qb14 bla vddar wl14 0 vddar 0 bitcell_half
 XC14b qb14 q14 blan vddar wl14 0 vddar 0 bitcell_half
 XC15a q15 qb15 bla vddar wl15 0 vddar 0 bitcell_half
 XC15b qb15 q15 blan vddar wl15 0 vddar 0 bitcell_half
-* wordline of cell 0 in the access phase: a read holds it for twl, the time to a 180 mV split
-* at this corner (found by a first run, since SAE drops WL at about that split); a write 2.5 ns
-VW0s wl0s 0 pwl 0 0 15.2n 0 15.3n {vdd} {15.3n+twl} {vdd} {15.4n+twl} 0 25.2n 0 25.3n {vdd} 27.7n {vdd} 27.8n 0
-+ 35.2n 0 35.3n {vdd} {35.3n+twl} {vdd} {35.4n+twl} 0 45.2n 0 45.3n {vdd} 47.7n {vdd} 47.8n 0
-+ 55.2n 0 55.3n {vdd} {55.3n+twl} {vdd} {55.4n+twl} 0 65.2n 0 65.3n {vdd} {65.3n+twl} {vdd} {65.4n+twl} 0
+* wordline of cell 0 in the access phase: a read holds it for twl, the time to the macro's split
+* at SAE at this corner (found by a first run), and it falls as SAE rises, as the macro's kill at
+* the row stage does (within 0.05 ns of SAE at every corner); a write holds it 2.5 ns
+VW0s wl0s 0 pwl 0 0 15.2n 0 15.3n {vdd} {15.2n+twl} {vdd} {15.3n+twl} 0 25.2n 0 25.3n {vdd} 27.7n {vdd} 27.8n 0
++ 35.2n 0 35.3n {vdd} {35.2n+twl} {vdd} {35.3n+twl} 0 45.2n 0 45.3n {vdd} 47.7n {vdd} 47.8n 0
++ 55.2n 0 55.3n {vdd} {55.2n+twl} {vdd} {55.3n+twl} 0 65.2n 0 65.3n {vdd} {65.2n+twl} {vdd} {65.3n+twl} 0
 RW0 wl0s wl0 1k
 VW1 wl1 0 0
 VW2 wl2 0 0

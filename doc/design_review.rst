@@ -6,8 +6,8 @@ read from the plan, the specification and the kit's files, with no simulation). 
 of the plan and the specification found four more cases (S1 to S4), also without simulation. Each
 row gives the failing case, its severity, the fix or the reason for none, and the bench and row (or
 test) that covers it. "Still to come" marks a case whose covering part is not built yet; it stands
-in ``signoff/pending``. Review of the first landing's netlists and waveforms found D1 to D8
-(the architecture's revision), listed at the end.
+in ``signoff/pending``. Review of the first landing's netlists and waveforms found D1 to D8, and
+review of the second landing E1 to E15 (the architecture's revisions), listed after them.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +43,9 @@ in ``signoff/pending``. Review of the first landing's netlists and waveforms fou
    * - R4
      - The sense output floats between reads; the next inverter draws 5 to 40 uA.
      - high
-     - A PMOS holds the mirror's output node at VDD while SAE is low; LE closes before SAE falls.
-     - energy (read_energy), func_corners (i_macro_ua from its idle stretch, printed beside
+     - A PMOS holds the mirror's output node at VDD outside each read's sensing, from REL's fall
+       (with LE's) to its next rise (with SAE's); SAE may end first, x then floats until LE closes.
+     - energy (read_energy), standby (the whole macro's settled current, printed beside
        standby_leakage), func_tt.
    * - R5
      - A wordline start timed from the CLK pin ignores the registers' clock-tree delay: the previous
@@ -191,6 +192,128 @@ in ``signoff/pending``. Review of the first landing's netlists and waveforms fou
        120 mV split, a stored 1 and a stored 0: all 40 samples read right, the slowest output of a
        1 settling 0.47 ns before SAE fell.
      - sense_margin, project row sense_split_floor (0 wrong reads), 20 samples at ss and at fs.
+
+Review after the second landing
+-------------------------------
+
+The landed netlists, the drawn block and the read bench's waveforms at tt and ss were read first
+(E1 to E8); one reviewer then worked cases through the plan's revision (E9 to E15). Cases that the
+next floorplan (each port's periphery at its own end of the array, redrawn) or the march self-test
+will cover say so; each stands in ``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Both ports' periphery lies on one side of the array in a block three times the array's
+       height: port A's bitlines cross port B's circuits (32 to 35 fF of drawn wiring a line, 14 fF
+       between the two lines of a pair), port B's output crosses port A's zone.
+     - high
+     - Each port's periphery at its own end of the array, redrawn, at most 10 fF of drawn wiring a
+       bitline. Still to come (the next floorplan); until then the block follows every device
+       change and its height fell from 160 to 135 um.
+     - Still to come: pending rows col_periph_bitline_load, col_periph_port_b_output,
+       col_periph_cross_port. sa_icmr already carries that floorplan's line load.
+   * - E2
+     - The amplifier is slow in the macro and not in its block bench: the bitlines float from the
+       kill and sag while SAE is high, and SAE stayed high through LE (2.1 ns at tt, 52 fC of tail
+       charge).
+     - high
+     - x's hold released by a line of its own (REL, SAE's rise to LE's fall), so SAE ends one stage
+       after the replica column's output; a lighter mirror load (W 6 L 0.35); the block's bench
+       gains a case on floating bitlines.
+     - read, rows sense_tail_charge and sense_sae_to_out (tt); col_periph.toml, bench sense_float,
+       row sae_to_out_floating (every corner).
+   * - E3
+     - The energy per read is printed by block, so levers were chosen blind.
+     - high
+     - A per-net ledger (``scripts/energy_ledger.py``, ``doc/energy_ledger.md``) whose sum agrees
+       with the energy bench's shares within 15%.
+     - ``make ledger``; energy, row read_energy.
+   * - E4
+     - The higher input's least level while SAE is high falls under the steered floor in the macro
+       at ss and fs; only the one-column stand-in was a row.
+     - medium
+     - The read bench's window figure, with the floor from two probe amplifiers on the port's own
+       VBN and SAE, is a row at every corner.
+     - read, row sense_window_macro.
+   * - E5
+     - PRE's fall parts the lines on the drawn block (10.9 mV at ss against 10).
+     - low
+     - The two precharge devices of a port drawn as a mirrored pair under one PRE line. Still to
+       come (the redraw).
+     - read, row bitline_equalization (pending at ss).
+   * - E6
+     - cell_write with the reader's wordline held 4 ns misses 2 ns at ss (2.48 ns over mismatch).
+     - medium
+     - The bench and its row stay as a bound; the redraw's shorter lines are the fix (E1).
+     - cell_write, row write_time_mismatch (pending at ss).
+   * - E7
+     - CI over its CPU budget (145 against 110 CPU-minutes).
+     - medium
+     - Each bench's CPU time recorded from a whole CI run; the redraw's smaller extraction.
+     - README, bench run times; pending ci_time.
+   * - E8
+     - The march self-test is not built.
+     - medium
+     - A March C- engine over both ports. Still to come (later work of the specification).
+     - Still to come: pending march_self_test.
+   * - E9
+     - The sense share cannot close at the old SAE budget, and the 34 common-source keepers on VBN
+       draw about 10.5 uA all the time (0.19 pJ a read).
+     - high
+     - SAE ended at the replica's resolution (E2); the keepers removed, since after a read the
+       common source sits where the keeper held it and after a write the tail starts from the
+       written line's level with or without one.
+     - read, row sense_tail_charge; energy, row read_energy; standby (printed beside
+       standby_leakage).
+   * - E10
+     - The timing block's own nets come to more than its share of the old budget.
+     - high
+     - Shares set from the ledger's floors; the dummy bitline stopped at the detector's trip and
+       the timing block's stages sized to their fan-out.
+     - ``doc/energy_ledger.md`` (the ledger on paper with the next floorplan's loads); energy, row
+       read_energy.
+   * - E11
+     - Lighter lines deepen the sag while SAE is high; sa_icmr's stand-in read it at two thirds of
+       the macro's.
+     - high
+     - sa_icmr on the next floorplan's line load (10 fF of drawn wiring), the macro's split and SAE
+       high time, and the floor at the tail current that flows while SAE is high.
+     - sa_icmr, row sense_window (ss and fs, before the redraw).
+   * - E12
+     - The write bench started the reader only on the writer's edge or 0.5 ns before it.
+     - high
+     - The reader's edge swept from 0.5 ns before the writer's to the end of the writer's
+       wordline in 0.25 ns steps, both port orders and polarities, at every corner, and on
+       cell_write's samples at ss and fs.
+     - write, row write_time; cell_write_phase.
+   * - E13
+     - The march engine's devices would slow every macro run.
+     - low
+     - The engine behind a clock gate, the macro benches on its idle outputs. Still to come
+       (later work of the specification).
+     - Still to come: pending march_self_test.
+   * - E14
+     - The energy, write and function benches stepped at up to 0.5 ns, which moves edges by up to
+       0.15 ns and once lost two bits of a right word at fs.
+     - medium
+     - Every one of them steps at 0.1 ns at most; one 20 ps run of the energy and write benches
+       is recorded in ``doc/failures.md``.
+     - energy, write, func_tt, func_corners.
+   * - E15
+     - A floating-bitline case in the drawn block's bench would break its met row on held
+       bitlines.
+     - low
+     - The held case stays the row (sae_to_out, at most 1.0 ns); the floating case is a row of
+       its own (at most 1.2 ns).
+     - col_periph.toml, benches sense and sense_float, rows sae_to_out and sae_to_out_floating.
 
 Tests added with the model and the logic
 ----------------------------------------

@@ -369,6 +369,48 @@ are plain ngspice decks of one block outside the project.
   VBN by 5 mV when SAE rises and took it to 1.252 ns. The rest is open. Runs: plain ngspice copies
   of the bench's run deck at tt, one change each.
 
+## Sense amplifier through LE, and its window in the macro
+
+The amplifier's hold on x moved from SAE to REL (SAE's rise to LE's fall) so that SAE can end one
+stage after the replica column's output, while x keeps its level through the capture. Each step
+below was run with `signoff sim signoff/jiaport.toml read` at the corners named, on the extracted
+column periphery; steps 1 to 6 are commits 3c82651 (with the intermediate sizes given) and the
+working tree before it, step 7 was dropped.
+
+| Step | Change | tt: SAE to out, ns (worst; a read after its port's write) | ss: window, mV | Other figures |
+|---|---|---|---|---|
+| 1 | REL, SAE = det & rdok & !ROUT, mirror load W 6 L 0.5, ISS 17 uA (two bias copies) | 1.65 | | access 3.30 ns at tt |
+| 2 | ISS back to 25 uA (three copies) | 1.20 | -90.6 | SAE falls 0.25 to 0.35 ns after ROUT |
+| 3 | mirror load at L 0.35 (sf's top of window) | | -89.6 | offset sigma 6.14 mV (40 samples, tt) |
+| 4 | common-source keepers removed | 1.31 | -89.1 | energy 5.92 pJ at tt (sense 1.23) |
+| 5 | k = 5 dummy cells | | -68.0 | split at SAE 179 mV at ss, 158 at sf |
+| 6 | d1a a low-trip inverter (N 2, P 0.42) | 1.30 | -64.3 | SAE falls 0.18 to 0.22 ns after ROUT at tt |
+| 7 | output inverter's NMOS as three minimum devices in series (trip near VDD - Vtp) | 1.34 | -64.2 | dropped: ROUT came later by as much as x's swing fell |
+
+- **ISS of 17 uA was too slow on the drawn block.** With the x node's drawn wiring (5.3 fF) and
+  the pair's common source (four fingers and two dummies, 5 fF of wiring), a tail at 17 uA took
+  1.65 ns from SAE to out at tt (access 3.30 ns). Fix: 25 uA, SAE ended at the replica.
+- **The window at ss stays under the floor on this floorplan.** The higher input starts a read
+  at about 0.93 V at ss and the steered floor is 0.77 V. It loses 25% of the low line's fall
+  through the 19.7 fF between the pair's two lines (14.2 fF of it in the drawn block), then the
+  common source's fall through the on device's gate, then x's fall through its gate-drain
+  capacitance, 100 to 300 mV in all. Steps 2 to 7 moved the window from -90.6 to -64.2 mV; the
+  redraw, which removes the drawn block's pair coupling, is the next lever. Row sense_window_macro
+  stays pending at ss and fs.
+- **The stand-in on the next floorplan's line load also misses at ss and fs.** sa_icmr with 10 fF
+  of drawn wiring a line: -152 mV at ss with 5 fF of it beside the partner line and the
+  wordline killed 0.1 ns after SAE; -97 mV with none beside the partner; -71 mV with the kill at
+  SAE; -60 mV at ss and -76 mV at fs with 2 fF beside the partner, SAE high 1.7 and 1.6 ns and
+  the split at 180 mV. Lighter lines discharge faster, so the low line's fall and the pull on its
+  partner grow, and the pair's gates are a larger share of the load. Row sense_window stays
+  pending at ss and fs.
+- **A reset of the common source on WDEN could not be drawn.** After a write the common source
+  sits near the written line's level (1.20 V at tt against 0.87 V after a read) and the tail
+  first spends 0.3 ns pulling it down, so a read after its port's write is the slowest (1.30 ns
+  against 0.79 to 0.91 ns at tt). A W 0.42 L 0.5 NMOS from s to VSS on WDEN found no metal1 track
+  for WDEN to the amplifier's stack in port B's zone, and in a one-column bench outside the
+  project it gained nothing; dropped.
+
 ## Energy per read
 
 Each attempt at tt, `signoff sim signoff/jiaport.toml energy --corner tt`, shares in pJ per read
