@@ -252,7 +252,7 @@ def floorplan(devices):
         pair = common_centroid(d(s + "XMIN"), d(s + "XMIP"))
         # Move the pair off the first trunk, which carries SAE across it to the hold
         pair.shift = 0.135
-        main = ([upright(d(s + "XMT"), TRUNKS[2], TRUNKS[4])] + chain(d(s + "XMS"))
+        main = ([upright(d(s + "XMT"), TRUNKS[2], TRUNKS[4])] + chain(d(s + "XMSL")) + chain(d(s + "XMS"))
                 + [tap("vss", False), pair])
         out = (chain(d(s + "XMON")) + chain(d(s + "XMH")) + chain(d(s + "XMOP"))
                + [tap("vdd", True), common_centroid(d(s + "XMLD"), d(s + "XMLX"))])
