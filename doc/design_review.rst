@@ -268,9 +268,8 @@ will cover say so; each stands in ``signoff/pending`` until it is built.
      - The sense share cannot close at the old SAE budget, and the 34 common-source keepers on VBN
        draw about 10.5 uA all the time (0.19 pJ a read).
      - high
-     - SAE ended at the replica's resolution (E2); the keepers removed, since after a read the
-       common source sits where the keeper held it and after a write the tail starts from the
-       written line's level with or without one.
+     - SAE ended at the replica's resolution (E2); the keepers at half their current (W 0.42 L 8),
+       counted in the sense share and the whole macro's standby current.
      - read, row sense_tail_charge; energy, row read_energy; standby (printed beside
        standby_leakage).
    * - E10

@@ -386,7 +386,14 @@ working tree before it, step 7 was dropped.
 | 5 | k = 5 dummy cells | | -68.0 | split at SAE 179 mV at ss, 158 at sf |
 | 6 | d1a a low-trip inverter (N 2, P 0.42) | 1.30 | -64.3 | SAE falls 0.18 to 0.22 ns after ROUT at tt |
 | 7 | output inverter's NMOS as three minimum devices in series (trip near VDD - Vtp) | 1.34 | -64.2 | dropped: ROUT came later by as much as x's swing fell |
+| 8 | a keeper again, W 0.42 L 8 (half the first one's current) | | | the drawn block's held-bitline read at ss, ff, sf: 0.86, 0.92, 1.02 ns |
 
+- **Without a keeper the drawn block's own bench missed its row at three corners.** Its lines
+  stand at their idle level, where a floating common source rises to within about 0.15 V of them,
+  and the tail must first pull it down: SAE to out 1.11 ns at ss, 1.08 at ff and 1.27 at sf against
+  1.0 ns (`signoff sim signoff/col_periph.toml sense` at five corners, commit 7526fc6). Fix: a
+  keeper at W 0.42 L 8 (0.86, 0.92 and 1.02 ns; 0.095 pJ a read and 5 uA of standby for the 34,
+  half of the old keepers'); at L 16 the block grew 34 um taller.
 - **ISS of 17 uA was too slow on the drawn block.** With the x node's drawn wiring (5.3 fF) and
   the pair's common source (four fingers and two dummies, 5 fF of wiring), a tail at 17 uA took
   1.65 ns from SAE to out at tt (access 3.30 ns). Fix: 25 uA, SAE ended at the replica.
