@@ -21,11 +21,12 @@ VBIAS vdd_bias 0 {vdd}
 VCOL vdd_col 0 {vdd}
 VLAT vdd_lat 0 {vdd}
 VDDAR vddar 0 {vdd}
+* Steps of at most 0.1 ns, as in the read bench, since 0.5 ns steps move the edges by up to 0.15 ns
 * The transient starts from initial conditions (uic), with no operating point (at 85 C the
 * macro's operating points fell back to gmin stepping for tens of minutes). The macro starts
 * powered up, its supplies and sense bias at their settled values (the README's power-up
 * wait is past); the logic and the bitlines settle during the 15 ns reset.
-.tran 0.1n {t_end} 0 0.5n uic
+.tran 0.1n {t_end} 0 0.1n uic
 .control
 save vdd_ctrl i(vctrl) i(vtim) i(vdec) i(vbias) i(vcol) i(vlat) i(vddar) i(vclka) i(vena) i(vaddra0)
 + v(clka_s) v(ena_s) v(addra0_s)

@@ -15,12 +15,13 @@
 .include gen/bias.ic.spice
 VDD vdd 0 {vdd}
 VDDAR vddar 0 {vdd}
-* 0.5 ns output grid for the data samples; steps of at most 0.5 ns (edges set finer ones)
+* 0.5 ns output grid for the data samples; steps of at most 0.1 ns, as in the read bench, since
+* 0.5 ns steps move the edges by up to 0.15 ns
 * The transient starts from initial conditions (uic), with no operating point (at 85 C the
 * macro's operating points fell back to gmin stepping for tens of minutes). The macro starts
 * powered up, its supplies and sense bias at their settled values (the README's power-up
 * wait is past); the logic and the bitlines settle during the 15 ns reset.
-.tran 0.5n {t_end} 0 0.5n uic
+.tran 0.5n {t_end} 0 0.1n uic
 * In that window the bitlines are still creeping up to their idle level (for microseconds, since
 * the precharge NMOS runs in subthreshold near it), so i_array_macro_ua holds their charging
 * current and reads far above the leakage bench's figure. bitline_creep_mv shows the creep.

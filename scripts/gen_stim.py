@@ -359,30 +359,105 @@ def model_char_bench():
     return stim([a, b], rst, t_end), ic_lines(crit_states(), CRIT_COLS), ex, None
 
 
+# The writer's wordline falls at most 3.93 ns after its clock edge (50% points), at ss in the
+# write bench on commit 192cfb7. The reading port's edge is swept from 0.5 ns before the writer's
+# to the first step at or past that, one stimulus for every corner; write_post checks the end at
+# the corner it runs.
+WRITE_WL_END = 3.93e-9
+READER_FIRST = -0.5e-9
+READER_STEP = 0.25e-9
+
+
+def reader_offsets():
+    """The reading port's edge less the writer's, from READER_FIRST to WRITE_WL_END or past it."""
+    n = 0
+    while READER_FIRST + n * READER_STEP < WRITE_WL_END - 1e-12:
+        n += 1
+    return [READER_FIRST + k * READER_STEP for k in range(n + 1)]
+
+
 def write_bench():
-    """Write cases on jiaport_crit: 'write port edge_s row bit15 bit14' while the other port
-    reads that row. Both polarities at once (columns 15 and 14 opposite), both port orders, each
-    twice (the reading port's edge on the writer's, and 0.5 ns before it)."""
+    """Write cases on jiaport_crit: 'write port edge_s row bit15 bit14 reader reader_edge_s', the
+    reading port reading that row. Both polarities at once (columns 15 and 14 opposite), both
+    port orders, and the reader's edge at every offset of reader_offsets(), so today's cases
+    (the reader on the writer's edge and 0.5 ns before it) are among them. Every write flips the
+    row, and each port keeps 10 ns between its edges."""
     a, b = Port("a"), Port("b")
     ex = []
     for t in (T0, T0 + T):
         a.at(t)
         b.at(t)
-    t = T0 + 2 * T
     w0 = crit_word(CRIT_ROW)               # column 15 = 1, column 14 = 0
     w1 = (w0 ^ 0xFFFF) & ((1 << 15) | (1 << 14))
     cur = w0
-    # (writer, reader, writer's offset, reader's offset): on one edge, then the reader 0.5 ns first
-    cases = ((a, b, 0, 0), (b, a, 0, 0), (a, b, 0.5e-9, 0), (b, a, 1.0e-9, 0.5e-9))
-    for wp, rp, dw, dr in cases:
-        word = w1 if cur == w0 else w0
-        wp.at(t + dw, ("w", CRIT_ROW, word))
-        rp.at(t + dr, ("r", CRIT_ROW))
-        ex.append(f"write {wp.name} {t + dw:.5e} {CRIT_ROW} {(word >> 15) & 1} {(word >> 14) & 1}")
-        cur = word
-        t += T
-    t_end = t + 1e-9
+    t_w = None
+    for wp, rp in ((a, b), (b, a)):
+        for off in reader_offsets():
+            # the writer's edge as early as both ports' last edges allow
+            t_w = max(wp.edges[-1][0] + T, rp.edges[-1][0] + T - off)
+            word = w1 if cur == w0 else w0
+            wp.at(t_w, ("w", CRIT_ROW, word))
+            rp.at(t_w + off, ("r", CRIT_ROW))
+            ex.append(f"write {wp.name} {t_w:.5e} {CRIT_ROW} {(word >> 15) & 1} {(word >> 14) & 1} "
+                      f"{rp.name} {t_w + off:.5e}")
+            cur = word
+    t_end = t_w + T + 1e-9
     return stim([a, b], RST, t_end), ic_lines(crit_states(), CRIT_COLS), ex, None
+
+
+# cell_write_phase: the writer as in cell_write (PRE 0.3 ns ahead of its wordline, WDEN with it,
+# both back 0.2 ns after it) with its wordline up as long as the macro's write wordline at ss
+# (2.53 to 2.63 ns at 50% in the write bench on commit 192cfb7); the reader as the macro's read
+# at ss (PRE off 0.40 to 0.47 ns ahead, wordline up 0.27 to 0.37 ns until the kill). The
+# reader's precharge returns 0.2 ns after its wordline, not at LE as in the macro, since once its
+# wordline has fallen its lines no longer reach the cell. Every case then has 2 ns of precharge.
+PHASE_WL_WRITE = 2.6e-9
+PHASE_PRE_WRITE = 0.3e-9
+PHASE_PRE_READ = 0.4e-9
+PHASE_WL_READ = 0.35e-9
+PHASE_BACK = 0.2e-9
+PHASE_RESTORE = 2.0e-9
+
+
+def phase_offsets():
+    """The reader's wordline less the writer's, from READER_FIRST to PHASE_WL_WRITE or past it."""
+    n = 0
+    while READER_FIRST + n * READER_STEP < PHASE_WL_WRITE - 1e-12:
+        n += 1
+    return [READER_FIRST + k * READER_STEP for k in range(n + 1)]
+
+
+def cell_write_phase_bench():
+    """cell_write's column pair with port B's read swept against port A's write, one case an
+    offset: 'write t_from_s t_to_s wl_a_s wl_b_s bit_w1' (column w0 writes the other bit). Times
+    are 50% points; every write flips both cells."""
+    pre_a, pre_b, wl_a, wl_b, wden, d = [(0, 1)], [(0, 1)], [(0, 0)], [(0, 0)], [(0, 0)], [(0, 1)]
+    ex = []
+    t_start = 1.2e-9
+    bit = 1
+    for off in phase_offsets():
+        lead = max(PHASE_PRE_WRITE, PHASE_PRE_READ - off)
+        tw = t_start + lead
+        tr = tw + off
+        t_stop = max(tw + PHASE_WL_WRITE, tr + PHASE_WL_READ) + PHASE_BACK
+        d.append((t_start - 0.5e-9, bit))
+        pre_a += [(tw - PHASE_PRE_WRITE, 0), (tw + PHASE_WL_WRITE + PHASE_BACK, 1)]
+        wden += [(tw, 1), (tw + PHASE_WL_WRITE + PHASE_BACK, 0)]
+        wl_a += [(tw, 1), (tw + PHASE_WL_WRITE, 0)]
+        pre_b += [(tr - PHASE_PRE_READ, 0), (tr + PHASE_WL_READ + PHASE_BACK, 1)]
+        wl_b += [(tr, 1), (tr + PHASE_WL_READ, 0)]
+        t_next = t_stop + PHASE_RESTORE
+        ex.append(f"write {t_start - 0.5e-9:.5e} {t_next - 0.5e-9:.5e} {tw:.5e} {tr:.5e} {bit}")
+        t_start = t_next
+        bit ^= 1
+    out = [f".param t_end={(t_start - 0.5e-9) * 1e9:.2f}n"]
+    # each edge centred on its time, as in cell_write
+    for name, events in (("prea", pre_a), ("preb", pre_b), ("wla", wl_a), ("wlb", wl_b),
+                         ("wdena", wden), ("d1", d)):
+        out.append(pwl(name, [(t - EDGE / 2 if t else t, v) for t, v in sorted(events)]))
+    for name, events in (("prena", pre_a), ("prenb", pre_b), ("d0", d)):
+        out.append(pwl(name, [(t - EDGE / 2 if t else t, 1 - v) for t, v in sorted(events)]))
+    return "\n".join(out) + "\n", None, ex, None
 
 
 def write_all(a, b, t0, words):
@@ -452,7 +527,8 @@ def main(argv):
             f.write(dut(name))
     benches = {"func_tt": lambda: func("func_tt"), "func_corners": lambda: func("func_corners"),
                "read": read_bench, "write": write_bench, "leakage": leakage_bench,
-               "energy": energy_bench, "model_char": model_char_bench}
+               "energy": energy_bench, "model_char": model_char_bench,
+               "cell_write_phase": cell_write_phase_bench}
     with open(f"{out}/bias.ic.spice", "w") as f:
         f.write("* sense bias settled, supplies on: " + note[2:] + bias_ic(("vdd", "vddar")))
     with open(f"{out}/bias_e.ic.spice", "w") as f:

@@ -9,7 +9,8 @@ Conventions (the architecture's bench table):
 - access: CLK's 50% rising crossing to the last DOUT bit's 50% crossing in the expected
   direction, the bit then settling within 10% of the expected rail by the end of the window.
 - write: the wordline's 50% rising crossing to the time after which both storage nodes stay
-  within 10% of their rails.
+  within 10% of their rails; a reader's wordline that rises after the write has completed ends
+  the window, since its bump on the low node is a read disturb.
 - average: the time average over a window, for a standby current.
 - worst: the least split, the longest access or write, over ports and cases.
 - equalization: |BL - BLN| when the access starts (the wordline's rise through 10% of VDD; PRE's
@@ -172,8 +173,14 @@ def output_hold_ns(waves, clk, le, vdd, t_from, t_to):
     return 1e9 * (crossing(t, wave(waves, le), vdd / 2, "rise", t_clk, t_to) - t_clk)
 
 
-def write_ns(waves, wl, q, qb, bit, vdd, t_from, t_to):
-    """Wordline 50% rise to the time after which q and qb stay within 10% of their rails, in ns."""
+def write_ns(waves, wl, q, qb, bit, vdd, t_from, t_to, t_read=None):
+    """Wordline 50% rise to the time after which q and qb stay within 10% of their rails, in ns.
+
+    t_read: when the other port's wordline starts to rise (10% of VDD), if it does so after the
+    writer's. If the cell already stands in the band then, the write has completed, and the
+    read's bump on the low node that follows is a read disturb: the figure is taken up to t_read,
+    and the cell must still hold its bit at t_to.
+    """
     if bit not in (0, 1):
         raise ValueError("bit must be 0 or 1")
     t = wave(waves, "time")
@@ -184,6 +191,10 @@ def write_ns(waves, wl, q, qb, bit, vdd, t_from, t_to):
     win = (t >= t_wl) & (t <= t_to)
     if not np.any(win) or not ok[win][-1]:
         raise MeasureError(f"the cell does not hold {bit} by {t_to:.4g} s")
+    if t_read is not None and t_wl < t_read < t_to:
+        before = win & (t <= t_read)
+        if np.any(before) and ok[before][-1]:
+            win = before
     idx = np.nonzero(win)[0]
     bad = idx[~ok[idx]]
     if len(bad) == 0:
@@ -191,6 +202,20 @@ def write_ns(waves, wl, q, qb, bit, vdd, t_from, t_to):
     # the first sample after the last one outside the band: late by at most one time step
     t_end = t[bad[-1] + 1]
     return 1e9 * (t_end - t_wl)
+
+
+def wordline_rise(waves, wl, vdd, t_from, t_to):
+    """A wordline's first 50% rise in [t_from, t_to], and the 10% crossing that starts it:
+    (t_10, t_50) in s."""
+    t = wave(waves, "time")
+    v = wave(waves, wl)
+    t_50 = crossing(t, v, vdd / 2, "rise", t_from, t_to)
+    s = v - 0.1 * vdd
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) & (t[1:] <= t_50))[0]
+    if len(idx) == 0:
+        raise MeasureError(f"{wl} does not start from below 10% of VDD before {t_50:.4g} s")
+    i = idx[-1]
+    return float(t[i] + (t[i + 1] - t[i]) * (0 - s[i]) / (s[i + 1] - s[i])), t_50
 
 
 def equalization_mv(waves, bl, bln, wl, vdd, t_from, t_to, direction="rise"):

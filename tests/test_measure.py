@@ -135,6 +135,59 @@ def test_known_write():
         m.write_ns(w, "wl", "q", "qb", 0, VDD, 0, 5e-9)
 
 
+def disturbed_write(t_read_at, bump_to=0.4):
+    """A write of 1 (wordline 50% at 1 ns, q passes 90% at 2.1 ns), then the other port's
+    wordline rising through 50% at t_read_at and lifting the low node qb to bump_to for 0.5 ns."""
+    t = np.linspace(0, 8e-9, 8001)
+    wl = ramp(t, 0.95e-9, 1.05e-9, 0, VDD)
+    q = ramp(t, 1.2e-9, 2.2e-9, 0, VDD)
+    qb = VDD - ramp(t, 1.2e-9, 2.0e-9, 0, VDD)
+    rwl = ramp(t, t_read_at - 50e-12, t_read_at + 50e-12, 0, VDD)
+    rwl -= ramp(t, t_read_at + 0.45e-9, t_read_at + 0.55e-9, 0, VDD)
+    bump = ramp(t, t_read_at, t_read_at + 0.1e-9, 0, bump_to) - ramp(
+        t, t_read_at + 0.5e-9, t_read_at + 0.6e-9, 0, bump_to)
+    return {"time": t, "wl": wl, "q": q, "qb": qb + bump, "rwl": rwl}
+
+
+def test_write_ends_before_a_later_read():
+    # the reader's wordline rises at 3 ns, after the write completed at 2.1 ns: its bump on qb is
+    # a read disturb, and the figure stays the write's
+    w = disturbed_write(3e-9)
+    t10, t50 = m.wordline_rise(w, "rwl", VDD, 2e-9, 8e-9)
+    assert t50 == pytest.approx(3e-9, abs=2e-12)
+    assert t10 == pytest.approx(2.96e-9, abs=2e-12)
+    assert m.write_ns(w, "wl", "q", "qb", 1, VDD, 0, 8e-9, t10) == pytest.approx(1.1, abs=0.01)
+    # without the reader's start the disturb's end (3.556 ns) would be taken
+    assert m.write_ns(w, "wl", "q", "qb", 1, VDD, 0, 8e-9) == pytest.approx(2.556, abs=0.01)
+
+
+def test_write_counts_a_read_that_overlaps_it():
+    # the reader's wordline rises at 1.8 ns, before q reaches 90%: the write ends when the bump
+    # lets qb back under 10% (2.356 ns)
+    w = disturbed_write(1.8e-9)
+    t10, _ = m.wordline_rise(w, "rwl", VDD, 1e-9, 8e-9)
+    assert m.write_ns(w, "wl", "q", "qb", 1, VDD, 0, 8e-9, t10) == pytest.approx(1.356, abs=0.01)
+
+
+def test_write_lost_to_the_later_read_fails():
+    # the read flips the cell back: the cell does not hold its bit at the window's end
+    w = disturbed_write(3e-9)
+    t = w["time"]
+    w["q"] = np.where(t > 3.2e-9, 0.0, w["q"])
+    w["qb"] = np.where(t > 3.2e-9, VDD, w["qb"])
+    with pytest.raises(m.MeasureError):
+        m.write_ns(w, "wl", "q", "qb", 1, VDD, 0, 8e-9, 2.96e-9)
+
+
+def test_wordline_rise_without_a_rise_fails():
+    w = disturbed_write(3e-9)
+    with pytest.raises(m.MeasureError):
+        m.wordline_rise(w, "rwl", VDD, 4e-9, 8e-9)
+    w["rwl"] = np.full_like(w["time"], 0.5 * VDD + 0.01)
+    with pytest.raises(m.MeasureError):
+        m.wordline_rise(w, "rwl", VDD, 0, 8e-9)
+
+
 def test_known_average():
     # a ramp from 1 to 3 over 0 to 2 ns on an uneven grid: 2.0 over the whole, 1.5 over the first half
     t = np.array([0, 0.3e-9, 0.4e-9, 1.7e-9, 2e-9])

@@ -1,4 +1,5 @@
-"""Short tests of the cell_write, leakage and sense_margin post scripts, on files with known answers."""
+"""Short tests of the write, cell_write, cell_write_phase, leakage and sense_margin post scripts, on files
+with known answers."""
 import os
 import subprocess
 import sys
@@ -32,8 +33,100 @@ def figure(out, name):
     raise AssertionError(f"{name} not printed")
 
 
+def load_table(path):
+    with open(path) as f:
+        names = f.readline().split()
+        data = np.loadtxt(f)
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
 def ramp(t, t0, t1, v0, v1):
     return np.interp(t, [t0, t1], [v0, v1])
+
+
+# ---- write
+
+CELLS = [f"v(xdut.xarr.x_r15_c{c}.{n})" for c in (15, 14) for n in ("q", "qb")]
+
+
+def write_case(t, cols, writer, reader, t_wl, wl_len, t_rd, long15, bit15):
+    """One case: the writer's wordline 50% from t_wl for wl_len, the reader's for 0.5 ns from
+    t_rd. Column 15 flips to bit15 in a ramp of long15 (90% at 0.9 of it), column 14 to the
+    other bit in 0.5 ns. A reader after the write lifts each low node to 0.4 V while it is high."""
+    up = ramp(t, t_wl - 50e-12, t_wl + 50e-12, 0, VDD) - ramp(
+        t, t_wl + wl_len - 50e-12, t_wl + wl_len + 50e-12, 0, VDD)
+    cols[f"v(xdut.wl{writer}15)"] += up
+    cols[f"v(xdut.wl{reader}15)"] += ramp(t, t_rd - 50e-12, t_rd + 50e-12, 0, VDD) - ramp(
+        t, t_rd + 0.45e-9, t_rd + 0.55e-9, 0, VDD)
+    bump = ramp(t, t_rd, t_rd + 0.1e-9, 0, 0.4) - ramp(t, t_rd + 0.5e-9, t_rd + 0.6e-9, 0, 0.4)
+    after = t_rd > t_wl + long15
+    for col, bit, length in ((15, bit15, long15), (14, 1 - bit15, 0.5e-9)):
+        q, qb = f"v(xdut.xarr.x_r15_c{col}.q)", f"v(xdut.xarr.x_r15_c{col}.qb)"
+        span = (t >= t_wl) & (t < t_wl + 9e-9)
+        rise = ramp(t, t_wl, t_wl + length, 0, VDD)
+        cols[q] = np.where(span, rise if bit else VDD - rise, cols[q])
+        cols[qb] = np.where(span, VDD - cols[q], cols[qb])
+        if after:
+            cols[qb if bit else q] += bump
+
+
+def write_files(tmp_path, long_a=1.0e-9, long_b=1.6e-9, reach_b=-0.5e-9, reach_a=3.0e-9):
+    """Two cases: A writes at 1 ns (its wordline at 2 ns, 1.5 ns long) and B reads from 1 ns +
+    reach_a, its wordline 1 ns after its edge, after the write; then B writes at 11 ns (its
+    wordline at 12 ns, 1.6 ns long) and A reads from 11 ns + reach_b, its wordline at 11.8 ns,
+    during the write. Column 15 writes 0, then 1."""
+    t = np.linspace(0, 20e-9, 20001)
+    cols = {"time": t, "v(xdut.wla15)": np.zeros_like(t), "v(xdut.wlb15)": np.zeros_like(t)}
+    for c in (15, 14):
+        cols[f"v(xdut.xarr.x_r15_c{c}.q)"] = np.full_like(t, VDD if c == 15 else 0.0)
+        cols[f"v(xdut.xarr.x_r15_c{c}.qb)"] = VDD - cols[f"v(xdut.xarr.x_r15_c{c}.q)"]
+    write_case(t, cols, "a", "b", 2e-9, 1.5e-9, 2e-9 + reach_a, long_a, 0)
+    write_case(t, cols, "b", "a", 12e-9, 1.6e-9, 11.8e-9, long_b, 1)
+    write_table(tmp_path / "write.txt", cols)
+    expect = tmp_path / "write.expect"
+    expect.write_text("# write expected events\n"
+                      f"write a 1.00000e-09 15 0 1 b {1e-9 + reach_a:.5e}\n"
+                      f"write b 1.10000e-08 15 1 0 a {11e-9 + reach_b:.5e}\n")
+    return expect
+
+
+@pytest.mark.parametrize("long_a, long_b, worst", [(1.0e-9, 1.6e-9, "b writes"),
+                                                   (1.6e-9, 1.0e-9, "a writes")])
+def test_write_known_answer_either_order(tmp_path, long_a, long_b, worst):
+    # the longer column-15 write (0.9 of its ramp: 1.44 ns) is the figure in either order,
+    # and B's read 1 ns after A's write has completed is not counted
+    expect = write_files(tmp_path, long_a, long_b)
+    r = run_post("write_post.py", tmp_path, str(expect))
+    assert r.returncode == 0, r.stderr
+    assert figure(r.stdout, "t_write_ns") == pytest.approx(1.44, abs=0.005)
+    assert f"longest write: {worst}" in r.stdout
+    assert "b reads at +3.00 ns" in r.stdout and "a reads at -0.50 ns" in r.stdout
+
+
+def test_write_sweep_short_of_the_wordline_fails(tmp_path):
+    # B's wordline stays up 2.6 ns after its edge, past every reader's offset
+    expect = write_files(tmp_path, reach_a=2.0e-9)
+    r = run_post("write_post.py", tmp_path, str(expect))
+    assert r.returncode != 0
+    assert "t_write_ns" not in r.stdout
+
+
+def test_write_garbled_expect_fails(tmp_path):
+    expect = write_files(tmp_path)
+    expect.write_text("write a 1.00000e-09 15 0 1\n")
+    r = run_post("write_post.py", tmp_path, str(expect))
+    assert r.returncode != 0
+    assert "t_write_ns" not in r.stdout
+
+
+def test_write_missing_reader_wordline_fails(tmp_path):
+    expect = write_files(tmp_path)
+    cols = load_table(tmp_path / "write.txt")
+    del cols["v(xdut.wlb15)"]
+    write_table(tmp_path / "write.txt", cols)
+    r = run_post("write_post.py", tmp_path, str(expect))
+    assert r.returncode != 0
+    assert "t_write_ns" not in r.stdout
 
 
 # ---- cell_write
@@ -58,6 +151,69 @@ def test_cell_write_known_answer(tmp_path):
 def test_cell_write_no_flip_fails(tmp_path):
     write_table(tmp_path / "cell_write.txt", cell_write_columns(flip0=False))
     r = run_post("cell_write_post.py", tmp_path)
+    assert r.returncode != 0
+    assert "t_write_ns" not in r.stdout
+
+
+# ---- cell_write_phase
+
+def phase_files(tmp_path, long_first=1.0e-9, long_second=1.6e-9):
+    """Two cases. From 0 to 8 ns: WLA at 2 ns for 2.6 ns, WLB at 1.5 ns (during the write);
+    column w1 writes 1 in a ramp of long_first (90% at 0.9 of it), column w0 writes 0 in 0.5 ns.
+    From 8 to 16 ns: WLA at 10 ns, WLB at 12 ns (after the write), lifting each low node to
+    0.4 V while it is high; column w1 writes 0 in long_second, column w0 writes 1 in 0.5 ns."""
+    t = np.linspace(0, 16e-9, 16001)
+    cols = {"time": t, "v(wla)": np.zeros_like(t), "v(wlb)": np.zeros_like(t)}
+    for tw, length in ((2e-9, 2.6e-9), (10e-9, 2.6e-9)):
+        cols["v(wla)"] += ramp(t, tw - 50e-12, tw + 50e-12, 0, VDD) - ramp(
+            t, tw + length - 50e-12, tw + length + 50e-12, 0, VDD)
+    for tr in (1.5e-9, 12e-9):
+        cols["v(wlb)"] += ramp(t, tr - 50e-12, tr + 50e-12, 0, VDD) - ramp(
+            t, tr + 0.3e-9, tr + 0.4e-9, 0, VDD)
+    first = t < 8e-9
+    w1 = np.where(first, ramp(t, 2e-9, 2e-9 + long_first, 0, VDD),
+                  VDD - ramp(t, 10e-9, 10e-9 + long_second, 0, VDD))
+    w0 = np.where(first, VDD - ramp(t, 2e-9, 2.5e-9, 0, VDD), ramp(t, 10e-9, 10.5e-9, 0, VDD))
+    bump = ramp(t, 12e-9, 12.1e-9, 0, 0.4) - ramp(t, 12.4e-9, 12.5e-9, 0, 0.4)
+    cols["v(xw1.x15.q)"] = w1 + np.where(first, 0, bump)
+    cols["v(xw1.x15.qb)"] = VDD - w1
+    cols["v(xw0.x15.q)"] = w0
+    cols["v(xw0.x15.qb)"] = VDD - w0 + np.where(first, 0, bump)
+    write_table(tmp_path / "cell_write_phase.txt", cols)
+    expect = tmp_path / "cell_write_phase.expect"
+    expect.write_text("# cell_write_phase expected events\n"
+                      "write 0 8.00000e-09 2.00000e-09 1.50000e-09 1\n"
+                      "write 8.00000e-09 1.60000e-08 1.00000e-08 1.20000e-08 0\n")
+    return expect
+
+
+@pytest.mark.parametrize("long_first, long_second, worst", [
+    (1.0e-9, 1.6e-9, "B reads at +2.00 ns, column w1 writes 0"),
+    (1.6e-9, 1.0e-9, "B reads at -0.50 ns, column w1 writes 1")])
+def test_cell_write_phase_known_answer_either_order(tmp_path, long_first, long_second, worst):
+    # the longer write (1.44 ns) in either case; the read 2 ns after the second write's wordline
+    # lifts the low nodes after the write, which is not counted
+    expect = phase_files(tmp_path, long_first, long_second)
+    r = run_post("cell_write_phase_post.py", tmp_path, str(expect))
+    assert r.returncode == 0, r.stderr
+    assert figure(r.stdout, "t_write_ns") == pytest.approx(1.44, abs=0.005)
+    assert f"longest: {worst}" in r.stdout
+
+
+def test_cell_write_phase_garbled_expect_fails(tmp_path):
+    expect = phase_files(tmp_path)
+    expect.write_text("write 0 8.00000e-09 2.00000e-09 1.50000e-09 2\n")
+    r = run_post("cell_write_phase_post.py", tmp_path, str(expect))
+    assert r.returncode != 0
+    assert "t_write_ns" not in r.stdout
+
+
+def test_cell_write_phase_missing_cell_fails(tmp_path):
+    expect = phase_files(tmp_path)
+    cols = load_table(tmp_path / "cell_write_phase.txt")
+    del cols["v(xw0.x15.qb)"]
+    write_table(tmp_path / "cell_write_phase.txt", cols)
+    r = run_post("cell_write_phase_post.py", tmp_path, str(expect))
     assert r.returncode != 0
     assert "t_write_ns" not in r.stdout
 
