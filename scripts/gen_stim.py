@@ -23,7 +23,8 @@ func_corners (512 read bits: checkerboard and inverse, then 20 ns more of idle),
 opposite bits, each with the other cells of its column opposite, set by .ic), leakage (the array
 alone, a checkerboard set by .ic), energy (every row written, then port A reads words whose 16
 bits all toggle), model_char (the model's block runs on jiaport_crit: both ports read, write
-and read again on one edge). Whole-macro benches write every row before they measure rather than set 512 storage
+and read again on one edge), cell_write_phase (the controls of cell_write's column pair, port B's
+read at every phase of port A's write). Whole-macro benches write every row before they measure rather than set 512 storage
 nodes by .ic, whose operating point took about 6 minutes against 45 s without it.
 """
 import sys
@@ -359,11 +360,11 @@ def model_char_bench():
     return stim([a, b], rst, t_end), ic_lines(crit_states(), CRIT_COLS), ex, None
 
 
-# The writer's wordline falls at most 3.93 ns after its clock edge (50% points), at ss in the
-# write bench on commit 192cfb7. The reading port's edge is swept from 0.5 ns before the writer's
+# The writer's wordline falls at most 3.99 ns after its clock edge (50% points), at ss in the
+# write bench on commit 3b1e3e4. The reading port's edge is swept from 0.5 ns before the writer's
 # to the first step at or past that, one stimulus for every corner; write_post checks the end at
 # the corner it runs.
-WRITE_WL_END = 3.93e-9
+WRITE_WL_END = 3.99e-9
 READER_FIRST = -0.5e-9
 READER_STEP = 0.25e-9
 
