@@ -19,7 +19,8 @@ WINDOW = 8e-9
 
 
 def read_expect(path):
-    """The write lines of write.expect: (writer, edge_s, row, bit15, bit14, reader, reader_edge_s)."""
+    """The write lines of write.expect, each as
+    (writer, edge_s, row, bit15, bit14, reader, reader_edge_s)."""
     cases = []
     with open(path) as f:
         for line in f:

@@ -1,5 +1,5 @@
-"""Short tests of the write, cell_write, cell_write_phase, leakage and sense_margin post scripts, on files
-with known answers."""
+"""Short tests of the write, cell_write, cell_write_phase, leakage and sense_margin post scripts,
+on files with known answers."""
 import os
 import subprocess
 import sys

@@ -102,6 +102,40 @@ DOUT loads 0.81, ctrl 0.27, both biases 0.10, decoder 0.42: 6.77 in all; doc/fai
 four attempts and what the figures point to. The crossings of the specification's ranges are in
 doc/crossings.md.
 
+### A write against a read at every phase
+
+Since the two clocks may be unrelated, the write bench sweeps the reading port's edge from 0.5 ns
+before the writer's edge to 4.0 ns after it in 0.25 ns steps, in both port orders, with columns 15
+and 14 taking opposite bits: 38 writes of the critical row, each flipping it. The sweep ends at the
+first step past the writer's wordline's end at ss (3.99 ns after its edge), and `write_post.py`
+fails if the wordline outlasts it at the corner it runs. A read whose wordline rises once the cell
+stands within 10% of its rails ends that write's window, since its bump on the low node is a read
+disturb, not the write. The figures below are from `signoff sim signoff/jiaport.toml write --corner
+C` on commit 3b1e3e4, one corner at a time, with steps of at most 0.1 ns.
+
+| Corner | write_time, ns (at most 2) | Longest case | Writer's wordline end, ns after its edge | CPU time, min |
+|---|---|---|---|---|
+| tt | 0.593 | B writes, A's edge 0.50 ns later, column 15 written 1 | 2.71 | 13.8 |
+| ss | 1.486 | B writes, A's edge 1.00 ns later, column 15 written 1 | 3.99 | 12.8 |
+| ff | 0.460 | B writes, A's edge 3.00 ns later, column 15 written 1 | 2.14 | 15.5 |
+| sf | 0.666 | B writes, A's edge 0.50 ns later, column 15 written 1 | 3.40 | 12.3 |
+| fs | 0.704 | B writes, A's edge 0.50 ns earlier, column 15 written 1 | 3.17 | 13.6 |
+
+Port B's writes are the slow ones, since the reader is then port A, whose lines carry the drawn
+block's 33 to 35 fF of wiring. At ss a reader whose wordline rises 1 ns after the writer's slows the
+write from 1.45 to 1.49 ns. Elsewhere the spread between cases is the time step: the end of a write
+is the first time point after the last one outside the band, up to 0.1 ns late (doc/failures.md,
+Time steps). At ff the longest case's reader comes after the write has completed.
+
+`benches/cell_write_phase.sp` runs the same sweep on cell_write's column pair: the reading port's
+precharge falls 0.4 ns before its wordline, which stays up 0.35 ns (the macro's read at ss), from
+0.5 ns before the writer's wordline to 2.75 ns after it, and the writer's wordline stays up 2.6 ns
+(the macro's write at ss). Its netlist is cell_write's, so sample k draws the same mismatch as
+cell_write's sample k. Without mismatch it gives 1.363 ns at ss and 0.943 ns at fs, and samples 1
+and 2 at ss give 1.373 and 1.463 ns (`signoff sim ... cell_write_phase --corner ss,fs --samples 0`
+and `--corner ss --samples 2`, commit 3b1e3e4). A sample takes about 30 CPU-seconds, so no row
+holds it yet (`signoff/pending`, cell_write_phase_samples).
+
 The planted faults: the mirror load as regular-Vt pfet_01v8 (`tests/faults/sa_load_regular_vt.patch`)
 made sa_common_mode fail in CI-e686cf9; the start-up device's gate on vss
 (`tests/faults/bias_startup_gate_vss.patch`) gave no figure there, and with sa_startup's post
