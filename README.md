@@ -122,10 +122,12 @@ C` on commit 3b1e3e4, one corner at a time, with steps of at most 0.1 ns.
 | fs | 0.704 | B writes, A's edge 0.50 ns earlier, column 15 written 1 | 3.17 | 13.6 |
 
 Port B's writes are the slow ones, since the reader is then port A, whose lines carry the drawn
-block's 33 to 35 fF of wiring. At ss a reader whose wordline rises 1 ns after the writer's slows the
-write from 1.45 to 1.49 ns. Elsewhere the spread between cases is the time step: the end of a write
-is the first time point after the last one outside the band, up to 0.1 ns late (doc/failures.md,
-Time steps). At ff the longest case's reader comes after the write has completed.
+block's 33 to 35 fF of wiring. At ss a reader whose wordline rises 1 ns after the writer's, while
+the written node is still rising, ends the write 0.10 ns later than a reader that comes after it
+(1.45 against 1.35 ns, read between time points). The rest of the spread between cases is the time
+step, since a write ends at the first time point after the last one outside the band, so up to one
+step late (doc/failures.md, Time steps of the macro benches). At ff the longest case's reader comes
+after the write has completed.
 
 `benches/cell_write_phase.sp` runs the same sweep on cell_write's column pair: the reading port's
 precharge falls 0.4 ns before its wordline, which stays up 0.35 ns (the macro's read at ss), from
