@@ -1,64 +1,57 @@
-* row_decoder: one port's 4-to-16 row decoder with wordline drivers.
-* wl_i = wlen & (a3 a2 a1 a0 == i), a0 the LSB. Static CMOS: 2-to-4 NAND predecode of each
-* address pair, WLEN folded into the (a1, a0) group as the third NAND input, a NOR2 per row,
-* then two inverters to the wordline.
-*   p_j_n = NAND3(a1 a0 == j, wlen)   (active low; all high while wlen is low, so no wordline
-*                                      can rise while the address settles)
-*   q_k_n = NAND2(a3 a2 == k)         (active low)
-*   x_i   = NOR2(p_(i mod 4)_n, q_(i div 4)_n);  y_i = !x_i;  wl_i = !y_i
-* kl (the timing block's kill) high pulls the risen wordline's x_i low, so the wordline falls two
-* stages after kl, without waiting for WLEN to pass back through the predecoder.
-* Delays are from scripts/delay_table.py (unit inverter N 0.5 / P 1.0: FO4 54 ps at tt, 74 ps at
-* ss); the timing block's WLEN path carries a copy of the address inverter and NAND2 so that WLEN
-* arrives at least 1.3 times the address's predecode delay after START.
-* Loads: a wordline is 32 access gates (16 cells, nfet_01v8 W 0.42 L 0.18, one on each side of
-* the cell) and about 60 um of wire: about 40 fF. A predecode line is 4 NOR2 inputs (2.5 um of
-* gate each) and its wire (below): about 20 fF.
-* Junction areas: ad = as = W * 0.29 um, pd = ps = 2 (W + 0.29) um (single finger).
+* row_decoder: one port's 4-to-16 row decoder with wordline drivers
 .subckt row_decoder a0 a1 a2 a3 wlen kl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12
 + wl13 wl14 wl15 vdd vss
-* ---- address complements: each drives two NAND inputs (about 10 um of gate, 12 fF): 2 x unit
-* size so its edge is near an FO4 edge (delay table: unit inverter at FO8 is 90 ps at tt)
-XMIA0N a0n a0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIA0P a0n a0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIA1N a1n a1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIA1P a1n a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIA2N a2n a2 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIA2P a2n a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIA3N a3n a3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIA3P a3n a3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- group 0: p_j_n = NAND3(a1', a0', wlen), 2 x unit (N 3.0 in a stack of three, P 2.0):
-* about 20 fF of predecode line is FO 7 of its own input; wlen sits next to the output (it
-* arrives last, so the stack's inner nodes are already discharged when it rises)
+* wl_i = wlen & (a3 a2 a1 a0 == i), a0 the LSB: p_j_n = NAND3(a1 a0 == j, wlen), q_k_n =
+* NAND2(a3 a2 == k), x_i = NOR2(p_n, q_n), then two inverters to the wordline.
+* Unit inverter N 0.5 / P 1.0: FO4 54 ps at tt, 74 ps at ss (scripts/delay_table.py).
+* Junction areas: ad = as = W * 0.29 um, pd = ps = 2 (W + 0.29) um (single finger).
+
+* address complements: each drives two NAND inputs of its group (a NAND3's N 3.0 and P 0.42, or
+* a NAND2's N 2.0 and P 2.0); N 0.75 / P 1.5 keeps the predecode ahead of WLEN, which waits two
+* inverters after the access flag
+XMIA0N a0n a0 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMIA0P a0n a0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMIA1N a1n a1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMIA1P a1n a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMIA2N a2n a2 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMIA2P a2n a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMIA3N a3n a3 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMIA3P a3n a3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* group 0: p_j_n = NAND3(a1', a0', wlen). N 3.0 in a stack of three for the falling edge that
+* starts the wordline, into about 30 fF of predecode line; wlen sits next to the output (it arrives
+* last, so the inner nodes are already discharged). Its P 2.0 on wlen restores the line at
+* WLEN's fall, one stage after kl, before the kill device lets go of the row; the address inputs'
+* P 0.42 only set the line while WLEN is low, between accesses
 * p0n: a1 = 0, a0 = 0
 XMP0N1 p0n wlen p0s1 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP0N2 p0s1 a1n p0s2 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP0N3 p0s2 a0n vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP0P1 p0n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP0P2 p0n a1n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP0P3 p0n a0n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP0P2 p0n a1n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP0P3 p0n a0n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * p1n: a1 = 0, a0 = 1
 XMP1N1 p1n wlen p1s1 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP1N2 p1s1 a1n p1s2 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP1N3 p1s2 a0 vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP1P1 p1n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP1P2 p1n a1n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP1P3 p1n a0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1P2 p1n a1n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP1P3 p1n a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * p2n: a1 = 1, a0 = 0
 XMP2N1 p2n wlen p2s1 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP2N2 p2s1 a1 p2s2 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP2N3 p2s2 a0n vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP2P1 p2n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2P2 p2n a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2P3 p2n a0n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2P2 p2n a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2P3 p2n a0n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * p3n: a1 = 1, a0 = 1
 XMP3N1 p3n wlen p3s1 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP3N2 p3s1 a1 p3s2 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP3N3 p3s2 a0 vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP3P1 p3n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP3P2 p3n a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP3P3 p3n a0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- predecode wires: metal1 along 16 rows (48 um) beside two neighbours at minimum spacing;
+XMP3P2 p3n a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP3P3 p3n a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* predecode wires: metal1 along 16 rows (48 um) beside two neighbours at minimum spacing;
 * sky130A.tech: area 25.78 aF/um^2, fringe 40.57 aF/um, sidewall 44 aF/um over (0.14 + 0.25) um:
 * 4.1 fF to ground and 5.4 fF to each neighbour, all taken to ground: 15 fF
 Cw_p0n p0n vss 15f
@@ -69,7 +62,8 @@ Cw_q0n q0n vss 15f
 Cw_q1n q1n vss 15f
 Cw_q2n q2n vss 15f
 Cw_q3n q3n vss 15f
-* ---- group 1: q_k_n = NAND2(a3', a2'), 2 x unit (N 2.0 in a stack of two, P 2.0): same line load
+
+* group 1: q_k_n = NAND2(a3', a2'), N 2.0 in a stack of two, P 2.0: the same line load
 * q0n: a3 = 0, a2 = 0
 XMQ0N1 q0n a3n q0s vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQ0N2 q0s a2n vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -90,22 +84,21 @@ XMQ3N1 q3n a3 q3s vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.
 XMQ3N2 q3s a2 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQ3P1 q3n a3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQ3P2 q3n a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- kill footer: kl high joins kx to vss, and the row whose wordline is up has its x pulled low
+
+* kill footer: kl high joins kx to vss, and the row whose wordline is up has its x pulled low
 * through its own kill device (gate on its wordline), so only a risen wordline is ever killed and
 * kl loads one gate, not sixteen
 XMKF kx kl vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- rows. Each row, in this order:
-*   NOR2 x_i = NOR(p_n, q_n): unit NOR (N 0.5, P 2.0 in series) into the 3 um middle inverter,
-*     FO 1.2 (delay table: unit NOR2 rise 34 ps at FO1, tt); the p input (it carries wlen, so it
-*     arrives last) is the PMOS next to the output and the q input the PMOS at VDD
-*   middle inverter y_i: N 1.0, P 3.0 (y's rise is the kill's path), into the 10.5 um driver
-*   wordline driver wl_i: P 6.0 against 40 fF (about 100 ps 10-90% rise at ss, the wordline's
-*     edge budget); N 4.5 for the kill's fall
+
+* rows, each:
+*   NOR2 x_i: unit (N 0.5, P 2.0 in series) into the 3 um middle inverter; the p input (it
+*     carries wlen, so it arrives last) is the PMOS next to the output
+*   middle inverter y_i: N 1.0, P 3.0 (y's rise is the kill's path) into the 10.5 um driver
+*   wordline driver wl_i: P 6.0 against 40 fF (about 100 ps 10-90% rise at ss); N 4.5 for the
+*     kill's fall
 *   kill K: N 2.0 from x_i to kx, gate on wl_i, in series with the footer; it fights the row's
-*     NOR pull-up (P 2.0 in series) until WLEN's fall, one stage after kl, turns that off. Once
-*     the wordline is down K lets go, and x rises no higher than 0.47 V before WLEN's fall reaches
-*     the predecoder (unit bench, every corner, WLEN falling 50 ps after kl); with WLEN three
-*     stages after kl the wordline rose a second time
+*     NOR pull-up until WLEN's fall, one stage after kl, turns that off; x then rises no higher
+*     than 0.47 V (with WLEN three stages after kl the wordline rose a second time)
 * row 0: p0n, q0n
 XMR0NA x0 p0n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMR0NB x0 q0n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

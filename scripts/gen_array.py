@@ -7,11 +7,11 @@ energy bench's shares).
 The array is 16 rows x 16 columns of `bitcell` (instances x_r<row>_c<col>: a bench reaches a
 stored bit as v(xdut.xarr.x_r3_c5.q)), a replica column at the far end of the wordlines (each
 row's cell rail-tied to 1, read by that row's wordline: its pair ends sensing), and two dummy
-bitlines, DBLA and DBLB, each loaded like a
-real bitline: 16 access drains (a dummy column of 16 `bitcell_half`) and the same metal. K of
-those halves have their stored node tied to 0 (input tied to VDDAR) and their access gates on RWLA
-(port A, DBLA) and RWLB (port B, DBLB): they read 0 on every access and pull the dummy bitlines
-down. The other halves' access gates are tied to VSS.
+bitlines, DBLA and DBLB, each with 16 access drains (a dummy column of 16 `bitcell_half`) and a
+real bitline's metal. K of those halves have their stored node tied to 0 (input tied to VDDAR) and
+read 0 on every access of their port, pulling the dummy bitline down; only their access gates
+are on RWLA and RWLB, whose drivers are sized for a real wordline's edge on that lighter load.
+A capacitor sets each dummy bitline's load per reading cell.
 
 Wires are capacitors only (no resistance). Bitlines run on metal2 along the column, 48 um (16
 cells at a 3 um pitch), each split into NSEG segments; wordlines on metal1 across 16 cell widths.
@@ -36,7 +36,7 @@ ctrl (synthesised), per port a timing block, a row decoder, a sense bias and 16 
 Usage:
   python3 scripts/gen_array.py [OUTDIR]        # writes OUTDIR (default cells/gen)/array.spice,
                                                # array_crit, jiaport, jiaport_crit, jiaport_e
-  python3 scripts/gen_array.py --k 3           # three dummy cells on each dummy bitline
+  python3 scripts/gen_array.py --k 4           # four dummy cells on each dummy bitline
   python3 scripts/gen_array.py --print-caps    # prints the per-line capacitances and exits
 
 The arrays need `bitcell`, `bitcell_half` and `bitcell_load` in the deck that includes them.
@@ -149,7 +149,7 @@ def header(f, k, cmdline):
         f"* ({cmdline}); edit the script and run it again, not this file.\n"
         "* Needs bitcell and bitcell_half (cells/bitcell.spice, cells/bitcell_half.spice).\n"
         f"* Dummy bitlines: k = {k} reading cells each (stored 0, gates on rwla / rwlb), "
-        f"{ROWS - k} with gates at vss.\n"
+        f"{ROWS - k} holding 1 with their access terminals on vddar and gates on vss.\n"
         "* Wire capacitance, from the kit's Magic technology file sky130A.tech, extract section,\n"
         "* nominal values (area aF/um^2 to substrate, fringe and sidewall aF/um; sidewall C * L /\n"
         "* (spacing + offset)):\n"
@@ -170,20 +170,17 @@ def header(f, k, cmdline):
 
 CRIT_COLS = (14, 15)      # full-cell columns of array_crit
 C_DRAIN_FF = 0.3          # one access device's drain junction on a bitline (W 0.42, ad 0.12 um^2)
-# Periphery-equivalent load on a dummy bitline beyond the timing block's own detector and hold
-# devices: a real bitline's periphery measured 9.1 to 9.3 fF (precharge, sense pair, write driver);
-# the timing block puts an estimated 12 to 14 fF on DBL itself. The detector was tuned with 5 fF
-# in the timing block's unit bench at k = 4; k = 5 fires SAE and the wordline's kill at a split
-# near 180 mV at ss instead of 250, which cuts the low line's swing and its pull on the high one.
-C_DBL_PERIPH_FF = 5.0
-# The drawn col_periph's own wiring on a bitline, from its extracted netlist (`signoff extract
-# signoff/col_periph.toml col_periph`, capacitance on bla/blan and blb/blbn, the pair's mean):
-# port A's lines run the cell's full height, port B's half. A dummy bitline carries it too, so
-# the split at SAE tracks the real lines.
-C_DBL_WIRE_FF = {"a": 33.6, "b": 18.1}
+# Capacitor on each dummy bitline beside its access drains, its metal and the timing block's
+# gates. The split at SAE was set with five reading cells on a line loaded like its port's real
+# bitlines (the drawn col_periph's wiring, 33.6 fF on port A and 18.1 fF on port B, and 5 fF for
+# the periphery's gates): 81.1 and 65.6 fF. Three cells on 3/5 of that load fall at the same rate
+# and draw 3/5 of the charge. The line's own load at k = 3 is 38.6 fF (energy ledger), which
+# leaves these.
+K_DUMMY = 3
+C_DBL_FF = {"a": 10.1, "b": 0.8}
 
 
-def write_array(f, k=5, cmdline="python3 scripts/gen_array.py", name="array"):
+def write_array(f, k=K_DUMMY, cmdline="python3 scripts/gen_array.py", name="array"):
     if not 1 <= k <= ROWS:
         raise ValueError(f"k = {k}: the dummy bitline has {ROWS} cells")
     header(f, k, cmdline)
@@ -203,24 +200,19 @@ def write_array(f, k=5, cmdline="python3 scripts/gen_array.py", name="array"):
                 q, qb = ("vddar", "vss") if (r + c) % 2 else ("vss", "vddar")
                 f.write(f"x_r{r}_c{c} bla{c} blan{c} blb{c} blbn{c} wla{r} wlb{r} {q} {qb} vss "
                         "bitcell_load\n")
-    f.write("* dummy column: 16 cells (two halves each), every access gate on rwla / rwlb, so each\n"
-            "* dummy wordline carries a real wordline's 32 gates; the first k cells' stored-0 half\n"
-            "* (input at vddar) has its access drains on dbla / dblb and reads 0 on every access; every\n"
-            "* other half holds 1 with its access terminals on vddar (a half storing 1 on dbl would\n"
-            "* hold it near 0.57 V and slow the detector)\n")
+    f.write("* dummy column: 16 cells (two halves each); the first k cells' stored-0 half (input at\n"
+            "* vddar) has its access drains on dbla / dblb and its gates on rwla / rwlb, and reads 0 on\n"
+            "* every access; every other half holds 1 with its access terminals on vddar and its gates\n"
+            "* on vss (a half storing 1 on dbl would hold it near 0.57 V and slow the detector)\n")
     for r in range(ROWS):
         if r < k:
             f.write(f"x_dum{r}a dq{r} vddar dbla dblb rwla rwlb vddar vss bitcell_half\n")
         else:
-            f.write(f"x_dum{r}a dq{r} vss vddar vddar rwla rwlb vddar vss bitcell_half\n")
-        f.write(f"x_dum{r}b dqb{r} vss vddar vddar rwla rwlb vddar vss bitcell_half\n")
-    f.write(f"* dummy bitlines: the {ROWS - k} access drains they lack ({C_DRAIN_FF} fF each) and the "
-            f"periphery's load\n* on a real bitline ({C_DBL_PERIPH_FF} fF: sense pair gate, precharge "
-            "and write driver drains)\n")
-    cd = (ROWS - k) * C_DRAIN_FF + C_DBL_PERIPH_FF
-    f.write("* and the drawn column periphery's wiring on each port's bitlines\n")
+            f.write(f"x_dum{r}a dq{r} vss vddar vddar vss vss vddar vss bitcell_half\n")
+        f.write(f"x_dum{r}b dqb{r} vss vddar vddar vss vss vddar vss bitcell_half\n")
+    f.write("* dummy bitlines: the capacitor that sets their load per reading cell\n")
     for p in "ab":
-        f.write(f"cdbl{p}_eq dbl{p} vss {cd + C_DBL_WIRE_FF[p]:.2f}f\n")
+        f.write(f"cdbl{p}_eq dbl{p} vss {C_DBL_FF[p]:.2f}f\n")
     f.write("* replica column: on each row a 1 held by rail-tied halves (the 0 half pulls rblan, rblbn)\n")
     for r in range(ROWS):
         f.write(f"x_rep{r}a rq{r} vss rbla rblb wla{r} wlb{r} vddar vss bitcell_half\n")
@@ -322,7 +314,7 @@ def write_top(f, name, array, cmdline, split=False):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--k", type=int, default=5, help="reading cells on each dummy bitline")
+    ap.add_argument("--k", type=int, default=K_DUMMY, help="reading cells on each dummy bitline")
     here = os.path.dirname(os.path.abspath(__file__))
     ap.add_argument("outdir", nargs="?", default=os.path.join(here, "..", "cells", "gen"))
     ap.add_argument("--print-caps", action="store_true")
@@ -332,7 +324,7 @@ def main():
             print(f"{key} = {v:.4f}")
         return
     os.makedirs(a.outdir, exist_ok=True)
-    cmd = "python3 scripts/gen_array.py" + (f" --k {a.k}" if a.k != 5 else "")
+    cmd = "python3 scripts/gen_array.py" + (f" --k {a.k}" if a.k != K_DUMMY else "")
     for name in ("array", "array_crit"):
         with open(os.path.join(a.outdir, f"{name}.spice"), "w") as f:
             write_array(f, a.k, cmd, name)

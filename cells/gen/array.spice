@@ -2,7 +2,7 @@
 * GENERATED FILE, not hand-written: typed out by scripts/gen_array.py
 * (python3 scripts/gen_array.py); edit the script and run it again, not this file.
 * Needs bitcell and bitcell_half (cells/bitcell.spice, cells/bitcell_half.spice).
-* Dummy bitlines: k = 5 reading cells each (stored 0, gates on rwla / rwlb), 11 with gates at vss.
+* Dummy bitlines: k = 3 reading cells each (stored 0, gates on rwla / rwlb), 13 holding 1 with their access terminals on vddar and gates on vss.
 * Wire capacitance, from the kit's Magic technology file sky130A.tech, extract section,
 * nominal values (area aF/um^2 to substrate, fringe and sidewall aF/um; sidewall C * L /
 * (spacing + offset)):
@@ -281,48 +281,45 @@ x_r15_c12 bla12 blan12 blb12 blbn12 wla15 wlb15 vddar vss bitcell
 x_r15_c13 bla13 blan13 blb13 blbn13 wla15 wlb15 vddar vss bitcell
 x_r15_c14 bla14 blan14 blb14 blbn14 wla15 wlb15 vddar vss bitcell
 x_r15_c15 bla15 blan15 blb15 blbn15 wla15 wlb15 vddar vss bitcell
-* dummy column: 16 cells (two halves each), every access gate on rwla / rwlb, so each
-* dummy wordline carries a real wordline's 32 gates; the first k cells' stored-0 half
-* (input at vddar) has its access drains on dbla / dblb and reads 0 on every access; every
-* other half holds 1 with its access terminals on vddar (a half storing 1 on dbl would
-* hold it near 0.57 V and slow the detector)
+* dummy column: 16 cells (two halves each); the first k cells' stored-0 half (input at
+* vddar) has its access drains on dbla / dblb and its gates on rwla / rwlb, and reads 0 on
+* every access; every other half holds 1 with its access terminals on vddar and its gates
+* on vss (a half storing 1 on dbl would hold it near 0.57 V and slow the detector)
 x_dum0a dq0 vddar dbla dblb rwla rwlb vddar vss bitcell_half
-x_dum0b dqb0 vss vddar vddar rwla rwlb vddar vss bitcell_half
+x_dum0b dqb0 vss vddar vddar vss vss vddar vss bitcell_half
 x_dum1a dq1 vddar dbla dblb rwla rwlb vddar vss bitcell_half
-x_dum1b dqb1 vss vddar vddar rwla rwlb vddar vss bitcell_half
+x_dum1b dqb1 vss vddar vddar vss vss vddar vss bitcell_half
 x_dum2a dq2 vddar dbla dblb rwla rwlb vddar vss bitcell_half
-x_dum2b dqb2 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum3a dq3 vddar dbla dblb rwla rwlb vddar vss bitcell_half
-x_dum3b dqb3 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum4a dq4 vddar dbla dblb rwla rwlb vddar vss bitcell_half
-x_dum4b dqb4 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum5a dq5 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum5b dqb5 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum6a dq6 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum6b dqb6 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum7a dq7 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum7b dqb7 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum8a dq8 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum8b dqb8 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum9a dq9 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum9b dqb9 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum10a dq10 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum10b dqb10 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum11a dq11 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum11b dqb11 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum12a dq12 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum12b dqb12 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum13a dq13 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum13b dqb13 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum14a dq14 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum14b dqb14 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum15a dq15 vss vddar vddar rwla rwlb vddar vss bitcell_half
-x_dum15b dqb15 vss vddar vddar rwla rwlb vddar vss bitcell_half
-* dummy bitlines: the 11 access drains they lack (0.3 fF each) and the periphery's load
-* on a real bitline (5.0 fF: sense pair gate, precharge and write driver drains)
-* and the drawn column periphery's wiring on each port's bitlines
-cdbla_eq dbla vss 41.90f
-cdblb_eq dblb vss 26.40f
+x_dum2b dqb2 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum3a dq3 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum3b dqb3 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum4a dq4 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum4b dqb4 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum5a dq5 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum5b dqb5 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum6a dq6 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum6b dqb6 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum7a dq7 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum7b dqb7 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum8a dq8 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum8b dqb8 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum9a dq9 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum9b dqb9 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum10a dq10 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum10b dqb10 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum11a dq11 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum11b dqb11 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum12a dq12 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum12b dqb12 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum13a dq13 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum13b dqb13 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum14a dq14 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum14b dqb14 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum15a dq15 vss vddar vddar vss vss vddar vss bitcell_half
+x_dum15b dqb15 vss vddar vddar vss vss vddar vss bitcell_half
+* dummy bitlines: the capacitor that sets their load per reading cell
+cdbla_eq dbla vss 10.10f
+cdblb_eq dblb vss 0.80f
 * replica column: on each row a 1 held by rail-tied halves (the 0 half pulls rblan, rblbn)
 x_rep0a rq0 vss rbla rblb wla0 wlb0 vddar vss bitcell_half
 x_rep0b rqb0 vddar rblan rblbn wla0 wlb0 vddar vss bitcell_half

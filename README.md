@@ -397,10 +397,12 @@ and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the k
 - `precharge_eq` has a `vss` port for its NMOS bodies.
 - The array puts a VSS shield track at every column boundary (BLA BLAN VSS BLB BLBN VSS), so no
   bitline of one port lies beside one of the other port.
-- The dummy column's non-reading cells keep their access gates on the dummy wordline (the real
-  wordline's load) but their access terminals on VDDAR; only k = 4 cells read 0 onto the dummy
-  bitline, which also carries the drawn periphery's wiring of its port's bitlines (from the
-  extraction).
+- Only k = 3 cells of the dummy column read 0 onto each dummy bitline, and only their access
+  gates load the dummy wordline, whose driver is sized for a real wordline's edge on that lighter
+  load; the other cells hold 1 with their gates on VSS. A capacitor sets each dummy bitline's
+  load to 3/5 of the load (the array's metal, the drawn periphery's wiring of its port's
+  bitlines) on which five cells set the split at SAE, so each reading cell discharges the same
+  capacitance and the line draws 3/5 of the charge.
 - The wordline is killed at the decoder's row stage, not through WLEN: kl, a gate on the dummy
   bitline that trips with the SAE detector, joins a footer to every row's kill device, whose gate
   is that row's own wordline, so only a wordline that has risen is pulled down (an early kl cannot
