@@ -13,7 +13,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK, "sky130A", "libs.tech", "combined")
 MAGIC_TECH = os.path.join(PDK, "sky130A", "libs.tech", "magic", "sky130A.tech")
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 VDD = 1.8
 PERIOD_NS = 10.0
@@ -51,15 +50,13 @@ def match(table, net):
 
 # ---- what moves on a read ----
 
-# Rising edges a read and the levels each rises between (V), from the circuit's operation: port A
-# reads row 0 (every bit 1) and row 1 (every bit 0) in turn, so a data net moves on every other
-# read. A bare number is a full-rail logic net. The partial levels of stack nodes, and the levels
-# of the bitlines, the replica pair and the amplifiers' s, x, d and t, are read off run
-# energy_probe (the energy bench at tt on commit 192cfb7, a copy of its deck with these nets
-# saved; reads at 140 to 170 ns): a bitline's low level at PRE's rise, once the amplifier's kick
-# has come back; s, d and t at SAE's fall.
+# Rising edges a read and the levels each rises between (V): port A reads row 0 (every bit 1) and
+# row 1 (every bit 0) in turn, so a data net moves on every other read. A bare number is a
+# full-rail logic net. Partial levels are read off run energy_probe (doc/energy_ledger.md): a
+# bitline's low level at PRE's rise, once the amplifier's kick has come back; s, d and t at SAE's
+# fall; stack nodes over the reads.
 TRANSITIONS = [
-    # timing: START's copy, the latch T, the chains to PRE, WLEN, RWL, SAE, kl and LE
+    # timing: START's copy, the latch T, the chains to PRE, WLEN, RWL, SAE, REL, kl and LE
     ("xtima.startn", 0.5), ("xtima.x", 0.5), ("xtima.tn", 0.5), ("xtima.t", 0.5),
     ("xtima.tns", [(0.5, 0.0, 0.15)]), ("xtima.fp", [(0.5, 0.80, VDD)]),
     ("xtima.fn", [(0.5, 0.0, 1.17)]), ("xtima.xn1", [(0.5, 0.0, 1.22)]),
@@ -67,16 +64,16 @@ TRANSITIONS = [
     ("xtima.acp", [(1, 1.51, VDD)]), ("xtima.kp1", [(1, 0.55, VDD)]),
     ("xtima.rwp", [(1, 0.66, VDD)]), ("xtima.wlp", [(1, 0.67, VDD)]),
     ("xtima.le1", [(1, 0.0, 1.15)]), ("xtima.ss1", [(1, 0.0, 1.20)]),
-    ("xtima.ss2", [(1, 0.0, 1.37)]), ("xtima.wds", [(1, 0.87, 1.22)]),
-    ("xtima.wes", [(1, 0.88, 1.23)]), ("xtima.dns", [(1, 0.0, 0.10)]),
+    ("xtima.ss2", [(1, 0.0, 1.37)]), ("xtima.rl1", [(1, 0.0, 1.51)]), ("xtima.rl2", [(1, 0.0, 1.43)]),
+    ("xtima.wds", [(1, 0.87, 1.22)]), ("xtima.wes", [(1, 0.88, 1.23)]), ("xtima.dns", [(1, 0.0, 0.10)]),
     ("xtima.rks", [(1, 0.0, 0.07)]), ("xtima.kn1", [(1, 0.0, 0.08)]),
     *[(f"xtima.{n}", 1) for n in ("actrn", "act", "actb", "actd", "ad1", "d1a", "det", "done", "doneb",
-                                  "donern", "lb1", "lb2", "len", "rdok", "rdokn", "rw1", "rw2", "saed",
-                                  "saen")],
-    *[(n, 1) for n in ("prea", "prena", "saea", "lea", "wlena", "rwla", "kla", "dbla", "routa")],
+                                  "donern", "lb1", "lb2", "len", "rdok", "rdokn", "reln", "rw1", "rw2",
+                                  "saed", "saen")],
+    *[(n, 1) for n in ("prea", "prena", "saea", "rela", "lea", "wlena", "rwla", "kla", "dbla", "routa")],
     # the replica column's amplifier resolves a 1 on every read
-    ("xcolr.xsa_s", [(1, 0.212, 0.707)]), ("xcolr.xsa_x", [(1, 0.22, VDD)]),
-    ("xcolr.xsa_d", [(1, 1.447, 1.527)]), ("xcolr.xsa_t", [(1, 0.0, 0.11)]),
+    ("xcolr.xsa_s", [(1, 0.358, 0.733)]), ("xcolr.xsa_x", [(1, 0.40, VDD)]),
+    ("xcolr.xsa_d", [(1, 1.568, 1.623)]), ("xcolr.xsa_t", [(1, 0.0, 0.19)]),
     # decoder: rows 0 and 1 in turn, their predecode lines and NAND3 stacks
     ("xdeca.a0n", 0.5), ("xdeca.p[01]n", 0.5), ("xdeca.p[01]s[12]", [(0.5, 0.0, 1.08)]),
     ("xdeca.p[23]s1", [(1, 0.80, 1.16)]), ("xdeca.x[01]", [(0.5, 0.0, 1.70)]),
@@ -84,29 +81,29 @@ TRANSITIONS = [
     ("xdeca.r[4589]m", [(0.5, 0.65, 0.90)]), ("xdeca.r1[23]m", [(0.5, 0.65, 0.90)]),
     ("xdeca.kx", [(1, 0.0, 0.69)]), ("wla[01]", 0.5),
     # sense amplifiers: a 1 steers x low, a 0 steers d low
-    ("xcol*.xsa_s", [(0.5, 0.207, 0.706), (0.5, 0.403, 0.707)]),
-    ("xcol*.xsa_x", [(0.5, 0.22, VDD), (0.5, 1.757, VDD)]),
-    ("xcol*.xsa_d", [(0.5, 1.445, 1.51), (0.5, 1.218, 1.524)]),
-    ("xcol*.xsa_t", [(0.5, 0.0, 0.10), (0.5, 0.0, 0.25)]),
+    ("xcol*.xsa_s", [(0.5, 0.355, 0.735), (0.5, 0.426, 0.734)]),
+    ("xcol*.xsa_x", [(0.5, 0.38, VDD), (0.5, 1.762, VDD)]),
+    ("xcol*.xsa_d", [(0.5, 1.56, 1.608), (0.5, 1.269, 1.621)]),
+    ("xcol*.xsa_t", [(0.5, 0.0, 0.233), (0.5, 0.0, 0.178)]),
     ("souta*", 0.5), ("xlata*.x", 0.5),
     # output latches, DOUT and its load
     ("xlata*.leb", 1), ("xlata*.qn", 0.5), ("xlata*.qs", [(0.5, 0.0, 0.075)]),
     ("xlata*.fp", [(0.5, 0.80, VDD)]), ("xlata*.fn", [(0.5, 0.0, 1.20)]), ("douta*", 0.5),
     # bitlines: the high line sags, the low line falls, both return with PRE
-    ("bla[0-9]*", [(0.5, 1.022, 1.209), (0.5, 0.857, 1.210)]),
-    ("blan[0-9]*", [(0.5, 0.824, 1.209), (0.5, 1.095, 1.210)]),
-    ("rbla", [(1, 1.033, 1.210)]), ("rblan", [(1, 0.835, 1.210)]),
+    ("bla[0-9]*", [(0.5, 1.100, 1.212), (0.5, 0.909, 1.213)]),
+    ("blan[0-9]*", [(0.5, 0.916, 1.212), (0.5, 1.124, 1.213)]),
+    ("rbla", [(1, 1.100, 1.212)]), ("rblan", [(1, 0.913, 1.212)]),
     # ctrl's pins: the clock, address bit 0 and START; its cells follow them
     ("clka", 1), ("addra0", 0.5), ("starta", 0.5),
 ]
 
-# Nets that are neither rails nor logic, at their level between reads (V, run energy_probe).
+# Nets that are neither rails nor logic, at their level between reads (V).
 ANALOG = [("bl[ab][0-9]*", 1.21), ("bl[ab]n[0-9]*", 1.21), ("rbl[ab]", 1.21), ("rbl[ab]n", 1.21),
-          ("vbn[ab]", 0.71), ("xcol*.xs[ab]_s", 0.71), ("xcol*.xs[ab]_d", 1.51), ("xcol*.xs[ab]_t", 0.0),
+          ("vbn[ab]", 0.71), ("xcol*.xs[ab]_s", 0.73), ("xcol*.xs[ab]_d", 1.61), ("xcol*.xs[ab]_t", 0.0),
           ("xcol*.xw[ab]_h", 1.45)]
 # Moving logic nets beside an analog net while it moves: SAE high, PRE low, the wordline killed.
-DURING_READ = [("prea", 0.0), ("prena", VDD), ("saea", VDD), ("wla[01]", 0.0), ("xcol*.xsa_x", VDD),
-               ("souta*", 0.0), ("routa", 0.0)]
+DURING_READ = [("prea", 0.0), ("prena", VDD), ("saea", VDD), ("rela", VDD), ("wla[01]", 0.0),
+               ("xcol*.xsa_x", VDD), ("souta*", 0.0), ("routa", 0.0)]
 
 # The bench's static inputs during the reads (benches/gen/energy.stim.spice after 120 ns) and the
 # registers that hold them: rows 0 and 1, resets released, port B idle.
@@ -131,11 +128,11 @@ SOURCE_RAMP = 100e-12
 # so their charge is part of the tail's, which the ledger counts as a current.
 IN_TAIL = [("xcol*.xs[ab]_s", 1), ("xcol*.xs[ab]_x", 1), ("xcol*.xs[ab]_d", 1)]
 
-# From run energy_probe: SAE's mean high time over the four reads, VBN's mean rise while SAE is
-# high (the tails' drains lift it through their gate-drain capacitance), and the bitlines at
-# SAE's rise, where the tail's operating point is taken.
-SAE_HIGH_NS = 1.728
-VBN_LIFT = 0.0043
+# SAE's mean high time over the four reads, VBN's mean rise while SAE is high (the tails' drains
+# lift it through their gate-drain capacitance), and the bitlines at SAE's rise, where the tail's
+# operating point is taken (run energy_probe).
+SAE_HIGH_NS = 0.999
+VBN_LIFT = 0.0055
 READ_INPUTS = (1.12, 0.88)
 IDLE_LINE = 1.21
 
@@ -192,30 +189,29 @@ def read_netlist(text, where="netlist"):
     for line in lines:
         tokens = line.split()
         key = tokens[0].lower()
-        if key.startswith("."):
+        if key == ".subckt":
+            if cur is not None or len(tokens) < 2:
+                raise ValueError(f"{where}: a .subckt inside another or with no name")
+            cur = (tokens[1].lower(), [t.lower() for t in tokens[2:] if "=" not in t], [])
+        elif key == ".ends":
+            if cur is None:
+                raise ValueError(f"{where}: .ends with no .subckt")
+            subckts[cur[0]] = (cur[1], cur[2])
+            cur = None
+        elif key.startswith("."):
             if key not in DIRECTIVES:
                 raise ValueError(f"{where}: {tokens[0]} is not read by the ledger")
-            if key == ".subckt":
-                if cur is not None or len(tokens) < 2:
-                    raise ValueError(f"{where}: a .subckt inside {cur[0]} or with no name")
-                cur = (tokens[1].lower(), [t.lower() for t in tokens[2:] if "=" not in t], [])
-            elif key == ".ends":
-                if cur is None:
-                    raise ValueError(f"{where}: .ends with no .subckt")
-                subckts[cur[0]] = (cur[1], cur[2])
-                cur = None
-            continue
-        body = cur[2] if cur else top
-        if key[0] == "c":
+        elif key[0] == "c":
             if len(tokens) < 4:
                 raise ValueError(f"{where}: capacitor {tokens[0]} has no value")
-            body.append(("c", key, (tokens[1].lower(), tokens[2].lower()), number(tokens[3])))
+            nodes = (tokens[1].lower(), tokens[2].lower())
+            (cur[2] if cur else top).append(("c", key, nodes, number(tokens[3])))
         elif key[0] == "x":
             words = [t.lower() for t in tokens[1:] if "=" not in t]
             if len(words) < 2:
                 raise ValueError(f"{where}: instance {tokens[0]} has no cell")
             params = {k.lower(): number(v) for k, v in (t.split("=", 1) for t in tokens[1:] if "=" in t)}
-            body.append(("x", key, words[:-1], words[-1], params))
+            (cur[2] if cur else top).append(("x", key, words[:-1], words[-1], params))
         else:
             raise ValueError(f"{where}: element {tokens[0]} is not read by the ledger")
     if cur is not None:
@@ -234,8 +230,7 @@ def read_files(paths):
             sub, elements = read_netlist(f.read(), path)
         for name, body in sub.items():
             subckts.setdefault(name, body)
-        if top is None:
-            top = elements
+        top = elements if top is None else top
     return subckts, top
 
 
@@ -291,6 +286,15 @@ def polarity(model):
     raise ValueError(f"no polarity for {model}")
 
 
+def channels(devices):
+    """{net: [(net across the channel, gate, polarity)]}."""
+    chan = {}
+    for _, model, nets, _ in devices:
+        for a, b in (("d", "s"), ("s", "d")):
+            chan.setdefault(nets[a], []).append((nets[b], nets["g"], polarity(model)))
+    return chan
+
+
 # ---- levels ----
 
 class Levels:
@@ -300,9 +304,11 @@ class Levels:
 
     def __init__(self, flat):
         self.storage = {}
-        for path, _, nets, _ in flat.devices:
+        for path, model, nets, _ in flat.devices:
+            if ".xarr." not in path:
+                continue
             for n in nets.values():
-                if ".xarr." in path and n.startswith("xdut.xarr.x_r"):
+                if n.startswith("xdut.xarr.x_r"):
                     self.storage[n] = {"q": VDD, "qb": 0.0}[n.rsplit(".", 1)[1]]
         for path, model, nets, _ in flat.devices:
             if (".xarr." in path and polarity(model) == "n" and nets["g"] in RAILS
@@ -312,9 +318,7 @@ class Levels:
     def fixed(self, net):
         if net in RAILS:
             return RAILS[net]
-        if net in self.storage:
-            return self.storage[net]
-        return match(ANALOG, net)
+        return self.storage[net] if net in self.storage else match(ANALOG, net)
 
     def analog(self, net):
         return net not in RAILS and net not in self.storage and match(ANALOG, net) is not None
@@ -327,10 +331,7 @@ def static_levels(flat, moving, storage):
     level = {n: int(v > VDD / 2) for n, v in RAILS.items()}
     level.update({n: int(v > VDD / 2) for n, v in storage.items()})
     level.update(STATIC_INPUTS)
-    chan = {}
-    for _, model, nets, _ in flat.devices:
-        for a, b in (("d", "s"), ("s", "d")):
-            chan.setdefault(nets[a], []).append((nets[b], nets["g"], polarity(model)))
+    chan = channels(flat.devices)
 
     def reach(start, rail, strict):
         seen, stack = {start}, [start]
@@ -362,7 +363,7 @@ def static_levels(flat, moving, storage):
     return level
 
 
-# ---- device charges from the kit ----
+# ---- the kit ----
 
 GEOMETRY = ("w", "l", "ad", "as", "pd", "ps")
 CHARGES = ("qg", "qd", "qs", "cgdo", "cgso", "cgbo", "capbd", "capbs")
@@ -424,33 +425,33 @@ def config_key(device, va, vb):
 
 
 def node_name(v):
-    if abs(v) < 5e-5:
-        return "0"
-    return ("m" if v < 0 else "p") + str(abs(round(v * 1e4)))
+    return "0" if abs(v) < 5e-5 else ("m" if v < 0 else "p") + str(abs(round(v * 1e4)))
 
 
-def kit_header():
-    c = os.path.join(KIT, "continuous")
-    return "\n".join([
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-        f".include {c}/parameters_fet_tt.spice", f".include {c}/parameters_res_nom.spice",
-        f".include {c}/parameters_cap_nom.spice", f".include {c}/models_global.spice",
-        f".include {c}/models_fet.spice", f".include {c}/models_resistors.spice",
-        f".include {c}/models_capacitors.spice", f".include {KIT}/corners/tt.spice",
-        f".include {KIT}/corners/tt/specialized_cells.spice",
-        f".include {KIT}/rescap/res_typical__cap_typical.spice",
-        f".include {KIT}/rescap/res_typical__cap_typical__lin.spice",
-        ".temp 25", f".param vdd={VDD}"])
+def level_sources(names):
+    """A source for each node that node_name gave a level."""
+    return [f"V{n} {n} 0 {(-1 if n[0] == 'm' else 1) * int(n[1:]) * 1e-4:.4f}"
+            for n in sorted(set(names) - {"0"})]
 
 
 def ngspice(body, what, timeout=900):
     """Run one deck on the kit at tt, 1.8 V, 25 C (one thread); returns its output. Any ngspice
     error, or a deck that does not reach its last line, stops the ledger."""
+    c = os.path.join(KIT, "continuous")
+    includes = [f"{c}/{n}.spice" for n in ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom",
+                                           "models_global", "models_fet", "models_resistors",
+                                           "models_capacitors")]
+    includes += [f"{KIT}/{n}.spice" for n in ("corners/tt", "corners/tt/specialized_cells",
+                                              "rescap/res_typical__cap_typical",
+                                              "rescap/res_typical__cap_typical__lin")]
+    head = [f"* energy ledger: {what}",
+            ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    head += [f".include {p}" for p in includes] + [".temp 25", f".param vdd={VDD}"]
     with tempfile.TemporaryDirectory(dir="/tmp") as tmp:
         with open(os.path.join(tmp, "deck.sp"), "w") as f:
-            f.write(f"* energy ledger: {what}\n{kit_header()}\n{body}\n.end\n")
+            f.write("\n".join(head) + f"\n{body}\n.end\n")
         with open(os.path.join(tmp, ".spiceinit"), "w") as f:
-            f.write(SPICEINIT)
+            f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         try:
             r = subprocess.run(["ngspice", "-b", "deck.sp"], capture_output=True, text=True,
                                timeout=timeout, cwd=tmp)
@@ -459,12 +460,8 @@ def ngspice(body, what, timeout=900):
     errors = [x for x in (r.stdout + r.stderr).splitlines() if re.search(r"\berror\b", x, re.I)]
     if r.returncode != 0 or errors or f"{what} done" not in r.stdout:
         sys.exit(f"energy_ledger: ngspice failed on {what}:\n" + "\n".join(errors[:10]) + r.stdout[-1500:])
-    return r.stdout
-
-
-def printed(text):
     return {m.group(1).lower(): float(m.group(2))
-            for m in re.finditer(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)}
+            for m in re.finditer(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", r.stdout, re.M)}
 
 
 def simpson(values, span):
@@ -497,19 +494,18 @@ def terminal_charges(key, vals):
 
 def charge_deck(keys):
     """One operating point of every configuration at POINTS steps from its first state to its last."""
-    lines, nodes = [], set()
+    lines, nodes = [], []
     for i, key in enumerate(keys):
         model, geometry, va, vb = json.loads(key)
         par = " ".join(f"{k}={v:g}" for k, v in zip(GEOMETRY, geometry) if v)
         for p in range(POINTS):
-            v = [x + (y - x) * p / (POINTS - 1) for x, y in zip(va, vb)]
-            nodes.update(node_name(x) for x in v)
-            lines.append(f"X{i}p{p} " + " ".join(node_name(x) for x in v) + f" {model} {par}")
-    for name in sorted(nodes - {"0"}):
-        lines.append(f"V{name} {name} 0 {(-1 if name[0] == 'm' else 1) * int(name[1:]) * 1e-4:.4f}")
+            v = [node_name(x + (y - x) * p / (POINTS - 1)) for x, y in zip(va, vb)]
+            nodes += v
+            lines.append(f"X{i}p{p} " + " ".join(v) + f" {model} {par}")
     probes = [f"@m.x{i}p{p}.m{json.loads(key)[0]}[{q}]"
               for i, key in enumerate(keys) for p in range(POINTS) for q in CHARGES]
-    lines += [".control", "op"] + ["print " + " ".join(probes[j:j + 8]) for j in range(0, len(probes), 8)]
+    lines += level_sources(nodes) + [".control", "op"]
+    lines += ["print " + " ".join(probes[j:j + 8]) for j in range(0, len(probes), 8)]
     return "\n".join(lines + ['echo "charges done"', ".endc"])
 
 
@@ -523,16 +519,13 @@ def device_charges(keys, cache_path, chunk=1500):
     for j in range(0, len(todo), chunk):
         part = todo[j:j + chunk]
         log(f"  device charges: {len(part) * POINTS} operating points in ngspice")
-        values = printed(ngspice(charge_deck(part), "charges"))
+        values = ngspice(charge_deck(part), "charges")
         for i, key in enumerate(part):
             model = json.loads(key)[0]
-            vals = []
-            for p in range(POINTS):
-                names = {q: f"@m.x{i}p{p}.m{model}[{q}]" for q in CHARGES}
-                if any(n not in values for n in names.values()):
-                    sys.exit(f"energy_ledger: ngspice printed no charges of configuration {key}")
-                vals.append({q: values[n] for q, n in names.items()})
-            cache[key] = terminal_charges(key, vals)
+            names = [{q: f"@m.x{i}p{p}.m{model}[{q}]" for q in CHARGES} for p in range(POINTS)]
+            if any(n not in values for point in names for n in point.values()):
+                sys.exit(f"energy_ledger: ngspice printed no charges of configuration {key}")
+            cache[key] = terminal_charges(key, [{q: values[n] for q, n in point.items()} for point in names])
         os.makedirs(os.path.dirname(cache_path), exist_ok=True)
         with open(cache_path, "w") as f:
             json.dump(cache, f)
@@ -561,18 +554,12 @@ def cell_activity(flat):
     """Rising edges a read of the nets in and between the kit cells (ctrl, the DOUT loads). A
     clocked cell's clock buffer moves with its clock; its other nodes and its output move with
     its data input, and a gate's with its busiest input."""
-    rate = {}
-    for pins in (c[2] for c in flat.cells):
-        for n in pins.values():
-            ev = events(n)
-            if ev:
-                rate[n] = sum(r for r, *_ in ev)
+    rate = {n: sum(r for r, *_ in events(n)) for c in flat.cells for n in c[2].values() if events(n)}
     seeds = set(rate)
     inside = {path: [] for path, *_ in flat.cells}
     for path, _, nets, _ in flat.devices:
-        cell = path.rsplit(".", 1)[0]
-        if cell in inside:
-            inside[cell].append(nets)
+        if path.rsplit(".", 1)[0] in inside:
+            inside[path.rsplit(".", 1)[0]].append(nets)
     inner = {}
     for _ in range(6):
         for path, _, pins in flat.cells:
@@ -596,11 +583,7 @@ def cell_activity(flat):
 def payers(flat):
     """The supply that charges a net: the nearest supply rail over channel paths (six devices at
     most), unless PAID_BY names it. Two at one distance stop the ledger."""
-    chan = {}
-    for _, _, nets, _ in flat.devices:
-        if nets["d"] != nets["s"]:
-            chan.setdefault(nets["d"], set()).add(nets["s"])
-            chan.setdefault(nets["s"], set()).add(nets["d"])
+    chan = channels(d for d in flat.devices if d[2]["d"] != d[2]["s"])
 
     def payer(net):
         named = match(PAID_BY, net)
@@ -609,14 +592,13 @@ def payers(flat):
         seen, frontier = {net}, {net}
         for _ in range(6):
             nxt, found = set(), set()
-            for n in frontier:
-                for m in chan.get(n, ()):
-                    if m in RAILS:
-                        if RAILS[m] > 0:
-                            found.add(m)
-                    elif m not in seen:
-                        seen.add(m)
-                        nxt.add(m)
+            for m in (m for n in frontier for m, _, _ in chan.get(n, ())):
+                if m in RAILS:
+                    if RAILS[m] > 0:
+                        found.add(m)
+                elif m not in seen:
+                    seen.add(m)
+                    nxt.add(m)
             if len(found) > 1:
                 raise ValueError(f"{net} is charged from {sorted(found)}: name its supply in PAID_BY")
             if found:
@@ -661,12 +643,9 @@ def net_capacitors(caps, moving):
 
 def group_name(net):
     """Display name: the column, bit or cell instance replaced by a star."""
-    n = short(net)
-    n = re.sub(r"^xcol\d+\.", "xcol*.", n)
-    n = re.sub(r"^xlata\d+\.", "xlata*.", n)
+    n = re.sub(r"^(xcol|xlata|xld[ab])\d+\.", r"\1*.", short(net))
     n = re.sub(r"^(r?bl[ab]n?|douta|lda|souta)\d+$", r"\1*", n)
-    n = re.sub(r"^xctrl\.[^.]*\.", "xctrl.*.", n)
-    return re.sub(r"^xld[ab]\d+\.", "xld*.", n)
+    return re.sub(r"^xctrl\.[^.]*\.", "xctrl.*.", n)
 
 
 def event_energy(rises, charge):
@@ -680,9 +659,11 @@ def source_energy(rises, charge, swing):
 
 
 class Ledger:
-    """Every net that moves on a read, with its charge a rise, its supply and its energy."""
+    """Every net that moves on a read, with its charge a rise, its supply and its energy, on the
+    netlist's devices and capacitors or on a plan's."""
 
-    def __init__(self, flat, charges_cache, extra_caps=(), drop_caps=lambda cap: False):
+    def __init__(self, flat, charges_cache, plan=None):
+        devices = plan.devices if plan else flat.devices
         self.levels = Levels(flat)
         rates = cell_activity(flat)
         moving = {}
@@ -693,19 +674,12 @@ class Ledger:
         unmatched = [p for p, _ in TRANSITIONS if not any(fnmatch.fnmatchcase(short(n), p) for n in moving)]
         if unmatched:
             raise ValueError(f"no net in the netlist for {', '.join(unmatched)}")
-        self.moving = moving
         self.static = static_levels(flat, moving, self.levels.storage)
-        kept = [c for c in flat.caps if not drop_caps(c)] + list(extra_caps)
-        self.caps, self.pair_caps = net_capacitors(kept, moving)
-        on_net = {}
-        for dev in flat.devices:
-            for t in "dgs":
-                if dev[2][t] in moving:
-                    on_net.setdefault(dev[2][t], []).append(dev)
+        self.caps, self.pair_caps = net_capacitors(plan.caps if plan else flat.caps, moving)
         keys, uses = set(), {}
-        for n, evs in moving.items():
-            for k, (_, lo, hi) in enumerate(evs):
-                for dev in {id(d): d for d in on_net.get(n, [])}.values():
+        for dev in devices:
+            for n in {dev[2][t] for t in "dgs"} & set(moving):
+                for k, (_, lo, hi) in enumerate(moving[n]):
                     key = config_key(dev, *states(dev, n, lo, hi, self.levels, self.static, moving))
                     keys.add(key)
                     uses.setdefault((n, k), []).append((key, [t for t in "dgs" if dev[2][t] == n]))
@@ -714,17 +688,18 @@ class Ledger:
         payer = payers(flat)
         self.nets = {}
         for n, evs in moving.items():
-            detail = []
-            for k, (rises, lo, hi) in enumerate(evs):
-                charge = sum(q[key][t] for key, ts in uses.get((n, k), []) for t in ts)
-                detail.append((rises, lo, hi, charge + self.caps.get(n, 0.0) * (hi - lo)))
+            detail = [(rises, lo, hi, sum(q[key][t] for key, ts in uses.get((n, k), []) for t in ts)
+                       + self.caps.get(n, 0.0) * (hi - lo)) for k, (rises, lo, hi) in enumerate(evs)]
             supply = payer(n)
-            if supply == "source":
-                energy = sum(source_energy(r, qn, hi - lo) for r, lo, hi, qn in detail)
-            else:
-                energy = sum(event_energy(r, qn) for r, _, _, qn in detail)
+            energy = sum(source_energy(r, qn, hi - lo) if supply == "source" else event_energy(r, qn)
+                         for r, lo, hi, qn in detail)
             self.nets[n] = dict(supply=supply, block=SHARES[supply], events=detail, energy=energy,
                                 in_tail=match(IN_TAIL, n) is not None)
+
+    def farads(self, net):
+        """A moving net's capacitance: its charge a volt, with the pair's coupling."""
+        r, lo, hi, qn = self.nets[net]["events"][0]
+        return qn / (hi - lo) + self.pair_caps.get(net, 0.0)
 
     def rows(self):
         """(name, block, count, C fF, swing V, rises a read, energy pJ, added) for each group."""
@@ -741,8 +716,8 @@ class Ledger:
         pairs = [n for n in self.pair_caps if n in self.nets]
         if pairs:
             c = sum(self.pair_caps[n] for n in pairs) / len(pairs) * 1e15
-            rows.append(("pair coupling, restored together", "bitlines", len(pairs),
-                         c, None, None, 0.0, True))
+            rows.append(("pair coupling, restored together", "bitlines", len(pairs), c, None, None, 0.0,
+                         True))
         return rows
 
 
@@ -750,32 +725,24 @@ class Ledger:
 
 def subckt_text(path, name):
     with open(os.path.join(ROOT, path)) as f:
-        text = f.read()
-    m = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", text, re.S | re.M | re.I)
+        m = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", f.read(), re.S | re.M | re.I)
     if not m:
         raise ValueError(f"no subcircuit {name} in {path}")
     return m.group(0)
 
 
-def device_named(subckts, cell, gate, beside):
-    """The device of a subcircuit with its gate on one net and its drain or source on another."""
-    for e in subckts[cell][1]:
-        if e[0] == "x" and e[3].startswith("sky130_fd_pr__"):
-            if e[2][1] == gate and beside in (e[2][0], e[2][2]):
-                return e[1], e[3]
-    raise ValueError(f"{cell}: no device with its gate on {gate} beside {beside}")
-
-
 def static_currents(subckts):
     """Operating points on the kit at tt (A): the bias's own current; a tail's current and gm with
-    SAE high and the inputs at the read's levels; a common-source keeper's current; each block's
-    supply current between reads."""
-    tail, tail_model = device_named(subckts, "col_periph", "vbna", "xsa_t")
-    keeper, keeper_model = device_named(subckts, "col_periph", "vbna", "xsa_s")
+    SAE high and the inputs at the read's levels; each block's supply current between reads."""
+    tails = [e for e in subckts["col_periph"][1] if e[0] == "x" and e[3].startswith("sky130_fd_pr__")
+             and e[2][1] == "vbna" and "xsa_t" in e[2][::2]]
+    if not tails:
+        raise ValueError("col_periph: no tail with its gate on vbna")
+    tail = f"@m.xc1.{tails[0][1]}.m{tails[0][3]}"
     hi, lo = READ_INPUTS
-    zeros = lambda n: " ".join(["0"] * n)  # noqa: E731
-    ctrl_pins = ("h 0 h 0 " + zeros(20) + " sa wa " + " ".join(f"aq{i}" for i in range(20)) + " ra 0 0 0 "
-                 + zeros(20) + " sb wb " + " ".join(f"bq{i}" for i in range(20)) + " rb")
+    zeros = " ".join(["0"] * 20)
+    ctrl_pins = (f"h 0 h 0 {zeros} sa wa " + " ".join(f"aq{i}" for i in range(20))
+                 + f" ra 0 0 0 {zeros} sb wb " + " ".join(f"bq{i}" for i in range(20)) + " rb")
     body = [subckt_text("cells/sa_bias.spice", "sa_bias_open"), subckt_text("cells/sa_bias.spice", "sa_bias"),
             subckt_text("build/extracted/col_periph.spice", "col_periph"),
             subckt_text("cells/timing.spice", "timing"),
@@ -786,20 +753,18 @@ def static_currents(subckts):
             f"VHI rhi 0 {hi}", f"VLO rlo 0 {lo}", f"VID idle 0 {IDLE_LINE}",
             # a column sensing (SAE high, PRE low, the lines apart) and one between reads
             "VC1 vc1 0 {vdd}",
-            "XC1 rhi rlo idle idle 0 h h 0 h 0 vbn vbn 0 0 0 0 oa1 ob1 vc1 vddar 0 col_periph",
+            "XC1 rhi rlo idle idle 0 h h 0 h 0 h 0 vbn vbn 0 0 0 0 oa1 ob1 vc1 vddar 0 col_periph",
             "VC2 vc2 0 {vdd}",
-            "XC2 idle idle idle idle h 0 h 0 0 0 vbn vbn 0 0 0 0 oa2 ob2 vc2 vddar 0 col_periph",
-            "VT vt 0 {vdd}", "XT 0 h 0 0 pre pren wlen rwl kl h sae le wden vt 0 timing",
+            "XC2 idle idle idle idle h 0 h 0 0 0 0 0 vbn vbn 0 0 0 0 oa2 ob2 vc2 vddar 0 col_periph",
+            "VT vt 0 {vdd}", "XT 0 h 0 0 pre pren wlen rwl kl h sae rel le wden vt 0 timing",
             "VD vd 0 {vdd}", "XD 0 0 0 0 0 0 " + " ".join(f"w{i}" for i in range(16)) + " vd 0 row_decoder",
             "VL vl 0 {vdd}", "XL 0 0 h q vl 0 dout_latch",
             "VK vk 0 {vdd}", f"XK {ctrl_pins} vk 0 jiaport_ctrl"]
-    probe = lambda inst, dev, model, q: f"@m.{inst}.{dev}.m{model}[{q}]"  # noqa: E731
-    lets = {"itail": probe("xc1", tail, tail_model, "id"), "gm": probe("xc1", tail, tail_model, "gm"),
-            "ikeep": probe("xc2", keeper, keeper_model, "id"), "ibias": "-i(VBIAS)", "icol": "-i(VC2)",
+    lets = {"itail": f"{tail}[id]", "gm": f"{tail}[gm]", "ibias": "-i(VBIAS)", "icol": "-i(VC2)",
             "itim": "-i(VT)", "idec": "-i(VD)", "ilat": "-i(VL)", "ictrl": "-i(VK)"}
     body += [".control", "op"] + [f"let {k} = {v}" for k, v in lets.items()]
-    body += [f'echo "{k} = $&{k}"' for k in lets] + ['echo "statics done"', ".endc"]
-    out = printed(ngspice("\n".join(body), "statics"))
+    out = ngspice("\n".join(body + [f'echo "{k} = $&{k}"' for k in lets] + ['echo "statics done"', ".endc"]),
+                  "statics")
     missing = [k for k in lets if k not in out]
     if missing:
         sys.exit(f"energy_ledger: the operating point printed no {', '.join(missing)}")
@@ -811,9 +776,8 @@ def static_currents(subckts):
 def crowbar_stages(flat, ledger):
     """[(output net, input net, devices, load F, rise s, fall s)] for every stage in CROWBAR: the
     devices whose channel reaches the output through stack nodes (nets that drive no gate)."""
-    by_chan, gates = {}, set()
+    by_chan, gates = {}, {dev[2]["g"] for dev in flat.devices}
     for dev in flat.devices:
-        gates.add(dev[2]["g"])
         for t in "ds":
             by_chan.setdefault(dev[2][t], []).append(dev)
     stages = []
@@ -846,7 +810,7 @@ def crowbar_charges(stages, ledger):
     """Crowbar charge (C) of each stage over one rise and one fall of its input, alone on the kit
     and loaded with its output's capacitance: the integral of the lesser of the channel currents
     from the supply and into ground, which is what passes straight through."""
-    lines, probes, sources = [], {}, set()
+    lines, probes, sources = [], {}, []
     t_rise, t_fall, t_end = 1e-9, 8e-9, 16e-9
     for k, (out, inp, devices, load, rise, fall) in enumerate(stages):
         def node(n):
@@ -858,7 +822,7 @@ def crowbar_charges(stages, ledger):
             if v is None and ledger.static.get(n) is not None:
                 v = ledger.static[n] * VDD
             if v is not None and n != out:
-                sources.add(node_name(v))
+                sources.append(node_name(v))
                 return node_name(v)
             return f"k{k}_{re.sub(r'[^a-z0-9_]', '_', n)}"
         up, down = [], []
@@ -867,30 +831,25 @@ def crowbar_charges(stages, ledger):
             d, g, s = node(nets["d"]), node(nets["g"]), node(nets["s"])
             lines.append(f"XC{k}d{j} {d} {g} {s} {'0' if polarity(model) == 'n' else 'sup'} {model} {par}")
             current = f"abs(@m.xc{k}d{j}.m{model}[id])"
-            if "sup" in (d, s):
-                up.append(current)
-            if "0" in (d, s):
-                down.append(current)
+            up += [current] if "sup" in (d, s) else []
+            down += [current] if "0" in (d, s) else []
         if not up or not down:
             raise ValueError(f"crowbar: the stage of {out} does not reach both rails")
         probes[k] = (up, down)
         r, f = rise / 0.8, fall / 0.8
         lines += [f"VI{k} in{k} 0 PWL(0 0 {t_rise:.4g} 0 {t_rise + r:.4g} {VDD} {t_fall:.4g} {VDD} "
                   f"{t_fall + f:.4g} 0)", f"CL{k} {node(out)} 0 {load:.4g}"]
-    lines.append(f"VSUP sup 0 {VDD}")
-    lines += [f"V{n} {n} 0 {(-1 if n[0] == 'm' else 1) * int(n[1:]) * 1e-4:.4f}"
-              for n in sorted(sources - {"0"})]
+    lines += [f"VSUP sup 0 {VDD}"] + level_sources(sources)
     saved = [p[4:-1] for up, down in probes.values() for p in up + down]
     lines += [f".tran 2p {t_end:.4g}", ".control", "save " + " ".join(saved), "run"]
     for k, (up, down) in probes.items():
         lines += [f"let up{k} = " + " + ".join(up), f"let dn{k} = " + " + ".join(down),
                   f"let th{k} = (up{k} + dn{k} - abs(up{k} - dn{k})) / 2",
                   f"meas tran q{k} integ th{k} from=0 to={t_end:.4g}", f'echo "cb{k} = $&q{k}"']
-    out = ngspice("\n".join(lines + ['echo "crowbar done"', ".endc"]), "crowbar")
-    found = {int(m.group(1)): float(m.group(2)) for m in re.finditer(r"^cb(\d+) = (\S+)$", out, re.M)}
-    if sorted(found) != list(range(len(stages))):
+    found = ngspice("\n".join(lines + ['echo "crowbar done"', ".endc"]), "crowbar")
+    if any(f"cb{k}" not in found for k in range(len(stages))):
         sys.exit("energy_ledger: the crowbar run measured too few stages")
-    return [found[k] for k in range(len(stages))]
+    return [found[f"cb{k}"] for k in range(len(stages))]
 
 
 # ---- rows and shares ----
@@ -901,60 +860,48 @@ def item_rows(flat, statics, stages, crowbar, ledger):
     count = lambda cell, supply: flat.blocks.get((cell, supply), 0)  # noqa: E731
     pj = lambda amps, seconds: amps * seconds * VDD * 1e12  # noqa: E731
     i_high = statics["itail"] + statics["gm"] * VBN_LIFT
-    col_leak = max(0.0, statics["icol"] - 2 * statics["ikeep"])
     rows = []
     for supply in ("vdd_col", "vdd_tim"):
         n, block = count("col_periph", supply), SHARES[supply]
         rows += [(f"tail {i_high * 1e6:.1f} uA while SAE is high {SAE_HIGH_NS} ns", block, n, None, None, 1,
                   n * pj(i_high, SAE_HIGH_NS * 1e-9), True),
-                 (f"keepers {statics['ikeep'] * 1e6:.2f} uA, 10 ns", block, 2 * n, None, None, None,
-                  2 * n * pj(statics["ikeep"], period), True),
-                 ("col_periph leakage", block, n, None, None, None, n * pj(col_leak, period), True)]
-    n = count("sa_bias", "vdd_bias")
-    rows.append((f"sa_bias {statics['ibias'] * 1e6:.2f} uA, 10 ns", "bias", n, None, None, None,
-                 n * pj(statics["ibias"], period), True))
+                 ("col_periph leakage", block, n, None, None, None, n * pj(statics["icol"], period), True)]
+    rows.append((f"sa_bias {statics['ibias'] * 1e6:.2f} uA, 10 ns", "bias", count("sa_bias", "vdd_bias"),
+                 None, None, None, count("sa_bias", "vdd_bias") * pj(statics["ibias"], period), True))
     for cell, supply, key in (("timing", "vdd_tim", "itim"), ("row_decoder", "vdd_dec", "idec"),
                               ("dout_latch", "vdd_lat", "ilat"), ("jiaport_ctrl", "vdd_ctrl", "ictrl")):
         n = count(cell, supply)
-        rows.append((f"{cell} leakage", SHARES[supply], n, None, None, None,
-                     n * pj(statics[key], period), True))
+        rows.append((f"{cell} leakage", SHARES[supply], n, None, None, None, n * pj(statics[key], period),
+                     True))
     groups = {}
     for (out, *_), q in zip(stages, crowbar):
-        d = ledger.nets[out]
-        key = (f"crowbar into {group_name(out)}", d["block"])
+        key = (f"crowbar into {group_name(out)}", ledger.nets[out]["block"])
         e, n = groups.get(key, (0.0, 0))
-        groups[key] = (e + event_energy(d["events"][0][0], q) * 1e12, n + 1)
-    rows += [(name, block, n, None, None, None, e, True) for (name, block), (e, n) in groups.items()]
-    return rows
+        groups[key] = (e + event_energy(ledger.nets[out]["events"][0][0], q) * 1e12, n + 1)
+    return rows + [(name, block, n, None, None, None, e, True) for (name, block), (e, n) in groups.items()]
 
 
 def read_measured(run_dir=None, text=None):
     """The energy bench's shares (pJ) from a run folder's log, or from "sense=2.010,timing=...". """
-    keys = BLOCKS + ["total"]
-    got = {}
-    if text is not None:
-        for part in text.split(","):
-            if "=" not in part:
-                raise ValueError(f"measured share {part!r} is not NAME=pJ")
-            k, v = part.split("=", 1)
-            got[k.strip()] = number(v)
-    else:
-        logs = []
-        for folder, _, files in os.walk(run_dir or ""):
-            logs += [os.path.join(folder, f) for f in files if f == "run.log"]
+    names = {f"e_{k}_pj": k for k in BLOCKS} | {"e_read_pj": "total"}
+    if text is None:
+        logs = [os.path.join(d, "run.log") for d, _, files in os.walk(run_dir or "") if "run.log" in files]
         logs = [p for p in logs if "e_read_pj" in open(p, errors="replace").read()]
         if len(logs) != 1:
             raise ValueError(f"{run_dir}: {len(logs)} energy bench logs (run.log with e_read_pj), not one")
-        with open(logs[0], errors="replace") as f:
-            body = f.read()
-        for k in keys:
-            name = "e_read_pj" if k == "total" else f"e_{k}_pj"
+        body = open(logs[0], errors="replace").read()
+        got = {}
+        for name, k in names.items():
             found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", body, re.M)
             if len(found) != 1:
                 raise ValueError(f"{logs[0]}: {name} printed {len(found)} times")
             got[k] = number(found[0])
+    else:
+        if any("=" not in part for part in text.split(",")):
+            raise ValueError(f"measured shares {text!r} are not NAME=pJ")
+        got = {k.strip(): number(v) for k, v in (part.split("=", 1) for part in text.split(","))}
     missing = [k for k in BLOCKS if k not in got]
-    unknown = [k for k in got if k not in keys]
+    unknown = [k for k in got if k not in BLOCKS + ["total"]]
     if missing or unknown:
         raise ValueError(f"measured shares: missing {missing}, unknown {unknown}")
     bad = [k for k, v in got.items() if not v > 0]
@@ -972,20 +919,25 @@ def block_sums(rows):
     return sums
 
 
-# ---- the coming floorplan ----
+# ---- the coming floorplan and its levers ----
 
-# Each port's periphery at its own end of the array: at most 10 fF of drawn wiring on a bitline,
-# the replica pair and the dummy bitline; PRE, PREN, SAE and WDEN one metal2 line across the 16
-# columns and the replica at the 3.6 um pitch; no net of the other port beside a port's nets.
+# Each port's periphery at its own end of the array: at most 10 fF of drawn wiring on a bitline and
+# the replica pair; PRE, PREN, SAE, REL and WDEN one metal2 line across the 16 columns and the
+# replica at the 3.6 um pitch; no net of the other port beside a port's nets. The dummy bitline
+# keeps its load per reading cell in step with the lighter lines.
 FLOOR_LINE_FF = 10.0
 FLOOR_ROW_UM = 17 * 3.6
 FLOOR_BITLINES = ["bla[0-9]*", "blan[0-9]*", "rbla", "rblan"]
-FLOOR_ROWS = ["prea", "prena", "saea", "wdena"]
+FLOOR_ROWS = ["prea", "prena", "saea", "rela", "wdena"]
+# Levers the redraw allows: the precharge devices and the equalizer scaled with the lines' load,
+# so the lines restore and equalize at today's rate; the control lines at three times metal2's
+# minimum spacing.
+LEVER_SPACE_UM = 0.42
 
 
 def wire_ff_per_um(layer="m2", width=0.14, space=0.14):
-    """A minimum line between two neighbours at minimum spacing (fF/um), from the kit's Magic
-    technology file, extract section: area and fringe to substrate, sidewall to each neighbour."""
+    """A line between two neighbours (fF/um), from the kit's Magic technology file, extract
+    section: area and fringe to substrate, sidewall to each neighbour."""
     with open(MAGIC_TECH) as f:
         text = f.read()
 
@@ -1005,49 +957,75 @@ def port_of(net):
     leaf = n.rsplit(".", 1)[-1]
     if re.match(r"x[sw][ab]_", leaf):
         return leaf[2]
-    m = re.fullmatch(r"(?:r?bl|pren?|sae|vbn|wden|din|sout|rout)([ab])(?:n|_q)?\d*", n)
+    m = re.fullmatch(r"(?:r?bl|pren?|sae|rel|vbn|wden|din|sout|rout)([ab])(?:n|_q)?\d*", n)
     return m.group(1) if m else None
 
 
-def floorplan(flat):
-    """The capacitors of the drawn block that the floorplan replaces, its named loads, and notes."""
-    sys.path.insert(0, os.path.join(ROOT, "scripts"))
-    import gen_array
-    per_um = wire_ff_per_um()
+class Plan:
+    """The devices and capacitors of a netlist with other loads, and what was changed."""
+
+    def __init__(self, flat):
+        self.devices, self.caps, self.notes = list(flat.devices), list(flat.caps), []
+
+
+def floorplan(flat, today, levers=False):
+    """The coming floorplan's loads on today's netlist (and with levers, the redraw's sizes), with
+    the ratio of a bitline's load to today's."""
+    plan = Plan(flat)
     on_line = lambda n: any(fnmatch.fnmatchcase(short(n), p) for p in FLOOR_BITLINES)  # noqa: E731
-    on_row = lambda n: short(n) in FLOOR_ROWS  # noqa: E731
-    dummy = [c for c in flat.caps if c[0].endswith(".cdbla_eq")]
+    mixed = lambda a, b: None not in (port_of(a), port_of(b)) and port_of(a) != port_of(b)  # noqa: E731
+    plan.caps = [c for c in plan.caps if ".xcol" not in c[0] or not (
+        any(on_line(n) or short(n) in FLOOR_ROWS for n in c[1:3]) or mixed(c[1], c[2]))]
+    per_um = wire_ff_per_um(space=LEVER_SPACE_UM if levers else 0.14)
+    lines = sorted({n for c in flat.caps for n in c[1:3] if on_line(n)})
+    plan.caps += [("floor.line." + n, n, "0", FLOOR_LINE_FF * 1e-15) for n in lines]
+    plan.caps += [("floor.row." + n, "xdut." + n, "0", FLOOR_ROW_UM * per_um * 1e-15) for n in FLOOR_ROWS]
+
+    # each line's load against today's, the pair's coupling included
+    wired = lambda caps, n: sum(c[3] for c in caps if n in c[1:3] and c[1] != c[2])  # noqa: E731
+    port_a = [n for n in lines if re.fullmatch(r"xdut\.blan?\d+", n)]
+    if not port_a:
+        raise ValueError("floorplan: no bitline of port A")
+    before = sum(today.farads(n) for n in port_a)
+    after = before - sum(wired(flat.caps, n) - wired(plan.caps, n) for n in port_a)
+    ratio = after / before
+
+    # the dummy bitline's capacitor keeps its load per reading cell in step
+    dummy = [c for c in plan.caps if c[0].endswith(".cdbla_eq")]
     if len(dummy) != 1:
         raise ValueError("floorplan: no single capacitor cdbla_eq on the dummy bitline")
-
-    def drop(cap):
-        path, a, b, _ = cap
-        if cap in dummy:
-            return True
-        if ".xcol" not in path:
-            return False
-        if any(on_line(n) or on_row(n) for n in (a, b)):
-            return True
-        return None not in (port_of(a), port_of(b)) and port_of(a) != port_of(b)
-    lines = sorted({n for c in flat.caps for n in c[1:3] if on_line(n)})
-    extra = [("floor.line." + n, n, "0", FLOOR_LINE_FF * 1e-15) for n in lines]
-    extra += [("floor.row." + n, "xdut." + n, "0", FLOOR_ROW_UM * per_um * 1e-15) for n in FLOOR_ROWS]
-    _, a, b, farads = dummy[0]
-    wire = gen_array.C_DBL_WIRE_FF["a"]
-    extra.append(("floor.dummy", a, b, farads - (wire - FLOOR_LINE_FF) * 1e-15))
-    notes = [f"{FLOOR_LINE_FF:g} fF of drawn wiring on each of port A's bitlines, the replica pair and "
-             f"the dummy bitline (today the extraction's, and {wire:g} fF on the dummy)",
-             f"PRE, PREN, SAE and WDEN each one metal2 line of {FLOOR_ROW_UM:.1f} um, "
-             f"{per_um * 1e3:.0f} aF/um ({FLOOR_ROW_UM * per_um:.1f} fF; sky130A.tech, minimum width "
-             "and spacing, a neighbour each side)",
-             "no capacitor between a net of port A and one of port B in the column periphery"]
-    return drop, extra, notes
+    path, a, b, farads = dummy[0]
+    own = today.farads("xdut.dbla") - farads
+    cap = max(0.0, ratio * today.farads("xdut.dbla") - own)
+    plan.caps[plan.caps.index(dummy[0])] = (path, a, b, cap)
+    plan.notes = [f"{FLOOR_LINE_FF:g} fF of drawn wiring on each of port A's bitlines and the replica pair: "
+                  f"a line's load {ratio:.3f} of today's",
+                  f"the dummy bitline at {ratio:.3f} of today's load, its capacitor {cap * 1e15:.1f} fF "
+                  f"({'its own load sets the floor' if cap == 0 else 'beside its own load'} of "
+                  f"{own * 1e15:.1f} fF)",
+                  f"PRE, PREN, SAE, REL and WDEN each one metal2 line of {FLOOR_ROW_UM:.1f} um, "
+                  f"{per_um * 1e3:.0f} aF/um (sky130A.tech, a neighbour each side at "
+                  f"{LEVER_SPACE_UM if levers else 0.14:g} um)",
+                  "no capacitor between a net of port A and one of port B in the column periphery"]
+    if levers:
+        scaled = 0
+        for i, (dpath, model, nets, params) in enumerate(plan.devices):
+            if ".xcol" in dpath and "_lvt" in model and nets["g"] in ("xdut.prea", "xdut.prena"):
+                w = params["w"] * ratio
+                plan.devices[i] = (dpath, model, nets, {**params, "w": w, "ad": 0.29 * w, "as": 0.29 * w,
+                                                        "pd": 2 * (w + 0.29), "ps": 2 * (w + 0.29)})
+                scaled += 1
+        if not scaled:
+            raise ValueError("floorplan: no precharge or equalizer device on PRE or PREN")
+        plan.notes.append(f"the precharge devices and equalizers of port A ({scaled}) at {ratio:.3f} of "
+                          "today's width")
+    return plan, ratio
 
 
 # ---- report ----
 
-def report(rows, measured=None, title=""):
-    log(title)
+def report(rows, columns, measured=None):
+    """The ledger's nets, then each block's sum in every column {title: sums}."""
     log(f"{'net or current':44s} {'block':9s} {'n':>3s} {'C fF':>7s} {'swing V':>7s} {'rises':>5s} "
         f"{'pJ':>9s}")
     for block in BLOCKS:
@@ -1057,13 +1035,13 @@ def report(rows, measured=None, title=""):
             cells += f"{'' if rises is None else f'{rises:.2f}':>5s}"
             log(f"{name[:44]:44s} {block:9s} {n:3d} {cells} {f'{e:.4f}' if added else f'({e:.4f})':>9s}")
     log("(in parentheses: charge that passes through the tail, not added again)")
-    sums = block_sums(rows)
-    total = sum(sums.values())
-    log(f"{'block':10s} {'ledger pJ':>10s}" + (f" {'measured pJ':>12s} {'ratio':>6s}" if measured else ""))
+    heads = (["measured"] if measured else []) + list(columns)
+    log(f"{'block':10s}" + "".join(f" {h:>12s}" for h in heads) + (f" {'ratio':>6s}" if measured else ""))
     for b in BLOCKS + ["total"]:
-        e = total if b == "total" else sums[b]
-        log(f"{b:10s} {e:10.3f}" + (f" {measured[b]:12.3f} {e / measured[b]:6.3f}" if measured else ""))
-    return sums, total
+        values = [sum(s.values()) if b == "total" else s[b] for s in columns.values()]
+        values = ([measured[b]] if measured else []) + values
+        log(f"{b:10s}" + "".join(f" {v:12.3f}" for v in values)
+            + (f" {values[1] / values[0]:6.3f}" if measured else ""))
 
 
 def main(argv=None):
@@ -1072,7 +1050,7 @@ def main(argv=None):
     given.add_argument("--run", help="an energy bench run folder (signoff sim ... energy --out FOLDER)")
     given.add_argument("--measured", help="the bench's shares in pJ: sense=2.010,timing=2.465,...")
     ap.add_argument("--floorplan", action="store_true",
-                    help="each port's periphery at its own end of the array")
+                    help="also with each port's periphery at its own end of the array, and with its levers")
     ap.add_argument("--cache", default=os.path.join(ROOT, "build", "ledger", "charges.json"),
                     help="the devices' charges from earlier runs")
     a = ap.parse_args(argv)
@@ -1081,24 +1059,31 @@ def main(argv=None):
         log("energy_ledger: reading the netlists")
         subckts, top = read_files(NETLISTS)
         flat = Flat(subckts, top)
-        drop, extra, notes = floorplan(flat) if a.floorplan else (lambda cap: False, [], [])
-        log("energy_ledger: the moving nets' charges")
-        ledger = Ledger(flat, a.cache, extra, drop)
         log("energy_ledger: currents at the operating point")
         statics = static_currents(subckts)
-        log("energy_ledger: crowbar of the slow stages")
-        stages = crowbar_stages(flat, ledger)
-        crowbar = crowbar_charges(stages, ledger)
+        variants = {"today": None}
+        if a.floorplan:
+            variants.update(floorplan=None, levers=None)
+        ledgers, columns = {}, {}
+        for name in variants:
+            log(f"energy_ledger: the moving nets' charges, {name}")
+            plan = None
+            if name != "today":
+                plan, _ = floorplan(flat, ledgers["today"], levers=name == "levers")
+                log("  " + "\n  ".join(plan.notes))
+            ledger = Ledger(flat, a.cache, plan)
+            log(f"energy_ledger: crowbar of the slow stages, {name}")
+            stages = crowbar_stages(flat, ledger)
+            rows = ledger.rows() + item_rows(flat, statics, stages, crowbar_charges(stages, ledger), ledger)
+            ledgers[name], columns[name] = ledger, block_sums(rows)
     except (OSError, ValueError) as e:
         log(f"energy_ledger: {e}")
         return 2
-    rows = ledger.rows() + item_rows(flat, statics, stages, crowbar, ledger)
-    title = "one read of port A at tt, 1.8 V, 25 C, on today's netlist"
-    if a.floorplan:
-        title = title.replace("on today's netlist", "with the coming floorplan's loads:\n  " + "\n  ".join(notes))
-    sums, total = report(rows, measured, title)
-    if measured and not a.floorplan:
-        off = [b for b in BLOCKS if abs(sums[b] / measured[b] - 1) > 0.15]
+    log("one read of port A at tt, 1.8 V, 25 C" + (", nets with the floorplan's levers" if a.floorplan else ""))
+    report(rows, columns, measured)
+    if measured:
+        total = sum(columns["today"].values())
+        off = [b for b in BLOCKS if abs(columns["today"][b] / measured[b] - 1) > 0.15]
         if off:
             log("energy_ledger: blocks more than 15% off their measured share: " + ", ".join(off))
         if abs(total / measured["total"] - 1) > 0.15:

@@ -216,3 +216,67 @@ def test_run_folder_without_a_log_fails(tmp_path):
 def test_garbled_shares_fail(text):
     with pytest.raises(ValueError):
         L.read_measured(text=text)
+
+
+# ---- the coming floorplan
+
+FLOOR = """* a column periphery with drawn wiring, the array's metal and a dummy bitline
+.subckt col_periph bla blan prea prena vddar vss
+Cw1 bla vss 20f
+Cw2 blan vss 20f
+Cp bla blan 4f
+Cpre prea vss 30f
+XP1 vddar prea bla vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15
+XE bla prena blan vddar sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35
+.ends
+.subckt arr bla blan dbla vss
+Ca bla vss 10f
+Cb blan vss 10f
+Cdbla_eq dbla vss 30f
+.ends
+.subckt top vddar vss
+XCOL0 bla0 blan0 prea prena vddar vss col_periph
+XARR bla0 blan0 dbla vss arr
+.ends
+Xdut vddar 0 top
+"""
+
+
+class Today:
+    """Today's loads: 50 fF on each line (34 fF of them capacitors), 60 fF on the dummy bitline."""
+
+    def farads(self, net):
+        return {"xdut.bla0": 50e-15, "xdut.blan0": 50e-15, "xdut.dbla": 60e-15}[net]
+
+
+def test_floorplan_lightens_the_lines_and_the_dummy():
+    if not os.path.exists(L.MAGIC_TECH):
+        pytest.fail("the kit's Magic technology file is missing")
+    flat = flat_of(FLOOR)
+    plan, ratio = L.floorplan(flat, Today())
+    # each line loses 20 fF of wiring and 4 fF of drawn coupling and gains 10 fF: 36 / 50
+    assert ratio == pytest.approx(0.72, rel=1e-6)
+    caps = {c[0]: c[3] for c in plan.caps}
+    assert "xdut.xcol0.cw1" not in caps and "xdut.xcol0.cp" not in caps and "xdut.xarr.ca" in caps
+    # the dummy keeps 30 fF of its own and takes 0.72 x 60 fF in all
+    assert caps["xdut.xarr.cdbla_eq"] == pytest.approx(13.2e-15, rel=1e-6)
+    assert caps["floor.row.prea"] == pytest.approx(61.2 * L.wire_ff_per_um() * 1e-15, rel=1e-6)
+    widths = {d[0]: d[3]["w"] for d in plan.devices}
+    assert widths["xdut.xcol0.xp1"] == pytest.approx(1.5) and widths["xdut.xcol0.xe"] == pytest.approx(1.5)
+
+
+def test_levers_scale_the_precharge_with_the_lines():
+    if not os.path.exists(L.MAGIC_TECH):
+        pytest.fail("the kit's Magic technology file is missing")
+    plan, ratio = L.floorplan(flat_of(FLOOR), Today(), levers=True)
+    widths = {d[0]: d[3] for d in plan.devices}
+    assert widths["xdut.xcol0.xp1"]["w"] == pytest.approx(1.08)
+    assert widths["xdut.xcol0.xe"]["w"] == pytest.approx(1.08)
+    assert widths["xdut.xcol0.xe"]["ad"] == pytest.approx(0.29 * 1.08)
+    caps = {c[0]: c[3] for c in plan.caps}
+    assert caps["floor.row.prea"] < 61.2 * L.wire_ff_per_um() * 1e-15
+
+
+def test_floorplan_without_a_dummy_capacitor_fails():
+    with pytest.raises(ValueError):
+        L.floorplan(flat_of(FLOOR.replace("Cdbla_eq dbla vss 30f\n", "")), Today())

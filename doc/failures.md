@@ -371,32 +371,69 @@ are plain ngspice decks of one block outside the project.
 
 ## Energy per read
 
-Each attempt at tt, `signoff sim signoff/jiaport.toml energy --corner tt`, shares in pJ per read
-(sense amplifiers on VDD of the columns, timing block with the replica column, bitlines on VDDAR,
-latches with the DOUT loads, ctrl with port A's input sources, both biases, decoder).
+Each attempt at tt, `signoff sim signoff/jiaport.toml energy --corner tt` on the extracted column
+periphery, shares in pJ per read (sense amplifiers on VDD of the columns, timing block with the
+replica column, bitlines on VDDAR, latches with the DOUT loads, ctrl with port A's input sources,
+both biases, decoder). From attempt 5 on, the energy ledger's prediction for the attempt's
+netlist stands in parentheses (`python3 scripts/energy_ledger.py`, levels from run energy_probe of
+its time, doc/energy_ledger.md).
 
-| Attempt | Total | Sense | Timing | Bitlines | Latches | Ctrl | Bias | Decoder |
-|---|---|---|---|---|---|---|---|---|
-| First landing (CI-3aac578, by supply) | 7.02 | 2.21 | 2.00 | 0.95 | 0.69 | 0.55 | 0.33 | 0.26 |
-| 1: wordline kill at the row, replica end of sensing, faster amplifier (44 uA tails) | 6.39 | 1.86 | 1.95 | 0.36 | 0.79 | 0.59 | 0.33 | 0.52 |
-| 2: level 25 uA tails with a 2.9 uA bias, replica written, smaller tail switch | 5.82 | 1.55 | 1.94 | 0.33 | 0.79 | 0.59 | 0.10 | 0.52 |
-| 3: decoder kill without its header, SAE falling with LE, smaller kill footer | 5.59 | 1.46 | 1.90 | 0.36 | 0.79 | 0.59 | 0.10 | 0.38 |
-| 4: the drawn column periphery extracted in place, DIN on a gated clock, precharge and equalizer W 1.5 | 6.77 | 2.01 | 2.47 | 0.69 | 0.81 | 0.27 | 0.10 | 0.42 |
+| Attempt | Total | Sense | Timing | Bitlines | Latches | Ctrl | Bias | Decoder | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| First landing (by supply) | 7.02 | 2.21 | 2.00 | 0.95 | 0.69 | 0.55 | 0.33 | 0.26 | CI-3aac578 |
+| 1: wordline kill at the row, replica end of sensing, faster amplifier (44 uA tails) | 6.39 | 1.86 | 1.95 | 0.36 | 0.79 | 0.59 | 0.33 | 0.52 | |
+| 2: level 25 uA tails with a 2.9 uA bias, replica written, smaller tail switch | 5.82 | 1.55 | 1.94 | 0.33 | 0.79 | 0.59 | 0.10 | 0.52 | |
+| 3: decoder kill without its header, SAE falling with LE, smaller kill footer | 5.59 | 1.46 | 1.90 | 0.36 | 0.79 | 0.59 | 0.10 | 0.38 | |
+| 4: the drawn column periphery extracted in place, DIN on a gated clock, precharge and equalizer W 1.5 | 6.77 | 2.01 | 2.47 | 0.69 | 0.81 | 0.27 | 0.10 | 0.42 | CI-e686cf9 |
+| 5: x held through LE by REL, SAE ended at the replica's resolution, lighter mirror load, no common-source keeper, k = 5 | 5.785 (5.721) | 1.217 (1.176) | 2.405 (2.429) | 0.546 (0.558) | 0.804 (0.794) | 0.289 (0.280) | 0.104 (0.104) | 0.419 (0.381) | e0_base_tt, commit df5a2a6 |
+| 6: the timing block's stages, PRE, PREN and SAE drivers, the decoder's predecode PMOS and address inverters, the latch's NAND2 and output inverter sized to their loads | 5.520 (5.463) | 1.215 (1.159) | 2.268 (2.287) | 0.568 (0.558) | 0.703 (0.722) | 0.275 (0.264) | 0.104 (0.104) | 0.388 (0.369) | e1_tt |
+| 7: k = 3 dummy cells on 3/5 of the dummy bitline's load | 5.410 (5.355) | 1.217 (1.159) | 2.151 (2.180) | 0.556 (0.558) | 0.718 (0.722) | 0.275 (0.264) | 0.104 (0.104) | 0.391 (0.369) | e2_tt |
+| 8: the dummy wordline loaded by its three reading cells, its driver and SAE's sized to match | 5.284 (@T8) | 1.214 (@S8) | 2.047 (@TI8) | 0.518 (@B8) | 0.737 (@L8) | 0.275 (@C8) | 0.104 (@BI8) | 0.391 (@D8) | f_energy_tt, commit ae9a3a5 |
+
+Runs e1_tt and e2_tt are the same command on commit df5a2a6 with the change of their row and
+those above; attempt 8 is that of run e3_tt too, whose figures f_energy_tt repeats. The
+predictions of attempts 5 to 7 take their swings and SAE's high time from run p0_base (the energy
+bench of commit df5a2a6 with the ledger's nets saved), that of attempt 8 from run energy_probe.
 
 The clock gate alone took ctrl's share from 0.59 to 0.29 pJ on the schematic (measured on the
 netlist of attempt 2: 5.57 pJ in all). The drawn block added 1.2 pJ: its wiring puts 33 to 35 fF
 on each of port A's bitlines and 17 to 19 fF on port B's, 6.3 fF on each amplifier's x node, and
-lengthens SAE's high time (SAE to out 1.3 ns at tt extracted, against 0.7 ns on the schematic).
-Against the per-net budget (sense 0.9, timing 1.3, bitlines 0.45, latches 0.65, ctrl 0.3,
-bias 0.1, decoder 0.2: 3.9 pJ) the sense amplifiers and the timing block are over by about
-1.1 pJ each on the extracted netlist (0.6 pJ each on the schematic). The sense share is ISS times SAE's high time: at 25 uA and 1.3 ns at tt it is 0.55 pJ of tail
-current for 17 amplifiers on the schematic, plus their nodes' switching; SAE's high time is the replica's
-resolution (0.5 to 0.55 ns), two inverters of margin, and an LE pulse that could not be made
-shorter (above). The timing share is dominated by the nets that every read swings (SAE, PRE,
-PREN, LE, RWL, the dummy bitline, WLEN, kl) and the replica column. What is left to try: a
-floorplan that keeps the bitlines and x short (a first try, with every bitline device at the top
-edge, did not fit in 3.6 um), an LE pulse that ends with the latch's capture rather than a fixed
-chain, and a dummy wordline loaded only by its reading cells.
+lengthens SAE's high time. Attempt 5 (the amplifier's redesign) took SAE's high time from 1.73 to
+1.00 ns at tt and the sense share from 2.01 to 1.22 pJ.
+
+Attempts 6 to 8 took 0.50 pJ off, 0.36 pJ of it in the timing block. Sizing every stage to its
+load took 0.14 pJ from the timing block, 0.10 pJ from the latches (the output inverter's drain
+on DOUT and the NAND2's gate) and 0.03 pJ from the decoder. Three dummy cells on 3/5 of the load
+that five had discharge the same capacitance each, so the split at SAE stayed within 16 mV, and
+the line draws 3/5 of the charge (0.12 pJ). The dummy wordline then carried the gates of its 29
+idle cells; with only the three reading cells on it, and a driver sized for the real wordline's
+edge on that load, it fell from 22 to 9 fF (0.10 pJ with SAE's smaller driver). The bitlines
+moved by up to 0.05 pJ between attempts as the wordline's fall shifted by a few picoseconds.
+
+The timing share is now the nets that every read swings: LE (64 fF), PRE (60 fF), PREN (57 fF),
+SAE (51 fF), the dummy bitline (49 fF), kl (36 fF), WLEN (34 fF) and REL (28 fF) carry 1.22 pJ,
+its own stages about 0.55 pJ and the replica column 0.08 pJ. doc/energy_ledger.md gives each
+share's floor with the coming floorplan and its levers.
+
+- **SAE rose before the wordline's kill at ss with the smaller SAE path (attempt 6).** With the
+  saen NAND3 at N 2.5 and the SAE driver at P 5.0, the detector's lighter load brought SAE's rise
+  about 10 ps earlier and the wordline fell 0.063 ns after SAE's rise at ss (0.052 ns before).
+  Fix: SAE's driver P 4.0, which puts the fall 0.037 ns after SAE at ss and 0.000 ns at tt; the
+  split at SAE rose by 19 to 28 mV, since SAE now samples later on the wordline's falling edge,
+  while the lines' final levels, set by the kill, did not move. Runs: read at ss for attempts 6
+  and 7 (r1_ss, r2_ss), read at tt and ss with P 4.0 (r3_tt, r3_ss).
+- **The dummy bitline's swing stopped at the detector's trip: not adopted.** In run p0_base the
+  dummy bitline falls through the detector's trip (about 0.9 V) at 7 V/ns, and the dummy wordline
+  falls 0.25 to 0.3 ns later, three stages after kl, when the line has reached 0 V. A dummy
+  wordline killed one stage after the detector would still let the line fall to about 0.4 V, and
+  a line left there holds the detector's and kl's NMOS (9 um) near their threshold for the rest
+  of the access: about 0.03 pJ to gain against a crowbar current at ff. k = 3 on 3/5 of the load
+  took 0.12 pJ off the same line instead. Analysis only.
+- **kl and the detector kept their size.** Their 16.6 um of gate is 17 fF of the dummy bitline's
+  load, and half of kl would save about 0.05 pJ, but kl's rise is the wordline's kill: half the
+  drive on nearly the same load would move the wordline's fall later than SAE at ss, where it is
+  already 0.037 ns after, and with k = 4 half of kl took the split at ss from 148 to 116 mV (above).
+  Not run.
 
 ## Sense margin at the floor
 
