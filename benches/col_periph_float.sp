@@ -4,18 +4,21 @@
 .include ../cells/bitcell_half.spice
 .include ../cells/bitcell.spice
 
-* Split at SAE, SAE's high time and the write's PRE low time of the read bench's slowest read at
-* the corner (the one with the slowest rising sense output), from its waveforms in `signoff sim
-* signoff/jiaport.toml read --corner C` on commit 192cfb7: case b@102.0ns_row15 at tt and ss,
-* b@70.5ns_row15 at ff, sf and fs, column 15, after port B's write of row 3 one cycle earlier.
-* A deck sees only {vdd} and the kit's parameters: the supply and the NMOS threshold shift
-* (tt 0, ss +0.015, sf -0.027, fs +0.027 V) pick the corner
-.param vth = sw_vth0_sky130_fd_pr__nfet_01v8
-.param split_sae = {vdd > 1.9 ? 0.2277 : vdd > 1.7 ? 0.2682 : vth < -0.01 ? 0.2482 : vth > 0.02 ? 0.2379 : 0.2899}
-.param sae_high = {vdd > 1.9 ? 1.565n : vdd > 1.7 ? 2.062n : vth < -0.01 ? 2.390n : vth > 0.02 ? 2.619n : 3.002n}
-.param twrite = {vdd > 1.9 ? 1.900n : vdd > 1.7 ? 2.421n : vth < -0.01 ? 3.072n : vth > 0.02 ? 2.819n : 3.428n}
+* Split at SAE, SAE's and REL's high times (from SAE's rise) and the write's PRE low time of the
+* read bench's slowest read at the corner (the one with the slowest rising sense output), from run
+* r_main (`signoff sim signoff/jiaport.toml read --corner C` on commit 4ded310, typed out by
+* scripts/read_timing.py): port B's read at 70.5 ns at tt and ss, at 102.0 ns at ff, sf and fs,
+* one cycle after port B's write. A deck sees only {vdd} and the kit's parameters, so the corner is
+* told from the supply and the kit's NMOS threshold shift, as in benches/gen/bias.ic.spice.
+.param corner_index = {vdd > 1.9 ? 2 : vdd > 1.7 ? 0
++ : sw_vth0_sky130_fd_pr__nfet_01v8 < -0.01 ? 3 : sw_vth0_sky130_fd_pr__nfet_01v8 > 0.02 ? 4 : 1}
+.func corner(tt, ss, ff, sf, fs) {corner_index == 0 ? tt : corner_index == 1 ? ss
++ : corner_index == 2 ? ff : corner_index == 3 ? sf : fs}
+.param split_sae = {corner(0.197, 0.219, 0.218, 0.197, 0.198)}
+.param sae_high = {corner(1.464n, 2.119n, 1.089n, 1.632n, 1.866n)}
+.param rel_high = {corner(1.930n, 2.791n, 1.469n, 2.223n, 2.426n)}
+.param twrite = {corner(2.428n, 3.403n, 1.932n, 3.085n, 2.831n)}
 .csparam split_sae = {split_sae}
-.param rel_high = {sae_high + 0.5n}
 .csparam sae_high = {sae_high}
 
 * SAE's rise, moved by the runs in the control section

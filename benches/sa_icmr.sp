@@ -34,10 +34,10 @@
 + : sw_vth0_sky130_fd_pr__nfet_01v8 < -0.01 ? 3 : sw_vth0_sky130_fd_pr__nfet_01v8 > 0.02 ? 4 : 1}
 .func corner(tt, ss, ff, sf, fs) {corner_index == 0 ? tt : corner_index == 1 ? ss
 + : corner_index == 2 ? ff : corner_index == 3 ? sf : fs}
-* MACRO_TIMING
-.param split_sae = {corner(0.28, 0.26, 0.28, 0.22, 0.26)}
-.param sae_high = {corner(1.6n, 2.2n, 1.3n, 1.9n, 2.0n)}
-.param rel_high = {corner(2.0n, 2.9n, 1.6n, 2.4n, 2.6n)}
+* run r_main (read bench at each corner, commit 4ded310, scripts/read_timing.py)
+.param split_sae = {corner(0.231, 0.244, 0.218, 0.208, 0.217)}
+.param sae_high = {corner(1.464n, 2.119n, 1.096n, 1.632n, 1.876n)}
+.param rel_high = {corner(1.930n, 2.791n, 1.478n, 2.226n, 2.426n)}
 .param twl = 1.3n
 .csparam split_target = {split_sae}
 VDD vdd 0 {vdd}

@@ -4,33 +4,33 @@
 .include ../cells/sense_amp.spice
 
 * corner's edges and start level
-* From the read deck run with its maximum step cut from 0.5 ns to 20 ps (at 0.5 ns its edges come
-* out up to twice as slow): port A's read of row 15 at 40 ns, both ports reading it. Edge times
-* are 10-90%, the wordline's twice its 10-50% time (at sf it falls before it is fully up); the
-* spacings are between 50% points. v_start is the lines' lowest level at PRE's fall in the reads
-* at 50 and 60 ns, each right after a read. A deck sees no corner name, so the corner is told from
-* the supply and the kit's NMOS threshold shift, as in benches/gen/bias.ic.spice.
+* From the read bench (steps of at most 0.1 ns), run r_main at each corner on commit 4ded310, typed
+* out by scripts/read_timing.py: port A's read of row 15 at 40 ns, both ports reading it. Edge
+* times are 10-90%, the wordline's twice its 10-50% time (a killed wordline may fall before it is
+* fully up); the spacings are between 50% points. v_start is the lines' lowest level at PRE's fall
+* in the reads at 50 and 60 ns, each right after a read. A deck sees no corner name, so the corner
+* is told from the supply and the kit's NMOS threshold shift, as in benches/gen/bias.ic.spice.
 .param corner_index = {vdd > 1.9 ? 2 : vdd > 1.7 ? 0
 + : sw_vth0_sky130_fd_pr__nfet_01v8 < -0.01 ? 3 : sw_vth0_sky130_fd_pr__nfet_01v8 > 0.02 ? 4 : 1}
 .func corner(tt, ss, ff, sf, fs) {corner_index == 0 ? tt : corner_index == 1 ? ss
 + : corner_index == 2 ? ff : corner_index == 3 ? sf : fs}
-.param wl_rise = {corner(0.064n, 0.074n, 0.059n, 0.073n, 0.064n)}
-.param wl_fall = {corner(0.042n, 0.046n, 0.043n, 0.048n, 0.045n)}
-.param sae_rise = {corner(0.105n, 0.151n, 0.084n, 0.126n, 0.118n)}
-.param sae_fall = {corner(0.084n, 0.095n, 0.076n, 0.097n, 0.088n)}
-.param pre_fall = {corner(0.065n, 0.076n, 0.061n, 0.076n, 0.068n)}
-.param pre_rise = {corner(0.080n, 0.105n, 0.071n, 0.097n, 0.086n)}
-.param pren_rise = {corner(0.104n, 0.121n, 0.108n, 0.127n, 0.103n)}
-.param pren_fall = {corner(0.073n, 0.074n, 0.082n, 0.084n, 0.072n)}
-.param pre_to_wl = {corner(0.306n, 0.454n, 0.239n, 0.374n, 0.362n)}
-.param pre_to_pren = {corner(0.103n, 0.127n, 0.086n, 0.116n, 0.120n)}
-.param pren_to_pre = {corner(0.063n, 0.084n, 0.056n, 0.076n, 0.070n)}
-.param sae_to_wl = {corner(0.023n, 0.066n, 0.008n, 0.035n, 0.043n)}
-.param sae_high = {corner(1.253n, 1.846n, 0.984n, 1.493n, 1.520n)}
-.param rel_high = {corner(1.6n, 2.3n, 1.3n, 1.9n, 2.0n)}
-.param rel_to_pre = {corner(0.25n, 0.35n, 0.2n, 0.3n, 0.3n)}
-.param rel_fall = {corner(0.06n, 0.08n, 0.05n, 0.08n, 0.07n)}
-.param v_start = {corner(1.191, 0.900, 1.487, 1.147, 0.880)}
+.param wl_rise = {corner(0.116n, 0.109n, 0.074n, 0.117n, 0.109n)}
+.param wl_fall = {corner(0.069n, 0.093n, 0.061n, 0.097n, 0.092n)}
+.param sae_rise = {corner(0.155n, 0.235n, 0.122n, 0.182n, 0.180n)}
+.param sae_fall = {corner(0.134n, 0.161n, 0.122n, 0.157n, 0.135n)}
+.param pre_fall = {corner(0.173n, 0.198n, 0.142n, 0.197n, 0.189n)}
+.param pre_rise = {corner(0.270n, 0.383n, 0.223n, 0.338n, 0.307n)}
+.param pren_rise = {corner(0.320n, 0.350n, 0.339n, 0.401n, 0.305n)}
+.param pren_fall = {corner(0.207n, 0.195n, 0.239n, 0.239n, 0.201n)}
+.param pre_to_wl = {corner(0.258n, 0.392n, 0.194n, 0.312n, 0.309n)}
+.param pre_to_pren = {corner(0.203n, 0.187n, 0.180n, 0.236n, 0.200n)}
+.param pren_to_pre = {corner(0.020n, -0.004n, 0.031n, 0.011n, 0.017n)}
+.param sae_to_wl = {corner(-0.004n, 0.037n, -0.023n, 0.001n, 0.026n)}
+.param sae_high = {corner(0.914n, 1.417n, 0.722n, 1.079n, 1.187n)}
+.param rel_high = {corner(1.392n, 2.102n, 1.100n, 1.668n, 1.734n)}
+.param rel_to_pre = {corner(0.380n, 0.609n, 0.304n, 0.492n, 0.439n)}
+.param rel_fall = {corner(0.146n, 0.200n, 0.142n, 0.191n, 0.157n)}
+.param v_start = {corner(1.206, 0.914, 1.509, 1.143, 0.913)}
 
 * read timing
 * t_sense is the wordline's 50% rise to SAE's; the control section sets it for each sample.
