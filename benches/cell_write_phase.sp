@@ -36,7 +36,7 @@ ccb blb blbn 5.4545f
 ccbn blbn vss 5.4545f
 
 * periphery: port A writes, port B reads with its sense amplifier idle
-xcol bla blan blb blbn prea prena preb prenb vss vss vbna vbnb wdena vss d vss souta soutb
+xcol bla blan blb blbn prea prena preb prenb vss vss vss vss vbna vbnb wdena vss d vss souta soutb
 + vdd vddar vss col_periph
 xbiasa vbna vdd vss sa_bias
 xbiasb vbnb vdd vss sa_bias
