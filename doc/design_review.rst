@@ -227,7 +227,9 @@ will cover say so; each stands in ``signoff/pending`` until it is built.
      - high
      - x's hold released by a line of its own (REL, SAE's rise to LE's fall), so SAE ends one stage
        after the replica column's output; a lighter mirror load (W 6 L 0.35); the block's bench
-       gains a case on floating bitlines.
+       gains a case on floating bitlines. x's drift while it floats from SAE's fall to LE's fall
+       at ff, 85 C: 32 mV away from the inverter's trip (README, run xdrift). The rows stay
+       pending: 38.9 fC and 1.22 ns at tt.
      - read, rows sense_tail_charge and sense_sae_to_out (tt); col_periph.toml, bench sense_float,
        row sae_to_out_floating (every corner).
    * - E3
@@ -291,8 +293,9 @@ will cover say so; each stands in ``signoff/pending`` until it is built.
      - high
      - The reader's edge swept from 0.5 ns before the writer's to the end of the writer's
        wordline in 0.25 ns steps, both port orders and polarities, at every corner, and on
-       cell_write's samples at ss and fs.
-     - write, row write_time; cell_write_phase.
+       cell_write's 20 samples at ss and fs, which hold its worst seeds.
+     - write, row write_time (every corner); cell_write_phase, row write_phase_mismatch (ss and
+       fs, 20 samples).
    * - E13
      - The march engine's devices would slow every macro run.
      - low

@@ -31,10 +31,11 @@ self-test, which is not built, stand in `signoff/pending`, which CI prints.
         v                        v                                                      | 8T cells; tracks  |
  +----------------------------------------------------+    RWL_A / DBL_A (dummy column)  | BLA BLAN VSS BLB  |
  | timing_A: PRE/PREN, WLEN, RWL, KL and SAE from the |<-------------------------------->| BLBN VSS(shield); |
- | dummy bitline; LE from the replica output ROUT_A;  |                                  | replica column at |
- | SAE falls with LE; WDEN; RST_N stops all           |<------------ ROUT_A ---------+   | the far end       |
- +----------------------------------------------------+                              |   +-------------------+
-        | PRE PREN SAE LE WDEN                                                       |      | 16 columns + replica
+ | dummy bitline; SAE falls a stage after the replica |                                  | replica column at |
+ | output ROUT_A, LE two after it; REL from SAE's rise|<------------ ROUT_A ---------+   | the far end       |
+ | to LE's fall; WDEN; RST_N stops all                |                              |   +-------------------+
+ +----------------------------------------------------+                              |          |
+        | PRE PREN SAE REL LE WDEN                                                   |      | 16 columns + replica
         v                                                                            |      v
  sa_bias_A (self-biased, VBN) --VBN--> col_periph x16 + replica (drawn): precharge_eq A,B; sense_amp A,B;
                                        write_driver A,B --> dout_latch x16 (LE, rst_a_n) --> DOUTA[15:0]
@@ -134,10 +135,13 @@ after the write has completed.
 precharge falls 0.4 ns before its wordline, which stays up 0.35 ns (the macro's read at ss), from
 0.5 ns before the writer's wordline to 2.75 ns after it, and the writer's wordline stays up 2.6 ns
 (the macro's write at ss). Its netlist is cell_write's, so sample k draws the same mismatch as
-cell_write's sample k. Without mismatch it gives 1.363 ns at ss and 0.943 ns at fs, and samples 1
-and 2 at ss give 1.373 and 1.463 ns (`signoff sim ... cell_write_phase --corner ss,fs --samples 0`
-and `--corner ss --samples 2`, commit 3b1e3e4). A sample takes about 30 CPU-seconds, so no row
-holds it yet (`signoff/pending`, cell_write_phase_samples).
+cell_write's sample k, and row write_phase_mismatch judges it over the 20 samples at ss and fs.
+In run cwp_main (`signoff sim signoff/jiaport.toml cell_write_phase --corner ss,fs --samples 20`,
+commit 7bb05c3) the worst case is 1.593 ns at ss (sample 9, port B's wordline 1.00 ns after port
+A's, column w1 written 1) and 1.033 ns at fs, against 2 ns. cell_write's three worst seeds (run
+cw_main, its reader's wordline held 4 ns) give 1.563, 1.443 and 1.593 ns at ss (samples 18, 7, 9;
+2.37, 2.33 and 2.31 ns in cell_write) and 0.998, 0.953 and 0.933 ns at fs (samples 17, 7, 12). A
+sample takes about 28 CPU-seconds, so the row adds about 19 CPU-minutes to CI.
 
 The planted faults: the mirror load as regular-Vt pfet_01v8 (`tests/faults/sa_load_regular_vt.patch`)
 made sa_common_mode fail in CI-e686cf9; the start-up device's gate on vss
@@ -243,31 +247,30 @@ first run. A second run moves SAE on by the split lost, because the kill stops t
 
 | Figure (limit) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| sae_to_out_floating, port A, extracted, ns (at most 1.2) | 1.337 (unmet) | 1.837 (unmet) | 1.006 | 1.471 (unmet) | 1.576 (unmet) |
-| read bench, slowest sense output (port B, column 15), ns | 1.271 | 1.861 | 0.933 | 1.418 | 1.627 |
-| floating bench against the read bench | +5.2% | -1.3% | +7.8% | +3.7% | -3.1% |
-| higher input's least level while SAE is high, floating bench, V | 0.927 | 0.706 | 1.238 | 0.859 | 0.703 |
-| the same in that read, V | 0.918 | 0.703 | 1.163 | 0.835 | 0.692 |
-| split at SAE taken from that read, mV | 268.2 | 289.9 | 227.7 | 248.2 | 237.9 |
-| SAE high time taken from that read, ns | 2.062 | 3.002 | 1.565 | 2.390 | 2.619 |
+| sae_to_out_floating, port A, extracted, ns (at most 1.2) | 1.278 (unmet) | 1.725 (unmet) | 0.998 | 1.399 (unmet) | 1.538 (unmet) |
+| read bench, slowest sense output, ns | 1.224 | 1.738 | 0.926 | 1.356 | 1.550 |
+| floating bench against the read bench | +4.4% | -0.7% | +7.8% | +3.2% | -0.8% |
+| higher input's least level while SAE is high, floating bench, V | 0.995 | 0.759 | 1.278 | 0.921 | 0.742 |
+| the same over the read bench's reads, V | 0.967 | 0.708 | 1.246 | 0.895 | 0.736 |
+| split at SAE taken from the slowest read, mV | 197 | 219 | 218 | 197 | 198 |
+| SAE high time taken from the slowest read, ns | 1.464 | 2.119 | 1.089 | 1.632 | 1.866 |
 
-The floating figures are from `signoff sim signoff/col_periph.toml sense_float --corner C` on
-commit 192cfb7 with this bench added (about 27 s of CPU a corner). The read bench's figures are
-from `signoff sim signoff/jiaport.toml read --corner C` on commit 192cfb7, whose sae_to_out_ns
-equals run CI-e686cf9's at every corner. The slowest read is b@102.0ns_row15 at tt and ss and
-b@70.5ns_row15 at ff, sf and fs. The row misses 1.2 ns at four corners, and stands in
-`signoff/pending` while the amplifier is redesigned.
+The floating figures are from run sf_main, `signoff sim signoff/col_periph.toml sense_float
+--corner C` on commit c88750c (about 30 s of CPU a corner). The read bench's figures are from run
+r_main, `signoff sim signoff/jiaport.toml read --corner C` on the same netlists (commit 4ded310),
+whose waveforms `scripts/read_timing.py` reads for the bench's per-corner timing. The slowest read
+is port B's at 70.5 ns at tt and ss and at 102.0 ns at ff, sf and fs, one cycle after port B's own
+write. The row misses 1.2 ns at four corners and stands in `signoff/pending`.
 
-The floating bench and the read bench agree within 8% at every corner. The floating bench reads
-port A under the conditions of port B's slowest read, and two differences between it and the macro
-partly cancel. Port B's output, which crosses port A's zone, makes port B slower by 0.13 to 0.27 ns
-in the held case. In the macro sixteen more tails switch on with the amplifier, and their drains
-lift VBN by about 5 mV at tt through the tails' gate-drain capacitance. With sixteen schematic
-sense amplifiers added on VBN in a plain ngspice copy of the deck at tt, the floating read took
-1.252 ns instead of 1.337. Port A's own slowest read in the read bench (a@81.0ns_row14, after its
-own write, both ports reading that row) takes 1.119 ns at tt and 1.642 ns at ss, 16% and 11% under
-the floating bench. The VBN lift accounts for 0.085 ns of that at tt, and the rest is not
-explained.
+The floating bench agrees with the read bench within 10% at every corner, and within 4.4% at tt
+and 0.7% at ss. It reads port A under the timing of port B's slowest read. Port B's output, which
+crosses port A's zone, makes port B slower in the held case, while in the macro sixteen more tails
+switch on with the amplifier and lift VBN through their gate-drain capacitance; the two partly
+cancel.
+
+While SAE is low and REL still high, x floats. In a copy of run sf_main's deck at ff (85 C) with x
+saved (run xdrift, plain ngspice), x stood at 0.721 V at SAE's fall and 0.689 V at REL's fall 0.38
+ns later: it drifts away from the output inverter's trip, and souta stays above 1.55 V.
 
 ## The model
 
