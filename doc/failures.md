@@ -541,3 +541,28 @@ share's floor with the coming floorplan and its levers.
 - **Pin windows of 1.0/0.5 ns and 1.5/0.3 ns (setup/hold) left 0.02 and 0.03 ns of slack**, since
   one delay cell is a coarse step against the DIN registers' clock latency behind the gate. Fix:
   2.0/0.3 ns. Run: the same.
+
+## Time steps of the macro benches
+
+- **A function bench at steps of 0.5 ns lost two bits of a right word.** In a random two-port
+  traffic run on the whole macro at fs with its steps capped at 0.5 ns, port A's read of row 14,
+  10 ns after its own write of row 10, put the right word on DOUT and then lost two of its bits as
+  LE fell, while LE overshot VDD by 70 mV (review case E14). Capped at 0.1 ns, the same read held
+  its word. The edges of a macro run come out up to twice as slow at 0.5 ns (see Sense margin at
+  the floor), so a bench at that step can miss a failure or report one that is not there. Fix:
+  the energy, write, func_tt and func_corners benches step at 0.1 ns at most, as the read bench
+  does.
+- **The 0.1 ns figures against 20 ps.** One run of the energy and write benches at tt with their
+  maximum step cut to 20 ps (a copy of the decks, `signoff sim signoff/jiaport.toml energy` and
+  `write --corner tt` on commit c88750c, runs energy_tt_step20p and write_tt_step20p) bounds the
+  error of the 0.1 ns step:
+
+  | Bench at tt | At most 0.1 ns | At most 20 ps | Difference | CPU time, 0.1 ns / 20 ps, min |
+  |---|---|---|---|---|
+  | energy, e_read_pj | 5.341 (run energy_tt) | 5.282 | -1.1% | 5.2 / 15.0 |
+  | write, t_write_ns (38 cases) | @W01 (run CI1) | 0.552 | @WD | @WT / 33.7 |
+
+  The shares moved by at most 0.03 pJ each (timing 2.046 to 2.018, latches 0.686 to 0.675). The
+  finer step costs the energy bench 2.9 times and the write bench @WX times its CPU time, so the
+  benches keep 0.1 ns, and the 20 ps runs stay outside CI. The CPU times are the runs' wall times,
+  one ngspice thread each on a machine with free cores.
