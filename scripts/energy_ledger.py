@@ -52,47 +52,47 @@ def match(table, net):
 
 # Rising edges a read and the levels each rises between (V): port A reads row 0 (every bit 1) and
 # row 1 (every bit 0) in turn, so a data net moves on every other read. A bare number is a
-# full-rail logic net. Partial levels are read off run energy_probe (doc/energy_ledger.md): a
+# full-rail logic net. Partial levels are read off run ledger_probe (doc/energy_ledger.md): a
 # bitline's low level at PRE's rise, once the amplifier's kick has come back; s, d and t at SAE's
 # fall; stack nodes over the reads.
 TRANSITIONS = [
     # timing: START's copy, the latch T, the chains to PRE, WLEN, RWL, SAE, REL, kl and LE
     ("xtima.startn", 0.5), ("xtima.x", 0.5), ("xtima.tn", 0.5), ("xtima.t", 0.5),
-    ("xtima.tns", [(0.5, 0.0, 0.15)]), ("xtima.fp", [(0.5, 0.80, VDD)]),
-    ("xtima.fn", [(0.5, 0.0, 1.17)]), ("xtima.xn1", [(0.5, 0.0, 1.22)]),
-    ("xtima.xn3", [(0.5, 0.0, 1.21)]), ("xtima.xp", [(0.5, 0.63, VDD), (0.5, 1.55, VDD)]),
-    ("xtima.acp", [(1, 1.51, VDD)]), ("xtima.kp1", [(1, 0.55, VDD)]),
-    ("xtima.rwp", [(1, 0.66, VDD)]), ("xtima.wlp", [(1, 0.67, VDD)]),
-    ("xtima.le1", [(1, 0.0, 1.15)]), ("xtima.ss1", [(1, 0.0, 1.20)]),
-    ("xtima.ss2", [(1, 0.0, 1.37)]), ("xtima.rl1", [(1, 0.0, 1.51)]), ("xtima.rl2", [(1, 0.0, 1.43)]),
-    ("xtima.wds", [(1, 0.87, 1.22)]), ("xtima.wes", [(1, 0.88, 1.23)]), ("xtima.dns", [(1, 0.0, 0.10)]),
-    ("xtima.rks", [(1, 0.0, 0.07)]), ("xtima.kn1", [(1, 0.0, 0.08)]),
+    ("xtima.tns", [(0.5, 0.0, 0.165)]), ("xtima.fp", [(0.5, 0.78, VDD)]),
+    ("xtima.fn", [(0.5, 0.0, 1.20)]), ("xtima.xn1", [(0.5, 0.0, 1.20)]),
+    ("xtima.xn3", [(0.5, 0.0, 1.20)]), ("xtima.xp", [(0.5, 0.644, VDD), (0.5, 1.46, VDD)]),
+    ("xtima.acp", [(1, 1.53, VDD)]), ("xtima.kp1", [(1, 0.565, VDD)]),
+    ("xtima.rwp", [(1, 0.651, VDD)]), ("xtima.wlp", [(1, 0.673, VDD)]),
+    ("xtima.le1", [(1, 0.0, 1.22)]), ("xtima.ss1", [(1, 0.0, 1.29)]),
+    ("xtima.ss2", [(1, 0.0, 1.11)]), ("xtima.rl1", [(1, 0.0, 1.15)]), ("xtima.rl2", [(1, 0.0, 1.04)]),
+    ("xtima.wds", [(1, 0.876, 1.222)]), ("xtima.wes", [(1, 0.866, 1.212)]), ("xtima.dns", [(1, 0.0, 0.075)]),
+    ("xtima.rks", [(1, 0.0, 0.085)]), ("xtima.kn1", [(1, 0.0, 0.11)]),
     *[(f"xtima.{n}", 1) for n in ("actrn", "act", "actb", "actd", "ad1", "d1a", "det", "done", "doneb",
                                   "donern", "lb1", "lb2", "len", "rdok", "rdokn", "reln", "rw1", "rw2",
                                   "saed", "saen")],
     *[(n, 1) for n in ("prea", "prena", "saea", "rela", "lea", "wlena", "rwla", "kla", "dbla", "routa")],
     # the replica column's amplifier resolves a 1 on every read
-    ("xcolr.xsa_s", [(1, 0.358, 0.733)]), ("xcolr.xsa_x", [(1, 0.40, VDD)]),
-    ("xcolr.xsa_d", [(1, 1.568, 1.623)]), ("xcolr.xsa_t", [(1, 0.0, 0.19)]),
+    ("xcolr.xsa_s", [(1, 0.353, 0.730)]), ("xcolr.xsa_x", [(1, 0.398, VDD)]),
+    ("xcolr.xsa_d", [(1, 1.555, 1.614)]), ("xcolr.xsa_t", [(1, 0.0, 0.249)]),
     # decoder: rows 0 and 1 in turn, their predecode lines and NAND3 stacks
-    ("xdeca.a0n", 0.5), ("xdeca.p[01]n", 0.5), ("xdeca.p[01]s[12]", [(0.5, 0.0, 1.08)]),
-    ("xdeca.p[23]s1", [(1, 0.80, 1.16)]), ("xdeca.x[01]", [(0.5, 0.0, 1.70)]),
-    ("xdeca.y[01]", 0.5), ("xdeca.r[01]m", [(0.5, 1.45, VDD)]),
-    ("xdeca.r[4589]m", [(0.5, 0.65, 0.90)]), ("xdeca.r1[23]m", [(0.5, 0.65, 0.90)]),
-    ("xdeca.kx", [(1, 0.0, 0.69)]), ("wla[01]", 0.5),
+    ("xdeca.a0n", 0.5), ("xdeca.p[01]n", 0.5), ("xdeca.p[01]s[12]", [(0.5, 0.0, 1.05)]),
+    ("xdeca.p[23]s1", [(1, 0.80, 1.15)]), ("xdeca.x[01]", [(0.5, 0.0, 1.73)]),
+    ("xdeca.y[01]", 0.5), ("xdeca.r[01]m", [(0.5, 1.44, VDD)]),
+    ("xdeca.r[45]m", [(0.5, 0.69, 0.90)]), ("xdeca.r[89]m", [(0.5, 0.60, 0.77)]),
+    ("xdeca.r1[23]m", [(0.5, 0.60, 0.77)]), ("xdeca.kx", [(1, 0.0, 0.47)]), ("wla[01]", 0.5),
     # sense amplifiers: a 1 steers x low, a 0 steers d low
-    ("xcol*.xsa_s", [(0.5, 0.355, 0.735), (0.5, 0.426, 0.734)]),
-    ("xcol*.xsa_x", [(0.5, 0.38, VDD), (0.5, 1.762, VDD)]),
-    ("xcol*.xsa_d", [(0.5, 1.56, 1.608), (0.5, 1.269, 1.621)]),
-    ("xcol*.xsa_t", [(0.5, 0.0, 0.233), (0.5, 0.0, 0.178)]),
+    ("xcol*.xsa_s", [(0.5, 0.346, 0.730), (0.5, 0.416, 0.730)]),
+    ("xcol*.xsa_x", [(0.5, 0.373, VDD), (0.5, 1.769, VDD)]),
+    ("xcol*.xsa_d", [(0.5, 1.568, 1.610), (0.5, 1.256, 1.616)]),
+    ("xcol*.xsa_t", [(0.5, 0.0, 0.241), (0.5, 0.0, 0.293)]),
     ("souta*", 0.5), ("xlata*.x", 0.5),
     # output latches, DOUT and its load
-    ("xlata*.leb", 1), ("xlata*.qn", 0.5), ("xlata*.qs", [(0.5, 0.0, 0.075)]),
-    ("xlata*.fp", [(0.5, 0.80, VDD)]), ("xlata*.fn", [(0.5, 0.0, 1.20)]), ("douta*", 0.5),
+    ("xlata*.leb", 1), ("xlata*.qn", 0.5), ("xlata*.qs", [(0.5, 0.0, 0.12)]),
+    ("xlata*.fp", [(0.5, 0.78, VDD)]), ("xlata*.fn", [(0.5, 0.0, 1.18)]), ("douta*", 0.5),
     # bitlines: the high line sags, the low line falls, both return with PRE
-    ("bla[0-9]*", [(0.5, 1.100, 1.212), (0.5, 0.909, 1.213)]),
-    ("blan[0-9]*", [(0.5, 0.916, 1.212), (0.5, 1.124, 1.213)]),
-    ("rbla", [(1, 1.100, 1.212)]), ("rblan", [(1, 0.913, 1.212)]),
+    ("bla[0-9]*", [(0.5, 1.098, 1.206), (0.5, 0.965, 1.206)]),
+    ("blan[0-9]*", [(0.5, 0.914, 1.208), (0.5, 1.134, 1.208)]),
+    ("rbla", [(1, 1.108, 1.206)]), ("rblan", [(1, 0.940, 1.208)]),
     # ctrl's pins: the clock, address bit 0 and START; its cells follow them
     ("clka", 1), ("addra0", 0.5), ("starta", 0.5),
 ]
@@ -130,30 +130,30 @@ IN_TAIL = [("xcol*.xs[ab]_s", 1), ("xcol*.xs[ab]_x", 1), ("xcol*.xs[ab]_d", 1)]
 
 # SAE's mean high time over the four reads, VBN's mean rise while SAE is high (the tails' drains
 # lift it through their gate-drain capacitance), and the bitlines at SAE's rise, where the tail's
-# operating point is taken (run energy_probe).
-SAE_HIGH_NS = 0.999
-VBN_LIFT = 0.0055
-READ_INPUTS = (1.12, 0.88)
+# operating point is taken (run ledger_probe).
+SAE_HIGH_NS = 0.973
+VBN_LIFT = 0.0049
+READ_INPUTS = (1.144, 0.960)
 IDLE_LINE = 1.21
 
 # Stages whose input moves slowly, with that input's 10-90% rise and fall (ps) in run
-# energy_probe: (output nets, input net, rise, fall).
+# ledger_probe (x over its own swing, the rest over 0 to VDD): (output nets, input net, rise, fall).
 CROWBAR = [
-    ("souta*", "xsa_x", 627, 1055),           # x slews at ISS / C_x
-    ("routa", "xsa_x", 630, 1062),
-    ("xtima.det", "dbla", 1012, 256),         # the dummy bitline rises through a 1 um PMOS
-    ("kla", "dbla", 1012, 256),
-    ("xtima.d1a", "routa", 471, 299),
-    ("xtima.lb1", "xtima.saed", 371, 264),    # the slow L 0.5 inverters of the LE pulse
-    ("xtima.lb2", "xtima.lb1", 293, 390),
-    ("xtima.donern", "xtima.lb2", 374, 151),
-    ("lea", "xtima.len", 270, 310),
-    ("prea", "xtima.act", 209, 189),
-    ("saea", "xtima.saen", 255, 99),
-    ("xlata*.leb", "lea", 373, 192),
-    ("xlata*.qn", "xlata*.x", 361, 279),
-    ("douta*", "xlata*.qn", 292, 353),
-    ("xdeca.y[01]", "xdeca.x[01]", 124, 400),  # the kill pulls x down slowly
+    ("souta*", "xsa_x", 492, 737),            # x slews at ISS / C_x
+    ("routa", "xsa_x", 489, 726),
+    ("xtima.det", "dbla", 606, 222),          # the dummy bitline rises through a 1 um PMOS
+    ("kla", "dbla", 606, 222),
+    ("xtima.d1a", "routa", 351, 197),
+    ("xtima.lb1", "xtima.saed", 193, 168),    # the slow L 0.5 inverters of the LE pulse
+    ("xtima.lb2", "xtima.lb1", 226, 135),
+    ("xtima.donern", "xtima.lb2", 157, 126),
+    ("lea", "xtima.len", 198, 131),
+    ("prea", "xtima.act", 184, 137),
+    ("saea", "xtima.saen", 164, 88),
+    ("xlata*.leb", "lea", 165, 130),
+    ("xlata*.qn", "xlata*.x", 192, 136),
+    ("douta*", "xlata*.qn", 162, 128),
+    ("xdeca.y[01]", "xdeca.x[01]", 153, 373),  # the kill pulls x down slowly
 ]
 
 
@@ -682,14 +682,19 @@ class Ledger:
                 for k, (_, lo, hi) in enumerate(moving[n]):
                     key = config_key(dev, *states(dev, n, lo, hi, self.levels, self.static, moving))
                     keys.add(key)
-                    uses.setdefault((n, k), []).append((key, [t for t in "dgs" if dev[2][t] == n]))
+                    uses.setdefault((n, k), []).append((key, [t for t in "dgs" if dev[2][t] == n], dev[0]))
         log(f"  {len(moving)} nets move on a read; {len(keys)} device states")
         q = device_charges(sorted(keys), charges_cache)
         payer = payers(flat)
-        self.nets = {}
+        self.nets, self.parts = {}, {}
         for n, evs in moving.items():
-            detail = [(rises, lo, hi, sum(q[key][t] for key, ts in uses.get((n, k), []) for t in ts)
+            detail = [(rises, lo, hi, sum(q[key][t] for key, ts, _ in uses.get((n, k), []) for t in ts)
                        + self.caps.get(n, 0.0) * (hi - lo)) for k, (rises, lo, hi) in enumerate(evs)]
+            swing = evs[0][2] - evs[0][1]
+            self.parts[n] = [(path, "".join(ts), sum(q[key][t] for t in ts) / swing)
+                             for key, ts, path in uses.get((n, 0), [])]
+            self.parts[n] += [(path, "c", farads) for path, a, b, farads in (plan.caps if plan else flat.caps)
+                              if n in (a, b) and a != b and not paired(a, b)]
             supply = payer(n)
             energy = sum(source_energy(r, qn, hi - lo) if supply == "source" else event_energy(r, qn)
                          for r, lo, hi, qn in detail)
@@ -854,18 +859,21 @@ def crowbar_charges(stages, ledger):
 
 # ---- rows and shares ----
 
-def item_rows(flat, statics, stages, crowbar, ledger):
-    """Rows of the currents and the crowbar: (name, block, count, None, None, rises, pJ, True)."""
+def item_rows(flat, statics, stages, crowbar, ledger, tail_charge=None):
+    """Rows of the currents and the crowbar: (name, block, count, None, None, rises, pJ, True). With
+    tail_charge (C), each amplifier's tail takes that charge on a read."""
     period = PERIOD_NS * 1e-9
     count = lambda cell, supply: flat.blocks.get((cell, supply), 0)  # noqa: E731
     pj = lambda amps, seconds: amps * seconds * VDD * 1e12  # noqa: E731
     i_high = statics["itail"] + statics["gm"] * VBN_LIFT
+    charge = i_high * SAE_HIGH_NS * 1e-9 if tail_charge is None else tail_charge
     rows = []
     for supply in ("vdd_col", "vdd_tim"):
         n, block = count("col_periph", supply), SHARES[supply]
-        rows += [(f"tail {i_high * 1e6:.1f} uA while SAE is high {SAE_HIGH_NS} ns", block, n, None, None, 1,
-                  n * pj(i_high, SAE_HIGH_NS * 1e-9), True),
-                 ("col_periph leakage", block, n, None, None, None, n * pj(statics["icol"], period), True)]
+        rows += [(f"tails, {charge * 1e15:.1f} fC a read", block, n, None, None, 1, n * charge * VDD * 1e12,
+                  True),
+                 ("col_periph keepers and leakage", block, n, None, None, None, n * pj(statics["icol"], period),
+                  True)]
     rows.append((f"sa_bias {statics['ibias'] * 1e6:.2f} uA, 10 ns", "bias", count("sa_bias", "vdd_bias"),
                  None, None, None, count("sa_bias", "vdd_bias") * pj(statics["ibias"], period), True))
     for cell, supply, key in (("timing", "vdd_tim", "itim"), ("row_decoder", "vdd_dec", "idec"),
@@ -934,6 +942,19 @@ FLOOR_ROWS = ["prea", "prena", "saea", "rela", "wdena"]
 # minimum spacing.
 LEVER_SPACE_UM = 0.42
 
+# The timing block's stages that drive the lighter loads, each listed after the stages it drives:
+# the levers scale a stage's devices with its net's load beyond its own drains, so each edge stays
+# today's.
+FANOUT_STAGES = [("prea", ["xmprn", "xmprp"]), ("prena", ["xmpqn", "xmpqp"]), ("saea", ["xmsan", "xmsap"]),
+                 ("rela", ["xmrldn", "xmrldp"]), ("dbla", ["xmdbl"]), ("xtima.actb", ["xmqbn", "xmqbp"]),
+                 ("xtima.saen", ["xmsn1", "xmsn2", "xmsn3", "xmsp1", "xmsp2", "xmsp3"]),
+                 ("xtima.reln", ["xmrln1", "xmrln2", "xmrln3", "xmrlp1", "xmrlp2", "xmrlp3"]),
+                 ("xtima.act", ["xmacp1", "xmacp2", "xmacn1", "xmacn2"])]
+MIN_W = 0.42  # um, the kit's least
+
+# One amplifier's tail charge while SAE is high at the limit of row sense_tail_charge (C).
+TAIL_CHARGE = 21e-15
+
 
 def wire_ff_per_um(layer="m2", width=0.14, space=0.14):
     """A line between two neighbours (fF/um), from the kit's Magic technology file, extract
@@ -990,19 +1011,32 @@ def floorplan(flat, today, levers=False):
     after = before - sum(wired(flat.caps, n) - wired(plan.caps, n) for n in port_a)
     ratio = after / before
 
-    # the dummy bitline's capacitor keeps its load per reading cell in step
+    # the dummy bitline's capacitor keeps its load per reading cell in step; where its own load is
+    # too heavy for that, the levers add reading cells
     dummy = [c for c in plan.caps if c[0].endswith(".cdbla_eq")]
     if len(dummy) != 1:
         raise ValueError("floorplan: no single capacitor cdbla_eq on the dummy bitline")
     path, a, b, farads = dummy[0]
     own = today.farads("xdut.dbla") - farads
-    cap = max(0.0, ratio * today.farads("xdut.dbla") - own)
+    target = ratio * today.farads("xdut.dbla")
+    readers = [d for d in flat.devices if ".x_dum" in d[0] and d[2]["g"] == "xdut.rwla"
+               and "xdut.dbla" in (d[2]["d"], d[2]["s"])]
+    if not readers:
+        raise ValueError("floorplan: no reading cell on the dummy bitline")
+    k, added = len(readers), 0
+    if levers:
+        drain = sum(f for p, ts, f in today.parts["xdut.dbla"] if p == readers[0][0])
+        while own + added * drain > (k + added) / k * target:
+            added += 1
+        plan.devices += [(f"{readers[0][0]}.copy{j}", *readers[0][1:]) for j in range(added)]
+        target, own = target * (k + added) / k, own + added * drain
+    cap = max(0.0, target - own)
     plan.caps[plan.caps.index(dummy[0])] = (path, a, b, cap)
     plan.notes = [f"{FLOOR_LINE_FF:g} fF of drawn wiring on each of port A's bitlines and the replica pair: "
                   f"a line's load {ratio:.3f} of today's",
-                  f"the dummy bitline at {ratio:.3f} of today's load, its capacitor {cap * 1e15:.1f} fF "
-                  f"({'its own load sets the floor' if cap == 0 else 'beside its own load'} of "
-                  f"{own * 1e15:.1f} fF)",
+                  f"the dummy bitline with {k + added} reading cells on {max(target, own) * 1e15:.1f} fF: "
+                  f"{own * 1e15:.1f} fF of its own and a capacitor of {cap * 1e15:.1f} fF (in step with the "
+                  f"lines, {k + added} cells take {target * 1e15:.1f} fF)",
                   f"PRE, PREN, SAE, REL and WDEN each one metal2 line of {FLOOR_ROW_UM:.1f} um, "
                   f"{per_um * 1e3:.0f} aF/um (sky130A.tech, a neighbour each side at "
                   f"{LEVER_SPACE_UM if levers else 0.14:g} um)",
@@ -1011,15 +1045,46 @@ def floorplan(flat, today, levers=False):
         scaled = 0
         for i, (dpath, model, nets, params) in enumerate(plan.devices):
             if ".xcol" in dpath and "_lvt" in model and nets["g"] in ("xdut.prea", "xdut.prena"):
-                w = params["w"] * ratio
-                plan.devices[i] = (dpath, model, nets, {**params, "w": w, "ad": 0.29 * w, "as": 0.29 * w,
-                                                        "pd": 2 * (w + 0.29), "ps": 2 * (w + 0.29)})
+                plan.devices[i] = resized(plan.devices[i], params["w"] * ratio)
                 scaled += 1
         if not scaled:
             raise ValueError("floorplan: no precharge or equalizer device on PRE or PREN")
         plan.notes.append(f"the precharge devices and equalizers of port A ({scaled}) at {ratio:.3f} of "
                           "today's width")
     return plan, ratio
+
+
+def resized(device, w):
+    """A device at another width, its junctions as a single finger's."""
+    path, model, nets, params = device
+    return path, model, nets, {**params, "w": w, "ad": 0.29 * w, "as": 0.29 * w, "pd": 2 * (w + 0.29),
+                               "ps": 2 * (w + 0.29)}
+
+
+def size_to_fanout(plan, today, draft):
+    """Scale each of FANOUT_STAGES with its net's load beyond its own drains, from the draft
+    ledger on the plan's loads against today's; a stage's gates on the stage before it shrink with
+    it. Returns {net: ratio}."""
+    index = {d[0]: i for i, d in enumerate(plan.devices)}
+    ratios, driven = {}, {}
+    for net, names in FANOUT_STAGES:
+        full = net if net.startswith("xdut.") else "xdut." + net
+        paths = ["xdut.xtima." + n for n in names]
+        missing = [p for p in paths if p not in index]
+        if missing or full not in draft.parts:
+            raise ValueError(f"levers: no stage {', '.join(missing) or full} in the netlist")
+        own = lambda ledger: sum(f for p, ts, f in ledger.parts[full] if p in paths)  # noqa: E731
+        shrunk = sum((1 - ratios[m]) * f for m, members in driven.items()
+                     for p, ts, f in draft.parts[full] if p in members)
+        ratio = (draft.farads(full) - own(draft) - shrunk) / (today.farads(full) - own(today))
+        ratios[net] = ratio
+        driven[net] = paths
+        for p in paths:
+            device = plan.devices[index[p]]
+            plan.devices[index[p]] = resized(device, max(MIN_W, device[3]["w"] * ratio))
+    plan.notes.append("the timing block's stages on the lighter loads at " + ", ".join(
+        f"{short(n)} {r:.2f}" for n, r in ratios.items()) + " of today's width (at least 0.42 um)")
+    return ratios
 
 
 # ---- report ----
@@ -1044,6 +1109,44 @@ def report(rows, columns, measured=None):
             + (f" {values[1] / values[0]:6.3f}" if measured else ""))
 
 
+def report_moves(rows_by):
+    """Each row whose energy the floorplan or its levers move, by how much the levers take off."""
+    names = list(rows_by)
+    found = {}
+    for name, rows in rows_by.items():
+        for r in rows:
+            if r[7]:
+                found.setdefault((r[0], r[1]), {})[name] = r[6]
+    for k in [k for k in found if k[0].startswith("tails, ")]:
+        found[("tails while SAE is high", k[1])] = {**found.get(("tails while SAE is high", k[1]), {}),
+                                                     **found.pop(k)}
+    moved = [(k, v) for k, v in found.items() if abs(v.get(names[-1], 0.0) - v.get(names[0], 0.0)) >= 0.001]
+    moved.sort(key=lambda kv: kv[1].get(names[-1], 0.0) - kv[1].get(names[0], 0.0))
+    log(f"{'moved by the floorplan and its levers':44s} {'block':9s}" + "".join(f" {n:>9s}" for n in names))
+    for (row, block), v in moved:
+        log(f"{row[:44]:44s} {block:9s}" + "".join(f" {v.get(n, 0.0):9.4f}" for n in names))
+
+
+def report_parts(ledger, pattern, title):
+    """Every device terminal and capacitor on the moving nets that match a pattern."""
+    nets = sorted(n for n in ledger.nets if fnmatch.fnmatchcase(short(n), pattern))
+    if not nets:
+        raise ValueError(f"no moving net matches {pattern}")
+    for n in nets:
+        pair = ledger.pair_caps.get(n, 0.0)
+        log(f"{short(n)}, {title}: {ledger.farads(n) * 1e15:.2f} fF a volt on its first edge"
+            + (f", {pair * 1e15:.2f} fF of them to its partner line" if pair else ""))
+        groups = {}
+        for path, terminals, farads in ledger.parts[n]:
+            name = re.sub(r"\.x_r\d+_c\d+\.", ".x_r*_c*.", group_name(short(path)))
+            if terminals == "c":
+                name = (name.rsplit(".", 1)[0] + " wiring") if "." in name else "wiring"
+            count, total = groups.get((name, terminals), (0, 0.0))
+            groups[(name, terminals)] = (count + 1, total + farads)
+        for (name, terminals), (count, total) in sorted(groups.items(), key=lambda g: -g[1][1]):
+            log(f"  {name:36s} {terminals:4s} {count:4d} {total * 1e15:8.2f} fF")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Energy ledger of a read on port A at tt, net by net.")
     given = ap.add_mutually_exclusive_group()
@@ -1051,6 +1154,8 @@ def main(argv=None):
     given.add_argument("--measured", help="the bench's shares in pJ: sense=2.010,timing=2.465,...")
     ap.add_argument("--floorplan", action="store_true",
                     help="also with each port's periphery at its own end of the array, and with its levers")
+    ap.add_argument("--net", action="append", default=[],
+                    help="print each device and capacitor on the moving nets that match (xtima.*, saea)")
     ap.add_argument("--cache", default=os.path.join(ROOT, "build", "ledger", "charges.json"),
                     help="the devices' charges from earlier runs")
     a = ap.parse_args(argv)
@@ -1061,26 +1166,36 @@ def main(argv=None):
         flat = Flat(subckts, top)
         log("energy_ledger: currents at the operating point")
         statics = static_currents(subckts)
-        variants = {"today": None}
-        if a.floorplan:
-            variants.update(floorplan=None, levers=None)
-        ledgers, columns = {}, {}
-        for name in variants:
+        i_high = statics["itail"] + statics["gm"] * VBN_LIFT
+        log(f"  a tail {i_high * 1e6:.2f} uA while SAE is high for {SAE_HIGH_NS} ns: "
+            f"{i_high * SAE_HIGH_NS * 1e6:.1f} fC a read" + (f" ({TAIL_CHARGE * 1e15:.0f} fC with the levers)"
+                                                          if a.floorplan else ""))
+        ledgers, columns, rows_by = {}, {}, {}
+        for name in ["today"] + (["floorplan", "levers"] if a.floorplan else []):
             log(f"energy_ledger: the moving nets' charges, {name}")
             plan = None
             if name != "today":
                 plan, _ = floorplan(flat, ledgers["today"], levers=name == "levers")
+            if name == "levers":
+                size_to_fanout(plan, ledgers["today"], Ledger(flat, a.cache, plan))
+            if plan:
                 log("  " + "\n  ".join(plan.notes))
             ledger = Ledger(flat, a.cache, plan)
             log(f"energy_ledger: crowbar of the slow stages, {name}")
             stages = crowbar_stages(flat, ledger)
-            rows = ledger.rows() + item_rows(flat, statics, stages, crowbar_charges(stages, ledger), ledger)
-            ledgers[name], columns[name] = ledger, block_sums(rows)
+            rows = ledger.rows() + item_rows(flat, statics, stages, crowbar_charges(stages, ledger), ledger,
+                                             TAIL_CHARGE if name == "levers" else None)
+            ledgers[name], columns[name], rows_by[name] = ledger, block_sums(rows), rows
+        for pattern in a.net:
+            for name, ledger in ledgers.items():
+                report_parts(ledger, pattern, name)
     except (OSError, ValueError) as e:
         log(f"energy_ledger: {e}")
         return 2
-    log("one read of port A at tt, 1.8 V, 25 C" + (", nets with the floorplan's levers" if a.floorplan else ""))
-    report(rows, columns, measured)
+    log("one read of port A at tt, 1.8 V, 25 C, today's netlist")
+    report(rows_by["today"], columns, measured)
+    if a.floorplan:
+        report_moves(rows_by)
     if measured:
         total = sum(columns["today"].values())
         off = [b for b in BLOCKS if abs(columns["today"][b] / measured[b] - 1) > 0.15]

@@ -229,24 +229,34 @@ Cpre prea vss 30f
 XP1 vddar prea bla vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15
 XE bla prena blan vddar sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35
 .ends
-.subckt arr bla blan dbla vss
+.subckt half q wl dbl vss
+XMAA q wl dbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+.ends
+.subckt arr bla blan dbla rwla vss
 Ca bla vss 10f
 Cb blan vss 10f
 Cdbla_eq dbla vss 30f
+X_DUM0A dq0 rwla dbla vss half
+X_DUM1A dq1 rwla dbla vss half
 .ends
 .subckt top vddar vss
 XCOL0 bla0 blan0 prea prena vddar vss col_periph
-XARR bla0 blan0 dbla vss arr
+XARR bla0 blan0 dbla rwla vss arr
 .ends
 Xdut vddar 0 top
 """
 
 
 class Today:
-    """Today's loads: 50 fF on each line (34 fF of them capacitors), 60 fF on the dummy bitline."""
+    """Today's loads: 50 fF on each line (34 fF of them capacitors), 60 fF on the dummy bitline, of
+    which each of its two reading cells' drains is 0.5 fF."""
+
+    def __init__(self, dummy=60e-15):
+        self.dummy = dummy
+        self.parts = {"xdut.dbla": [(f"xdut.xarr.x_dum{i}a.xmaa", "s", 0.5e-15) for i in range(2)]}
 
     def farads(self, net):
-        return {"xdut.bla0": 50e-15, "xdut.blan0": 50e-15, "xdut.dbla": 60e-15}[net]
+        return {"xdut.bla0": 50e-15, "xdut.blan0": 50e-15, "xdut.dbla": self.dummy}[net]
 
 
 def test_floorplan_lightens_the_lines_and_the_dummy():
@@ -280,3 +290,76 @@ def test_levers_scale_the_precharge_with_the_lines():
 def test_floorplan_without_a_dummy_capacitor_fails():
     with pytest.raises(ValueError):
         L.floorplan(flat_of(FLOOR.replace("Cdbla_eq dbla vss 30f\n", "")), Today())
+
+
+def test_levers_add_reading_cells_to_a_heavy_dummy_line():
+    if not os.path.exists(L.MAGIC_TECH):
+        pytest.fail("the kit's Magic technology file is missing")
+    # 110 fF today, 30 fF of them the capacitor: its own 80 fF is over 0.72 x 110 = 79.2 fF for two
+    # cells; a third (0.5 fF of drain) puts it in step at 3/2 x 79.2 = 118.8 fF with 38.3 fF more
+    plan, _ = L.floorplan(flat_of(FLOOR), Today(110e-15), levers=True)
+    copies = [d for d in plan.devices if ".copy" in d[0]]
+    assert len(copies) == 1 and copies[0][2]["g"] == "xdut.rwla" and copies[0][2]["s"] == "xdut.dbla"
+    assert {c[0]: c[3] for c in plan.caps}["xdut.xarr.cdbla_eq"] == pytest.approx(38.3e-15, rel=1e-6)
+    # without the levers it keeps two cells and loses the capacitor
+    plan, _ = L.floorplan(flat_of(FLOOR), Today(110e-15))
+    assert not [d for d in plan.devices if ".copy" in d[0]]
+    assert {c[0]: c[3] for c in plan.caps}["xdut.xarr.cdbla_eq"] == 0.0
+
+
+def test_dummy_line_without_reading_cells_fails():
+    with pytest.raises(ValueError):
+        L.floorplan(flat_of(FLOOR.replace("rwla dbla vss half", "0 dbla vss half")), Today())
+
+
+class Stage:
+    """A ledger of a driver's net and its input: {net: [(device, terminals, F)]}."""
+
+    def __init__(self, parts):
+        self.parts = parts
+
+    def farads(self, net):
+        return sum(f for _, _, f in self.parts[net])
+
+
+def test_stages_scale_with_their_load(monkeypatch):
+    flat = flat_of("Xtima xdut.pre xdut.act xdut.actin vdd 0 drivers\n"
+                   ".subckt drivers pre act actin vdd vss\n"
+                   "XMPRN pre act vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15\n"
+                   "XMPRP pre act vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15\n"
+                   "XMACN act actin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\n"
+                   "XMACP act actin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends\n")
+    plan = L.Plan(flat)
+    plan.devices = [(d[0].replace("xtima", "xdut.xtima"), *d[1:]) for d in plan.devices]
+    monkeypatch.setattr(L, "FANOUT_STAGES", [("pre", ["xmprn", "xmprp"]), ("xtima.act", ["xmacn", "xmacp"])])
+    drivers = [("xdut.xtima.xmprn", "d", 2e-15), ("xdut.xtima.xmprp", "d", 4e-15)]
+    gates = [("xdut.xtima.xmprn", "g", 3e-15), ("xdut.xtima.xmprp", "g", 3e-15), ("other", "g", 2e-15)]
+    act_own = [("xdut.xtima.xmacn", "d", 0.5e-15), ("xdut.xtima.xmacp", "d", 0.5e-15)]
+    today = Stage({"xdut.pre": drivers + [("lines", "c", 54e-15)], "xdut.xtima.act": gates + act_own})
+    draft = Stage({"xdut.pre": drivers + [("lines", "c", 27e-15)], "xdut.xtima.act": gates + act_own})
+    ratios = L.size_to_fanout(plan, today, draft)
+    # PRE's load beyond its driver halves; act loses half of the driver's 6 fF: 5 fF of 8 fF
+    assert ratios["pre"] == pytest.approx(0.5) and ratios["xtima.act"] == pytest.approx(5 / 8)
+    widths = {d[0].rsplit(".", 1)[1]: d[3]["w"] for d in plan.devices}
+    assert widths == pytest.approx({"xmprn": 1.0, "xmprp": 1.5, "xmacn": 0.42, "xmacp": 0.625})
+
+
+def test_stage_missing_from_the_netlist_fails(monkeypatch):
+    monkeypatch.setattr(L, "FANOUT_STAGES", [("pre", ["xmprn"])])
+    with pytest.raises(ValueError):
+        L.size_to_fanout(L.Plan(flat_of(FLOOR)), Stage({}), Stage({}))
+
+
+class Blocks:
+    """A flattened netlist's block counts: 16 columns of port A and its replica."""
+    blocks = {("col_periph", "vdd_col"): 16, ("col_periph", "vdd_tim"): 1, ("sa_bias", "vdd_bias"): 2}
+
+
+def test_tail_at_the_rows_charge():
+    statics = dict(itail=25e-6, gm=0.0, icol=0.0, ibias=0.0, itim=0.0, idec=0.0, ilat=0.0, ictrl=0.0)
+    rows = {(r[0][:5], r[1]): r[6] for r in L.item_rows(Blocks(), statics, [], [], None, tail_charge=21e-15)}
+    # 16 tails x 21 fC x 1.8 V, and the replica's one
+    assert rows[("tails", "sense")] == pytest.approx(0.6048, rel=1e-9)
+    assert rows[("tails", "timing")] == pytest.approx(0.0378, rel=1e-9)
+    rows = {(r[0][:5], r[1]): r[6] for r in L.item_rows(Blocks(), statics, [], [], None)}
+    assert rows[("tails", "sense")] == pytest.approx(16 * 25e-6 * L.SAE_HIGH_NS * 1e-9 * 1.8e12, rel=1e-9)

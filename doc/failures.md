@@ -424,8 +424,8 @@ Each attempt at tt, `signoff sim signoff/jiaport.toml energy --corner tt` on the
 periphery, shares in pJ per read (sense amplifiers on VDD of the columns, timing block with the
 replica column, bitlines on VDDAR, latches with the DOUT loads, ctrl with port A's input sources,
 both biases, decoder). From attempt 5 on, the energy ledger's prediction for the attempt's
-netlist stands in parentheses (`python3 scripts/energy_ledger.py`, levels from run energy_probe of
-its time, doc/energy_ledger.md).
+netlist stands in parentheses (`python3 scripts/energy_ledger.py`, levels from a probe run of the
+attempt's own energy bench, doc/energy_ledger.md), except for attempt 8.
 
 | Attempt | Total | Sense | Timing | Bitlines | Latches | Ctrl | Bias | Decoder | Run |
 |---|---|---|---|---|---|---|---|---|---|
@@ -437,12 +437,15 @@ its time, doc/energy_ledger.md).
 | 5: x held through LE by REL, SAE ended at the replica's resolution, lighter mirror load, no common-source keeper, k = 5 | 5.785 (5.721) | 1.217 (1.176) | 2.405 (2.429) | 0.546 (0.558) | 0.804 (0.794) | 0.289 (0.280) | 0.104 (0.104) | 0.419 (0.381) | e0_base_tt, commit df5a2a6 |
 | 6: the timing block's stages, PRE, PREN and SAE drivers, the decoder's predecode PMOS and address inverters, the latch's NAND2 and output inverter sized to their loads | 5.520 (5.463) | 1.215 (1.159) | 2.268 (2.287) | 0.568 (0.558) | 0.703 (0.722) | 0.275 (0.264) | 0.104 (0.104) | 0.388 (0.369) | e1_tt |
 | 7: k = 3 dummy cells on 3/5 of the dummy bitline's load | 5.410 (5.355) | 1.217 (1.159) | 2.151 (2.180) | 0.556 (0.558) | 0.718 (0.722) | 0.275 (0.264) | 0.104 (0.104) | 0.391 (0.369) | e2_tt |
-| 8: the dummy wordline loaded by its three reading cells, its driver and SAE's sized to match | 5.284 (@T8) | 1.214 (@S8) | 2.047 (@TI8) | 0.518 (@B8) | 0.737 (@L8) | 0.275 (@C8) | 0.104 (@BI8) | 0.391 (@D8) | f_energy_tt, commit ae9a3a5 |
+| 8: the dummy wordline loaded by its three reading cells, its driver and SAE's sized to match | 5.284 | 1.214 | 2.047 | 0.518 | 0.737 | 0.275 | 0.104 | 0.391 | f_energy_tt, commit ae9a3a5 |
+| 9: a common-source keeper in each amplifier again, W 0.42 L 8 on VBN; the bench stepping at 0.1 ns | 5.341 (5.288) | 1.303 (1.252) | 2.046 (2.074) | 0.530 (0.522) | 0.686 (0.716) | 0.277 (0.264) | 0.104 (0.104) | 0.394 (0.357) | energy_tt, commit c88750c |
 
 Runs e1_tt and e2_tt are the same command on commit df5a2a6 with the change of their row and
 those above; attempt 8 is that of run e3_tt too, whose figures f_energy_tt repeats. The
 predictions of attempts 5 to 7 take their swings and SAE's high time from run p0_base (the energy
-bench of commit df5a2a6 with the ledger's nets saved), that of attempt 8 from run energy_probe.
+bench of commit df5a2a6 with the ledger's nets saved). Attempt 8 has no ledger figure, since the
+probe run behind its prediction was lost. Attempt 9's prediction takes its levels from run
+ledger_probe, the deck of run energy_tt with the ledger's nets saved.
 
 The clock gate alone took ctrl's share from 0.59 to 0.29 pJ on the schematic (measured on the
 netlist of attempt 2: 5.57 pJ in all). The drawn block added 1.2 pJ: its wiring puts 33 to 35 fF
@@ -459,10 +462,19 @@ idle cells; with only the three reading cells on it, and a driver sized for the 
 edge on that load, it fell from 22 to 9 fF (0.10 pJ with SAE's smaller driver). The bitlines
 moved by up to 0.05 pJ between attempts as the wordline's fall shifted by a few picoseconds.
 
+Attempt 9 put a keeper back in every amplifier, which the drawn block's held-bitline read needs
+(Sense amplifier through LE, above), and its run steps at 0.1 ns where attempts 1 to 8 stepped at
+up to 0.5 ns (E14). The sense share rose 0.089 pJ, about the 0.092 pJ that the 32 column keepers
+draw at 0.16 uA each over the 10 ns cycle. The latches' share fell 0.051 pJ with the finer step,
+which the keeper does not touch. The ledger agrees with run energy_tt within 1% in all and within
+10% in every share.
+
 The timing share is now the nets that every read swings: LE (64 fF), PRE (60 fF), PREN (57 fF),
-SAE (51 fF), the dummy bitline (49 fF), kl (36 fF), WLEN (34 fF) and REL (28 fF) carry 1.22 pJ,
-its own stages about 0.55 pJ and the replica column 0.08 pJ. doc/energy_ledger.md gives each
-share's floor with the coming floorplan and its levers.
+SAE (51 fF), the dummy bitline (49 fF), kl (36 fF), WLEN (34 fF) and REL (28 fF) carry 1.23 pJ,
+its own stages 0.70 pJ and the replica column 0.08 pJ (the ledger on attempt 9).
+doc/energy_ledger.md gives each share's floor with the coming floorplan and its levers. With
+every lever that the ledger supports the read comes to 4.81 pJ at tt, and the floors add up to
+4.79 pJ, so no set of them reaches 4 pJ.
 
 - **SAE rose before the wordline's kill at ss with the smaller SAE path (attempt 6).** With the
   saen NAND3 at N 2.5 and the SAE driver at P 5.0, the detector's lighter load brought SAE's rise
@@ -477,7 +489,9 @@ share's floor with the coming floorplan and its levers.
   wordline killed one stage after the detector would still let the line fall to about 0.4 V, and
   a line left there holds the detector's and kl's NMOS (9 um) near their threshold for the rest
   of the access: about 0.03 pJ to gain against a crowbar current at ff. k = 3 on 3/5 of the load
-  took 0.12 pJ off the same line instead. Analysis only.
+  took 0.12 pJ off the same line instead. Analysis only. In run ledger_probe (attempt 9) the line
+  is already at 0.26 V when the detector's output crosses VDD / 2 and at 0.14 V when kl does, so
+  a stop can save at most 0.020 pJ on the coming floorplan's 42.2 fF line (doc/energy_ledger.md).
 - **kl and the detector kept their size.** Their 16.6 um of gate is 17 fF of the dummy bitline's
   load, and half of kl would save about 0.05 pJ, but kl's rise is the wordline's kill: half the
   drive on nearly the same load would move the wordline's fall later than SAE at ss, where it is
