@@ -236,8 +236,9 @@ will cover say so; each stands in ``signoff/pending`` until it is built.
      - The energy per read is printed by block, so levers were chosen blind.
      - high
      - A per-net ledger (``scripts/energy_ledger.py``, ``doc/energy_ledger.md``) whose sum agrees
-       with the energy bench's shares within 15%.
-     - ``make ledger``; energy, row read_energy.
+       with the energy bench's shares within 15%: 5.288 pJ against 5.341 measured in run
+       energy_tt, every share within 10%.
+     - ``make ledger``; ``tests/test_energy_ledger.py``; energy, row read_energy.
    * - E4
      - The higher input's least level while SAE is high falls under the steered floor in the macro
        at ss and fs; only the one-column stand-in was a row.
@@ -277,10 +278,14 @@ will cover say so; each stands in ``signoff/pending`` until it is built.
    * - E10
      - The timing block's own nets come to more than its share of the old budget.
      - high
-     - Shares set from the ledger's floors; the dummy bitline stopped at the detector's trip and
-       the timing block's stages sized to their fan-out.
+     - Shares set from the ledger's floors; the timing block's stages, the decoder's predecode and
+       the latch sized to their loads, three dummy cells on 3/5 of the dummy bitline's load, the
+       dummy wordline loaded by its reading cells only (5.78 to 5.28 pJ). Stopping the dummy
+       bitline at the detector's trip is worth at most 0.020 pJ, since the line is at 0.26 V when
+       the detector switches, and is left out. With the next floorplan's loads and every lever
+       the ledger reaches 4.81 pJ, over 4, so read_energy stays pending.
      - ``doc/energy_ledger.md`` (the ledger on paper with the next floorplan's loads); energy, row
-       read_energy.
+       read_energy (pending).
    * - E11
      - Lighter lines deepen the sag while SAE is high; sa_icmr's stand-in read it at two thirds of
        the macro's.
