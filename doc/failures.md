@@ -574,9 +574,12 @@ every lever that the ledger supports the read comes to 4.81 pJ at tt, and the fl
   | Bench at tt | At most 0.1 ns | At most 20 ps | Difference | CPU time, 0.1 ns / 20 ps, min |
   |---|---|---|---|---|
   | energy, e_read_pj | 5.341 (run energy_tt) | 5.282 | -1.1% | 5.2 / 15.0 |
-  | write, t_write_ns (38 cases) | @W01 (run CI1) | 0.552 | @WD | @WT / 33.7 |
+  | write, t_write_ns (38 cases), the longest case | 0.632 (run CI-2d90872) | 0.552 | -12.7% | 13.0 / 33.7 |
 
-  The shares moved by at most 0.03 pJ each (timing 2.046 to 2.018, latches 0.686 to 0.675). The
-  finer step costs the energy bench 2.9 times and the write bench @WX times its CPU time, so the
-  benches keep 0.1 ns, and the 20 ps runs stay outside CI. The CPU times are the runs' wall times,
-  one ngspice thread each on a machine with free cores.
+  The energy shares moved by at most 0.03 pJ each (timing 2.046 to 2.018, latches 0.686 to
+  0.675). A write ends at the first time point after the last one outside its band, so at 0.1 ns
+  it reads up to one step late: 0.08 ns at tt, and the longest case moved from port A's read 3.75
+  ns after port B's write to 0.25 ns after it. The write's figure at 0.1 ns thus errs on the long
+  side. The finer step costs the energy bench 2.9 times and the write bench 2.6 times its CPU
+  time, so the benches keep 0.1 ns, and the 20 ps runs stay outside CI. The CPU times are the
+  runs' wall times, one ngspice thread each on a machine with free cores.
