@@ -43,93 +43,95 @@ self-test, which is not built, stand in `signoff/pending`, which CI prints.
 
 ## Results
 
-Run CI-e686cf9 is `bash .ci/run` (so `make ci`) in a fresh clone of commit e686cf9 with
-../shared beside it and an empty HOME, on 2026-12-25: pytest (55 cases, passed), then `signoff
-run -j 4` on `signoff/jiaport.toml` (SIGNOFF FAIL) and on `signoff/col_periph.toml` (SIGNOFF
-OPEN). The jiaport run failed on two items that are mended since: the cell-write mismatch row
-at ss, now listed in `signoff/pending` with its figures, and the planted start-up fault, whose
-runs gave no figure (a crash is no catch) until sa_startup's post script read an unsettled bias as
-the run's length. Every other failure is on the pending list. Macro benches (read, write, energy,
-func_tt, func_corners) and cell_write simulate the column periphery's extracted netlist
-(capacitance, from the drawn GDS) with everything else as schematics; the other benches are
-schematics. signoff's table says "on the schematic" for all of them.
-
-Run CI-0ef2b66 (the same command on commit 0ef2b66, on 2026-12-26; pytest 77 cases passed, both
-sign-off runs SIGNOFF OPEN, all five planted faults caught) gave the same figure in every row of
-the table below and in the read bench's printed figures, and the model, logic and flow figures
-of the sections further down.
+Run CI-2d90872 is `bash .ci/run` (so `make ci`) in a fresh clone of commit 2d90872 with ../shared
+beside it and an empty HOME, on 2026-12-26, on an 8-core machine with `-j 4`: pytest (144 cases,
+passed), then `signoff run` on `signoff/jiaport.toml` (SIGNOFF FAIL) and on
+`signoff/col_periph.toml` (SIGNOFF OPEN). Every row that failed in it is on the pending list; the
+jiaport run failed on one planted fault, cell_access_long, which its row no longer catches and
+which now stands in `signoff/pending` as a listed miss (below). Macro benches (read, write, energy,
+func_tt, func_corners, standby) and cell_write and cell_write_phase simulate the column
+periphery's extracted netlist (capacitance, from the drawn GDS) with everything else as
+schematics; the other benches are schematics. signoff's table says "on the schematic" for all of
+them. The read bench's figures equal those of run r_main (`signoff sim signoff/jiaport.toml read
+--corner C` on commit 4ded310, the same netlists), whose waveforms set the stand-in benches'
+timing.
 
 | Row (limit) | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
-| read_access, ns (at most 5; stretch 3.5) | 2.82 | 4.17 | 2.14 | 3.30 | 3.51 | extracted periphery |
-| bitline_split, mV (at least 120) | 220 | 254 | 208 | 185 | 219 | extracted periphery |
+| read_access, ns (at most 5; stretch 3.5) | 2.69 | 3.95 | 2.06 | 3.13 | 3.35 | extracted periphery |
+| bitline_split, mV (at least 120) | 168 | 177 | 156 | 149 | 169 | extracted periphery |
 | read_snm, mV (at least 120) | 403 | 413 | 340 | 307 | 442 | schematic |
-| write_time, ns (at most 2) | 0.50 | 1.35 | 0.36 | 0.63 | 0.65 | extracted periphery |
+| write_time, ns (at most 2), reader at every phase | 0.632 | 1.456 | 0.474 | 0.788 | 0.757 | extracted periphery |
 | standby_leakage, i_array, uA (at most 5) | 0.0053 | 0.0037 | 0.183 | 0.0103 | 0.0037 | schematic (array, precharge, wordline drivers) |
-| whole-macro standby current i_macro, uA (func_corners, printed) | 21.4 | 19.3 | 63.2 | 20.6 | 22.0 | extracted periphery |
-| whole-macro settled standby current i_standby, uA (standby, printed) | 16.82 | 15.22 | 56.08 | 15.01 | 17.95 | extracted periphery |
-| sa_offset_sigma, mV (at most 8; stretch 5), 40 samples at tt | 5.39 | | | | | schematic |
-| sa_common_mode, mV (at least 0) | 268 | 62.7 | 7.9 | 82.7 | 29.1 | schematic |
-| read_energy, pJ (at most 4), tt only | 6.77 (unmet, pending) | | | | | extracted periphery |
+| whole-macro supply current 10 to 20 ns after the last access, uA (func_corners, printed) | 16.3 | 14.8 | 49.7 | 15.8 | 16.8 | extracted periphery |
+| sa_offset_sigma, mV (at most 8; stretch 5), 40 samples at tt | 6.15 | | | | | schematic |
+| sa_common_mode, mV (at least 0) | 268 | 80.0 | 7.9 | 127 | 64.7 | schematic |
+| read_energy, pJ (at most 4), tt only | 5.34 (unmet, pending) | | | | | extracted periphery |
 | function_typical, bit errors of 1024 (0) | 0 | | | | | extracted periphery |
 | function_corners, bit errors of 512 (0) | 0 | 0 | 0 | 0 | 0 | extracted periphery |
-| bias_startup, ns (project, at most 1000) | 436 | 382 | 487 | 574 | 340 | schematic |
+| bias_startup, ns (project, at most 1000) | 446 | 390 | 500 | 587 | 349 | schematic |
 | bias_loop_phase_margin, degrees (project, at least 45) | 77.6 | 75.6 | 80.0 | 78.5 | 79.5 | schematic |
-| bitline_equalization, mV (project, at most 10) | 7.9 | 10.9 (unmet, pending) | 5.0 | 9.1 | 8.5 | extracted periphery |
-| sense_end_margin, LE's capture after the last output settles, ns (project, at least 0) | 0.54 | 0.81 | 0.20 | 0.64 | 0.69 | extracted periphery |
-| sense_window, mV (project, at least 0) | 327 | 25.8 | 664 | 336 | 3.5 | schematic (one column) |
+| bitline_equalization, mV (project, at most 10) | 7.6 | 11.3 (unmet, pending) | 4.8 | 8.9 | 9.0 | extracted periphery |
+| sense_end_margin, LE's capture after the last output settles, ns (project, at least 0) | 0.49 | 0.76 | 0.03 | 0.25 | 0.63 | extracted periphery |
+| sense_window_macro, higher input above the steered floor in the read bench, mV (project, at least 0) | 253 | -58.6 (unmet, pending) | 580 | 261 | -48.0 (unmet, pending) | extracted periphery |
+| sense_tail_charge, one amplifier while SAE is high, fC (project, at most 21), tt | 38.9 (unmet, pending) | | | | | extracted periphery |
+| sense_sae_to_out, SAE to the slowest sense output, ns (project, at most 0.8), tt | 1.22 (unmet, pending) | | | | | extracted periphery |
+| sense_window, one column on the coming floorplan's lines, mV (project, at least 0) | 195 | -80.7 (unmet, pending) | 502 | 233 | -83.8 (unmet, pending) | schematic (one column) |
 | read_snm_mismatch, mV (project, at least 120), 20 samples at sf | | | | 275 least | | schematic |
-| write_time_mismatch, ns (project, at most 2), 20 samples | | 2.48 worst (unmet, pending) | | | 1.79 worst | extracted periphery |
+| write_time_mismatch, reader's wordline held 4 ns, ns (project, at most 2), 20 samples | | 2.37 worst (unmet, pending) | | | 1.63 worst | extracted periphery (one column) |
+| write_phase_mismatch, reader at every phase, ns (project, at most 2), 20 samples | | 1.59 worst | | | 1.03 worst | extracted periphery (one column) |
 | sense_split_floor, wrong reads (project, 0), 20 samples | | 0 | | | 0 | schematic (one column) |
 
-Figures the read bench prints beside its rows (CI-e686cf9):
+Figures the read bench prints beside its rows (CI-2d90872):
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| SAE to the slowest sense output, ns | 1.27 | 1.86 | 0.93 | 1.42 | 1.63 |
-| the wordline's 50% fall after SAE's 50% rise, ns | -0.01 | 0.03 | -0.03 | -0.02 | 0.03 |
-| LE's rise after the last output settles, ns | 0.08 | 0.16 | -0.18 | 0.07 | 0.13 |
-| the higher input's least level while SAE is high, V | 0.916 | 0.661 | 1.163 | 0.835 | 0.692 |
-| the steered tail floor (sa_icmr, schematic), V | 0.695 | 0.763 | 0.636 | 0.619 | 0.780 |
+| SAE to the slowest sense output, ns | 1.22 | 1.74 | 0.93 | 1.36 | 1.55 |
+| the wordline's 50% fall after SAE's 50% rise, ns | 0.000 | 0.037 | -0.003 | 0.011 | 0.032 |
+| LE's rise after the last output settles, ns | 0.05 | 0.14 | -0.33 | -0.27 | 0.12 |
+| the higher input's least level while SAE is high, V | 0.967 | 0.708 | 1.246 | 0.895 | 0.736 |
+| one amplifier's tail charge while SAE is high, fC | 38.9 | 48.6 | 33.7 | 38.1 | 48.5 |
 
-SAE to out is 1.9 ns at ss against the 0.8 ns aimed at (0.97 ns on the schematic): the drawn
-block puts 6.3 fF on each amplifier's output node and 33 to 35 fF on port A's bitlines. At ff LE
-opens 0.18 ns before the slowest output has reached 90% (it captures 0.20 ns after), so DOUT
-moves once the output passes the latch's trip; the access figure counts only a DOUT edge that
-settles. At ss and fs the higher input falls under the steered floor late in SAE's high time in
-the macro, though sa_icmr's stand-in (one column on the schematic) holds it above; this stands in
-`signoff/pending` (sense_window_macro). The energy per read, block by block (pJ, tt): sense
-amplifiers 2.01, timing block with the replica column 2.47, bitlines on VDDAR 0.69, latches and
-DOUT loads 0.81, ctrl 0.27, both biases 0.10, decoder 0.42: 6.77 in all; doc/failures.md records
-four attempts and what the figures point to. The crossings of the specification's ranges are in
-doc/crossings.md.
+SAE now ends one stage after the replica column's output, and the amplifier's output node is held
+free by REL until LE's fall, so x keeps its level through the capture. SAE to out is still 1.22 ns
+at tt against the 0.8 ns aimed at: the slowest read follows its own port's write, whose common
+source starts near the written line's level (0.79 to 0.91 ns after a read), and the drawn block
+puts 6.3 fF on each amplifier's x node and 33 to 35 fF on port A's bitlines. At ff and sf LE opens
+before the slowest output has reached 90% (it captures 0.03 and 0.25 ns after), so DOUT moves once
+the output passes the latch's trip; the access figure counts only a DOUT edge that settles. At ss
+and fs the higher input falls under the steered floor late in SAE's high time, in the macro and in
+sa_icmr's stand-in on the coming floorplan's lighter lines alike; both stand in `signoff/pending`.
+The energy per read, block by block (pJ, tt): sense amplifiers 1.30, timing block with the replica
+column 2.05, bitlines on VDDAR 0.53, latches and DOUT loads 0.69, ctrl 0.28, both biases 0.10,
+decoder 0.39: 5.34 in all. doc/failures.md records nine attempts, and the energy ledger
+(`doc/energy_ledger.md`, `make ledger`) takes the read apart net by net, within 1% of the bench,
+and projects 4.81 pJ with the coming floorplan's loads and every lever that the other rows allow.
+The crossings of the specification's ranges are in doc/crossings.md (run before these changes).
 
 ### A write against a read at every phase
 
 Since the two clocks may be unrelated, the write bench sweeps the reading port's edge from 0.5 ns
 before the writer's edge to 4.0 ns after it in 0.25 ns steps, in both port orders, with columns 15
-and 14 taking opposite bits: 38 writes of the critical row, each flipping it. The sweep ends at the
-first step past the writer's wordline's end at ss (3.99 ns after its edge), and `write_post.py`
-fails if the wordline outlasts it at the corner it runs. A read whose wordline rises once the cell
-stands within 10% of its rails ends that write's window, since its bump on the low node is a read
-disturb, not the write. The figures below are from `signoff sim signoff/jiaport.toml write --corner
-C` on commit 3b1e3e4, one corner at a time, with steps of at most 0.1 ns.
+and 14 taking opposite bits: 38 writes of the critical row, each flipping it. The sweep ends past
+the writer's wordline's end at every corner (3.83 ns after its edge at ss, the latest), and
+`write_post.py` fails if the wordline outlasts it at the corner it runs. A read whose wordline
+rises once the cell stands within 10% of its rails ends that write's window, since its bump on the
+low node is a read disturb, not the write. The figures below are from run CI-2d90872, with steps of
+at most 0.1 ns.
 
 | Corner | write_time, ns (at most 2) | Longest case | Writer's wordline end, ns after its edge | CPU time, min |
 |---|---|---|---|---|
-| tt | 0.593 | B writes, A's edge 0.50 ns later, column 15 written 1 | 2.71 | 13.8 |
-| ss | 1.486 | B writes, A's edge 1.00 ns later, column 15 written 1 | 3.99 | 12.8 |
-| ff | 0.460 | B writes, A's edge 3.00 ns later, column 15 written 1 | 2.14 | 15.5 |
-| sf | 0.666 | B writes, A's edge 0.50 ns later, column 15 written 1 | 3.40 | 12.3 |
-| fs | 0.704 | B writes, A's edge 0.50 ns earlier, column 15 written 1 | 3.17 | 13.6 |
+| tt | 0.632 | B writes, A's edge 3.75 ns later, column 14 written 1 | 2.62 | 13.0 |
+| ss | 1.456 | B writes, A's edge 0.25 ns earlier, column 14 written 1 | 3.83 | 12.5 |
+| ff | 0.474 | B writes, A's edge 0.50 ns earlier, column 15 written 1 | 2.08 | 13.2 |
+| sf | 0.788 | B writes, A's edge 0.25 ns earlier, column 14 written 1 | 3.29 | 11.5 |
+| fs | 0.757 | B writes, A's edge 0.50 ns earlier, column 15 written 1 | 3.12 | 13.3 |
 
 Port B's writes are the slow ones, since the reader is then port A, whose lines carry the drawn
-block's 33 to 35 fF of wiring. At ss a reader whose wordline rises 1 ns after the writer's, while
-the written node is still rising, ends the write 0.10 ns later than a reader that comes after it
-(1.45 against 1.35 ns, read between time points). The rest of the spread between cases is the time
-step, since a write ends at the first time point after the last one outside the band, so up to one
-step late (doc/failures.md, Time steps of the macro benches). At ff the longest case's reader comes
-after the write has completed.
+block's 33 to 35 fF of wiring. Much of the spread between cases is the time step, since a write
+ends at the first time point after the last one outside the band, so up to one step late: at tt
+the longest case's reader comes after the write has completed, and with steps of at most 20 ps the
+same bench gives 0.552 ns at tt (doc/failures.md, Time steps of the macro benches).
 
 `benches/cell_write_phase.sp` runs the same sweep on cell_write's column pair: the reading port's
 precharge falls 0.4 ns before its wordline, which stays up 0.35 ns (the macro's read at ss), from
@@ -504,37 +506,36 @@ and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the k
 
 ## Bench run times
 
-Time of each bench run in run CI-0ef2b66 (`make ci`, four simulations at once on an 8-core,
+Time of each bench run in run CI-2d90872 (`make ci`, four simulations at once on an 8-core,
 24 GB machine, KLU for every run; a macro-level ngspice run holds about 4 GB), from the start of
 its deck or command to the last file it wrote. Each run is one ngspice thread, so with four at
 once on 8 cores these are close to CPU time.
 
 | Bench | Netlist | Per corner or sample | Runs | All runs, min | `minutes` |
 |---|---|---|---|---|---|
-| func_corners | jiaport, 32 access cycles and 20 ns idle | 8.8 to 9.8 min | 5 | 47.6 | 60 |
-| read | jiaport_crit, 16 cycles, steps of at most 0.1 ns | 4.1 to 4.5 min | 5 | 21.6 | 30 |
-| func_tt | jiaport, 58 cycles | 16.2 min | 1 | 16.2 | 90 |
-| model_access | block runs on jiaport_crit, then the model in Icarus | 1.8 to 2.0 min | 5 | 9.5 | 15 |
-| write | jiaport_crit, 7 cycles | 1.5 to 1.7 min | 5 | 8.3 | 20 |
-| model | its own block runs on jiaport_crit, the model in Icarus, then the read bench | 6.0 min | 1 | 6.0 | 30 |
-| energy | jiaport_e, 16 cycles | 4.9 min | 1 | 4.9 | 40 |
-| sense_margin | one column's read path, 16 sense_amp on VBN | 0.1 min a sample | 40 samples (ss, fs) | 4.3 | default |
-| cell_write | one column with its extracted col_periph | under 0.1 min a sample | 5 corners and 40 samples | 2.8 | default |
-| sa_icmr | precharge_eq, loaded bitline pair, three sense_amp, sa_bias | 0.5 to 0.6 min | 5 | 2.8 | default |
-| leakage | array, 34 precharge_eq, both row_decoders | 0.2 to 1.0 min | 5 | 2.5 | default |
+| write | jiaport_crit, 38 writes against a read at every phase, steps of at most 0.1 ns | 11.5 to 13.3 min | 5 | 63.5 | 31 |
+| func_corners | jiaport, 32 access cycles and 20 ns idle, steps of at most 0.1 ns | 10.5 to 11.6 min | 5 | 56.1 | 60 |
+| cell_write_phase | one column with its extracted col_periph, 24 writes against a read | 0.5 to 0.75 min a sample | 40 samples (ss, fs) | 23.7 | default |
+| read | jiaport_crit, 16 cycles, steps of at most 0.1 ns | 4.2 to 4.5 min | 5 | 21.8 | 30 |
+| func_tt | jiaport, 58 cycles, steps of at most 0.1 ns | 19.1 min | 1 | 19.1 | 90 |
+| standby (not in CI-2d90872) | jiaport, its operating point and 50 ns | @SB | 5 | @SBT | 10 |
+| model_access | block runs on jiaport_crit, then the model in Icarus | 1.8 to 2.0 min | 5 | 9.7 | 15 |
+| model | its own block runs on jiaport_crit, the model in Icarus, then the read bench | 6.1 min | 1 | 6.1 | 30 |
+| sense_margin | one column's read path, 16 sense_amp on VBN | 0.12 to 0.16 min a sample | 40 samples (ss, fs) | 5.4 | default |
+| energy | jiaport_e, 16 cycles, steps of at most 0.1 ns | 5.2 min | 1 | 5.2 | 40 |
+| sa_icmr | precharge_eq, the coming floorplan's line load, three sense_amp, sa_bias with 16 more | 0.6 to 1.1 min | 5 | 3.9 | default |
+| cell_write | one column with its extracted col_periph | under 0.15 min a sample | 40 samples (ss, fs) | 3.3 | default |
 | sense (col_periph.toml) | extracted col_periph, sa_bias, dout_latch | 0.4 to 0.5 min | 5 | 2.3 | default |
-| standby (not in CI-0ef2b66) | jiaport, its operating point and 50 ns | 3.0 to 4.7 min | 5 | 19.1 | 10 |
-| sense_float (col_periph.toml, not in CI-0ef2b66) | extracted col_periph, sa_bias, dout_latch, one bitcell | 0.5 min | 5 | 2.3 | default |
-| logic | synthesis, the model's parameter runs at tt, two Icarus tests | 1.9 min | 1 | 1.9 | default |
-| sa_offset | sense_amp, sa_bias | under 0.1 min a sample | 40 samples at tt | 1.7 | default |
-| flow | the OpenROAD flow on ctrl | 1.2 min | 1 | 1.2 | default |
-| sa_startup, sa_loop, snm | sa_bias with 16 sense_amp; two bitcell_half | under 0.1 min | 5, 5, 25 | 0.7 | default |
+| sense_float (col_periph.toml) | extracted col_periph, sa_bias, dout_latch, one bitcell | 0.4 min | 5 | 2.0 | default |
+| leakage | array, 34 precharge_eq, both row_decoders | 0.25 to 0.6 min | 5 | 1.8 | default |
+| logic | synthesis, the model's parameter runs at tt, two Icarus tests | 1.8 min | 1 | 1.8 | default |
+| sa_offset | sense_amp, sa_bias | under 0.1 min a sample | 40 samples at tt | 1.6 | default |
+| flow | the OpenROAD flow on ctrl | 1.3 min | 1 | 1.3 | default |
+| sa_startup, sa_loop, snm | sa_bias with 16 sense_amp; two bitcell_half | under 0.1 min | 5, 5, 25 | 0.6 | default |
 
-The standby and sense_float times are the user time of `signoff sim` runs made one at a time at
-each corner, after run CI-0ef2b66. The standby bench adds about 19 CPU-minutes to CI.
-
-The whole `bash .ci/run` took 43 minutes of wall time and 145 CPU-minutes (`time`: user). The
-planted faults took 8.7 minutes of wall time, most of it cell_access_long, which reruns
-model_access at every corner. That misses the 110 CPU-minutes budgeted (signoff/pending,
-ci_time); the five func_corners runs are the largest part. On a 2-core machine (two simulations
-at once) it would take about 75 minutes, inside CI's 120.
+The planted faults took 19 CPU-minutes, most of it cell_access_long, which reruns model_access at
+every corner (16.8 minutes). The whole `bash .ci/run` took 67.5 minutes of wall time and 238.6
+CPU-minutes (`time`: user), against the 110 budgeted (signoff/pending, ci_time). The write bench's
+sweep (63.5) and func_corners at steps of 0.1 ns (56.1) are the largest parts; the standby row adds
+about @SBT more. On a 2-core machine (two simulations at once) the run would take about two hours,
+at the limit of CI's 120 minutes.

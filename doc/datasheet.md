@@ -9,12 +9,15 @@ corner of 1.62 to 1.98 V and -40 to 85 C, at clock rates up to 100 MHz.
 A read starts on a rising clock edge with EN high and WE low. The port's registers sample ADDR and
 start the port's self-timed control block, which releases the bitline precharge and raises the
 addressed wordline. The cells of that row pull one line of each pair down. A dummy bitline,
-discharged by four cells of a dummy column, fires sense enable (SAE) and kills the wordline, so the
-split at SAE follows the cell current over process, supply and temperature. Each column's sense
-amplifier (an NMOS differential pair with low-threshold inputs, a current-mirror load, a switched
-tail and an output inverter) resolves the split. A replica column at the far end of the wordlines
-is read by the same wordline, and its output ends sensing: LE rises, the output latches take the
-word, and SAE and LE fall. DOUT then holds the word until the port's next read.
+discharged by three cells of a dummy column, fires sense enable (SAE) and kills the wordline, so
+the split at SAE follows the cell current over process, supply and temperature. The bitlines then
+float. Each column's sense amplifier (an NMOS differential pair with low-threshold inputs, a
+current-mirror load, a switched tail and an output inverter) resolves the split. A replica column
+at the far end of the wordlines is read by the same wordline, and its output ends sensing: SAE
+falls one stage after it, and LE rises two stages after it, so the output latches take the word.
+A release line (REL), high from SAE's rise to LE's fall, keeps each amplifier's output node free
+while SAE is already low, so the output holds through the capture. DOUT then holds the word until
+the port's next read.
 
 A write starts on a rising clock edge with EN and WE high. DIN is registered on a gated clock, the
 write drivers pull one line of each pair low, and the addressed wordline flips the cells. A fixed
@@ -270,27 +273,30 @@ sign-off folder (`make datasheet-plots RUN=CI-e686cf9` after `make ci`).
 These figures are unmet, pending or not yet measured. `signoff/pending` holds every binding and
 project item among them with its reason.
 
-- Energy per read is 6.77 pJ at tt against 4 pJ (5.57 pJ on the schematic). Four attempts are
-  recorded in `doc/failures.md`. The sense amplifiers (2.01 pJ) and the timing block with the
-  replica column (2.47 pJ) are each about 1.1 pJ over their budgeted shares. They were about
-  0.6 pJ over each on the schematic, and the drawn block's wiring (on the bitlines and the
-  amplifiers' internal node, with a longer SAE high time) added 1.2 pJ.
-- The bitline pair's difference when an access starts is 10.9 mV at ss against 10 mV. On the
+- Energy per read is 5.34 pJ at tt against 4 pJ. Nine attempts are recorded in
+  `doc/failures.md`, and the energy ledger (`doc/energy_ledger.md`) takes the read apart net by
+  net and agrees with the bench within 1%. With the loads of the coming floorplan (each port's
+  periphery at its own end of the array) and every lever that the other rows allow, the ledger
+  projects 4.81 pJ, so that floorplan alone does not close the row.
+- The bitline pair's difference when an access starts is 11.3 mV at ss against 10 mV. On the
   extracted periphery the lines part while PRE falls, since the drawn precharge devices or their
   wiring kick the two lines unevenly (under 1 mV on the schematic).
-- The write time with mismatch misses 2 ns at ss in every one of the 20 samples (2.03 to 2.48 ns).
+- The write time with mismatch misses 2 ns at ss in every one of the 20 samples (2.05 to 2.37 ns).
   In this one-column bench the reading port's wordline stays high for 4 ns, so its floating
-  bitline, with the drawn block's 33 fF of wiring, must drain through the cell. The macro's own
-  write at ss, where the reading port's wordline is killed, takes 1.35 ns.
-- SAE to port A's sense output on the drawn column periphery alone is 1.020 ns at sf against
-  1.0 ns, because of the amplifier's internal node wiring (6.3 fF) and the bitlines' wiring.
-- On floating bitlines, as the macro drives it, SAE to port A's sense output is 1.337 ns at tt,
-  1.837 ns at ss, 1.471 ns at sf and 1.576 ns at fs against 1.2 ns (1.006 ns at ff). Fully
+  bitline, with the drawn block's 33 fF of wiring, must drain through the cell. With the reading
+  port's wordline up as long as in the macro's read, at every phase of the write, the same samples
+  take at most 1.59 ns, and the macro's own write at ss takes 1.46 ns.
+- SAE to port A's sense output on the drawn column periphery alone misses 1.0 ns at sf, because
+  of the amplifier's internal node wiring (6.3 fF) and the bitlines' wiring.
+- On floating bitlines, as the macro drives it, SAE to port A's sense output is 1.278 ns at tt,
+  1.725 ns at ss, 1.399 ns at sf and 1.538 ns at fs against 1.2 ns (0.998 ns at ff). Fully
   steered, the amplifier slews its output node at its tail current over that node's capacitance,
-  while both lines sag under the pair's kickback.
+  while both lines sag under the pair's kickback. In the read bench SAE to the slowest sense
+  output is 1.22 ns at tt against the 0.8 ns budgeted, and one amplifier's tail charge while SAE
+  is high is 38.9 fC against 21 fC. Both are worst in a read that follows its port's own write.
 - In the read bench the higher sense input falls below the steered tail floor late in SAE's high
-  time at ss (0.661 V against 0.763 V) and fs (0.692 V against 0.780 V). The reads settle and are
-  captured, and the sense window row, on one column's schematic, holds there (25.8 and 3.5 mV).
+  time at ss (by 58.6 mV) and fs (by 48.0 mV). The reads settle and are captured. The one-column
+  stand-in on the coming floorplan's lighter lines misses there too (-80.7 and -83.8 mV).
 - Port B's sense output is slower than port A's on the drawn block (1.10 ns at ss, 1.28 ns at sf),
   because its wire crosses port A's zone and carries 15 fF there. No row judges it.
 - At the crossings outside CI (`doc/crossings.md`, run on commit a207ec0, before the column
