@@ -54,7 +54,9 @@ periphery's extracted netlist (capacitance, from the drawn GDS) with everything 
 schematics; the other benches are schematics. signoff's table says "on the schematic" for all of
 them. The read bench's figures equal those of run r_main (`signoff sim signoff/jiaport.toml read
 --corner C` on commit 4ded310, the same netlists), whose waveforms set the stand-in benches'
-timing.
+timing. The two standby rows come from run sb_main (`signoff sim signoff/jiaport.toml standby`
+at each corner on commit 578b185, the same netlists), since the standby bench had no row in
+CI-2d90872 and did not run there.
 
 | Row (limit) | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
@@ -64,6 +66,8 @@ timing.
 | write_time, ns (at most 2), reader at every phase | 0.632 | 1.456 | 0.474 | 0.788 | 0.757 | extracted periphery |
 | standby_leakage, i_array, uA (at most 5) | 0.0053 | 0.0037 | 0.183 | 0.0103 | 0.0037 | schematic (array, precharge, wordline drivers) |
 | whole-macro supply current 10 to 20 ns after the last access, uA (func_corners, printed) | 16.3 | 14.8 | 49.7 | 15.8 | 16.8 | extracted periphery |
+| standby_leakage_macro, the array's part of the whole macro's settled standby current, uA (project, at most 5) | 0.0053 | 0.0038 | 0.180 | 0.0137 | 0.0037 | extracted periphery |
+| whole-macro settled standby current i_standby, uA (standby, printed beside it) | 11.33 | 10.43 | 43.10 | 9.96 | 12.53 | extracted periphery |
 | sa_offset_sigma, mV (at most 8; stretch 5), 40 samples at tt | 6.15 | | | | | schematic |
 | sa_common_mode, mV (at least 0) | 268 | 80.0 | 7.9 | 127 | 64.7 | schematic |
 | read_energy, pJ (at most 4), tt only | 5.34 (unmet, pending) | | | | | extracted periphery |
@@ -518,7 +522,7 @@ once on 8 cores these are close to CPU time.
 | cell_write_phase | one column with its extracted col_periph, 24 writes against a read | 0.5 to 0.75 min a sample | 40 samples (ss, fs) | 23.7 | default |
 | read | jiaport_crit, 16 cycles, steps of at most 0.1 ns | 4.2 to 4.5 min | 5 | 21.8 | 30 |
 | func_tt | jiaport, 58 cycles, steps of at most 0.1 ns | 19.1 min | 1 | 19.1 | 90 |
-| standby (not in CI-2d90872) | jiaport, its operating point and 50 ns | @SB | 5 | @SBT | 10 |
+| standby (not in CI-2d90872) | jiaport, its operating point and 50 ns | 3.1 to 6.6 min | 5 | 21.3 | 15 |
 | model_access | block runs on jiaport_crit, then the model in Icarus | 1.8 to 2.0 min | 5 | 9.7 | 15 |
 | model | its own block runs on jiaport_crit, the model in Icarus, then the read bench | 6.1 min | 1 | 6.1 | 30 |
 | sense_margin | one column's read path, 16 sense_amp on VBN | 0.12 to 0.16 min a sample | 40 samples (ss, fs) | 5.4 | default |
@@ -537,5 +541,6 @@ The planted faults took 19 CPU-minutes, most of it cell_access_long, which rerun
 every corner (16.8 minutes). The whole `bash .ci/run` took 67.5 minutes of wall time and 238.6
 CPU-minutes (`time`: user), against the 110 budgeted (signoff/pending, ci_time). The write bench's
 sweep (63.5) and func_corners at steps of 0.1 ns (56.1) are the largest parts; the standby row adds
-about @SBT more. On a 2-core machine (two simulations at once) the run would take about two hours,
+about 21 more (run sb_main, `signoff sim -j 5 signoff/jiaport.toml standby` on commit 578b185,
+five runs at once beside five others). On a 2-core machine (two simulations at once) the run would take about two hours,
 at the limit of CI's 120 minutes.
