@@ -149,19 +149,19 @@ cw_main, its reader's wordline held 4 ns) give 1.563, 1.443 and 1.593 ns at ss (
 2.37, 2.33 and 2.31 ns in cell_write) and 0.998, 0.953 and 0.933 ns at fs (samples 17, 7, 12). A
 sample takes about 28 CPU-seconds, so the row adds about 19 CPU-minutes to CI.
 
-The planted faults: the mirror load as regular-Vt pfet_01v8 (`tests/faults/sa_load_regular_vt.patch`)
-made sa_common_mode fail in CI-e686cf9; the start-up device's gate on vss
-(`tests/faults/bias_startup_gate_vss.patch`) gave no figure there, and with sa_startup's post
-script as it now stands it reads 1540 to 2910 ns at the five corners against 1000 (`signoff sim`,
-applied by hand); port A's BLAN dropped on BLA's track (`tests/faults/col_periph_blan_on_bla.patch`)
-made col_periph's LVS fail in CI-e686cf9. The cell's access devices at L 1.8 for 0.18
-(`tests/faults/cell_access_long.patch`) slow every cell's read current threefold at ss, and with it
-the dummy bitline: the model's access from its block runs reads 5.407 ns at ss against 5, so
-model_read_access fails (CI-0ef2b66). The toggle flop moved off the port's reset
-(`tests/faults/ctrl_toggle_no_reset.patch`) leaves START unknown after reset: unknown_outputs = 4
-(CI-0ef2b66), and the logic bench fails too (applied by hand to a copy). In CI-0ef2b66 the
-regular-Vt load fault again failed sa_common_mode (-427 mV at sf), the start-up fault failed
-bias_startup (1540 to 2910 ns), and the layout fault failed col_periph's LVS.
+The planted faults, each a patch that signoff applies to a copy: the mirror load as regular-Vt
+pfet_01v8 (`tests/faults/sa_load_regular_vt.patch`, rewritten for the load's present size after its
+old hunk no longer applied in run CI-2d90872) makes sa_common_mode fail at every corner (-73.7 to
+-423 mV in run fault_rvt, `signoff sim signoff/jiaport.toml sa_icmr` on a patched copy of commit
+578b185); the start-up device's gate on vss (`tests/faults/bias_startup_gate_vss.patch`) failed
+bias_startup in CI-2d90872 (1584 to 2910 ns against 1000); port A's BLAN dropped on BLA's track
+(`tests/faults/col_periph_blan_on_bla.patch`) failed col_periph's LVS; the toggle flop moved off the
+port's reset (`tests/faults/ctrl_toggle_no_reset.patch`) was caught by logic_reset. The cell's
+access devices at L 1.8 for 0.18 (`tests/faults/cell_access_long.patch`) slow every cell's read
+current at ss, and with it the dummy bitline. When it was planted the model's access from its block
+runs read 5.407 ns at ss against 5 (CI-0ef2b66); in CI-2d90872 it reads 4.856 ns, so
+model_read_access no longer fails. The fault stays as planted and stands in `signoff/pending` as a
+listed miss (jiaport:faults:cell_access_long).
 
 The sense bias at the five corners, from `python3 scripts/bias_sizing.py check` (one sense_amp
 with SAE high and both inputs at the lowest bitline level at the start of a read; the tail's Vdsat
@@ -224,15 +224,14 @@ its 48 um of metal2 from `scripts/gen_array.py --print-caps` and 16 access drain
 |---|---|---|---|---|---|
 | DRC, Magic and KLayout (0 errors) | 0 | | | | |
 | LVS (match) | match | | | | |
-| sae_to_out, port A, extracted, ns (at most 1.0) | 0.731 | 0.945 | 0.744 | 1.020 (unmet, pending) | 0.730 |
-| sae_to_outb, port B, extracted, ns (printed) | 0.870 | 1.101 | 0.934 | 1.285 | 0.857 |
-| sae_to_out on the schematic, ns, for comparison | 0.571 | 0.715 | 0.595 | 0.801 | 0.538 |
+| sae_to_out, port A, extracted, ns (at most 1.0) | 0.659 | 0.856 | 0.892 | 1.004 (unmet, pending) | 0.673 |
+| sae_to_outb, port B, extracted, ns (printed) | 0.845 | 1.049 | 1.555 | 1.424 | 0.816 |
 
-The extracted figures, DRC and LVS are from run CI-e686cf9 (`signoff run signoff/col_periph.toml`,
-which ended SIGNOFF OPEN on this row); the schematic line is from `signoff sim
-signoff/col_periph.toml sense --schematic` at each corner on the same sizes. The read of 0 gives
-0 ns at every corner: `souta` never reaches 10% of VDD. At sf the row misses by 20 ps; it stands in
-`signoff/pending`. The amplifier's node x carries 6.3 fF of wiring, most of it in the
+The extracted figures, DRC and LVS are from run CI-2d90872 (`signoff run signoff/col_periph.toml`,
+which ended SIGNOFF OPEN on this row). The read of 0 gives 0 ns at every corner: `souta` never
+reaches 10% of VDD. At sf the row misses by 4 ps; it stands in `signoff/pending`. Port B's figure
+at ff (1.555 ns against port A's 0.892) is not traced yet; in the macro's read bench no sense
+output at ff takes more than 0.93 ns. The amplifier's node x carries 6.3 fF of wiring, most of it in the
 pair's and the load's own strips, the common source 5.2 fF and the load's gate node 11.9 fF, and
 port B's output crosses port A's zone with 15 fF, which is why port B is slower. The drawn block
 puts 32 to 35 fF of wiring on each of port A's bitlines (which run its whole height) and 17 to 19
@@ -315,12 +314,12 @@ access alone; the datasheet's model figures come from there.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| model_read_access, ns (project, at most 5) | 2.866 | 4.283 | 2.187 | 3.348 | 3.616 |
-| read_access on the transistors (CI-e686cf9), ns | 2.824 | 4.173 | 2.136 | 3.295 | 3.51 |
-| model_agreement, % (at most 10) | 1.47 | | | | |
+| model_read_access, ns (project, at most 5) | 2.692 | 3.977 | 2.065 | 3.140 | 3.398 |
+| read_access on the transistors, ns | 2.687 | 3.952 | 2.056 | 3.126 | 3.352 |
+| model_agreement, % (at most 10) | 0.197 | | | | |
 
-The model's figures are from run CI-0ef2b66 (benches model_access at each corner and model at
-tt, which reran the transistors' read at 2.824 ns). The model's worst read is port B's first read after its own
+The model's figures are from run CI-2d90872 (benches model_access at each corner and model at
+tt, which reran the transistors' read). The model's worst read is port B's first read after its own
 write at every corner, as on the transistors at tt.
 
 ## Logic bench, reset test and flow
@@ -371,7 +370,7 @@ ss. The routed block is 100 x 100 um with 246 cells (48 registers, 2 clock gates
 | logic_hold_slack, ns (at least 0) | 0.20 |
 | logic_route_violations (0) | 0 |
 
-The logic and flow figures are from run CI-0ef2b66 (benches logic and flow). The macro benches keep
+The logic and flow figures are from run CI-2d90872 (benches logic and flow). The macro benches keep
 Yosys's netlist of ctrl from `make ctrl`, not the flow's routed one: with the routed netlist the
 address outputs can arrive up to 0.26 ns after START and DIN_Q 0.68 ns after it at the slow
 corner, against the decoder's and the write driver's timing, which was set on Yosys's netlist,

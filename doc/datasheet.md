@@ -51,7 +51,7 @@ DOUT load of one sky130_fd_sc_hd__inv_1 input and 10 fF of wire, with every inpu
 
 ## Timing
 
-Every figure in this table comes from the read bench of run CI-e686cf9 on `jiaport_crit` with the
+Every figure in this table comes from the read bench of run CI-2d90872 on `jiaport_crit` with the
 extracted column periphery in place (see Figures). The access time is the slowest of the bench's
 12 reads at each corner on the critical rows and columns: both ports reading one row on the same
 edge, one port reading while the other writes opposing data to another row of the same columns
@@ -62,8 +62,8 @@ at least that long.
 
 | Parameter | Symbol | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|---|
-| Clock edge to DOUT valid, ns | t_ACC | 2.82 | 4.17 | 2.14 | 3.30 | 3.51 | at most 5 |
-| Previous DOUT held after the next read's edge, ns | t_OH | 2.13 | 3.33 | 1.64 | 2.56 | 2.60 | |
+| Clock edge to DOUT valid, ns | t_ACC | 2.69 | 3.95 | 2.06 | 3.13 | 3.35 | at most 5 |
+| Previous DOUT held after the next read's edge, ns | t_OH | 1.96 | 3.02 | 1.54 | 2.37 | 2.45 | |
 
 Each port's clock period must be at least 10 ns (100 MHz), the rate at which every macro bench
 runs. DOUT changes only on a read of its own port. It holds through writes, idle cycles and any
@@ -138,23 +138,22 @@ during a write cannot move the wordline to another row.
 The release of `rst_n` passes through two flops on each port's own clock. After `rst_n` rises, the
 first access of a port may start on that port's third rising clock edge. The sense bias is not
 stopped by reset, so that access may be a read. In the read bench a read on the third edge after
-a 10 ns reset pulse takes 1.82 to 3.74 ns over the five corners (run CI-e686cf9).
+a 10 ns reset pulse takes 1.75 to 3.53 ns over the five corners (run CI-2d90872).
 
 ## Power-up
 
 Hold `rst_n` low for at least 2 us after VDD reaches 90% of its level. The sense bias starts
-from zero at power-up, and its bias voltage (VBN) settles within 1% of its level 340 to 574 ns
+from zero at power-up, and its bias voltage (VBN) settles within 1% of its level 349 to 587 ns
 after VDD's 90% point when VDD rises from 0 in 100 ns (row bias_startup, schematic, run
-CI-e686cf9). A slower supply ramp settles sooner after that point, since the bias follows the
+CI-2d90872). A slower supply ramp settles sooner after that point, since the bias follows the
 supply while it rises. Note that the macro benches start with the bias settled, so the power-up
 itself is shown on the sense bias with its 16 amplifiers alone.
 
 ## Figures
 
-Every figure below comes from run CI-e686cf9, a `bash .ci/run` (which runs `make ci`) in a clean
-clone of commit e686cf9, except the floating-bitline row and the settled standby current, whose
-runs are named beside them. The circuit has not changed since. The Netlist column says what the
-bench simulates:
+Every figure below comes from run CI-2d90872, a `bash .ci/run` (which runs `make ci`) in a clean
+clone of commit 2d90872, except the settled standby current, whose run is named beside it. The
+Netlist column says what the bench simulates:
 
 - extracted periphery: the whole macro (`jiaport`, `jiaport_crit` or `jiaport_e`) or one column,
   with the drawn column periphery's extracted netlist (capacitance) in place and every other block
@@ -168,71 +167,75 @@ missed. Empty cells are corners at which a row does not run.
 
 | Row | Limit | Margin | tt | ss | ff | sf | fs | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Read access, ns | at most 5 (stretch 3.5) | 0.83 (stretch -0.67) | 2.82 | 4.17 | 2.14 | 3.30 | 3.51 | extracted periphery | CI-e686cf9 |
-| Bitline split at SAE, worst cell, other port reading the row, mV | at least 120 | 65 | 220 | 254 | 208 | 185 | 219 | extracted periphery | CI-e686cf9 |
-| Read static noise margin, both wordlines high, mV | at least 120 | 187 | 403 | 413 | 340 | 307 | 442 | schematic | CI-e686cf9 |
-| Write time after the wordline edge, other port reading the row, ns | at most 2 | 0.65 | 0.50 | 1.35 | 0.36 | 0.63 | 0.65 | extracted periphery | CI-e686cf9 |
-| Array standby leakage on VDDAR, uA | at most 5 | 4.82 | 0.0053 | 0.0037 | 0.183 | 0.0103 | 0.0037 | schematic (array, precharge, wordline drivers) | CI-e686cf9 |
-| Sense amplifier offset sigma, raw, 40 samples, mV | at most 8 (stretch 5) | 2.61 (stretch -0.39) | 5.39 | | | | | schematic | CI-e686cf9 |
-| Energy per 16-bit read, every DOUT toggling, pJ | at most 4 | -2.77 | 6.77 | | | | | extracted periphery | CI-e686cf9 |
-| Sense amplifier input common-mode margin, mV | at least 0 | 7.9 | 268 | 62.7 | 7.9 | 82.7 | 29.1 | schematic | CI-e686cf9 |
-| Whole macro, full pattern at 100 MHz, bit errors of 1024 | 0 | met | 0 | | | | | extracted periphery | CI-e686cf9 |
-| Whole macro, checkerboard and inverse at 100 MHz, bit errors of 512 | 0 | met | 0 | 0 | 0 | 0 | 0 | extracted periphery | CI-e686cf9 |
-| Sense bias start-up, VDD's 90% to VBN within 1%, ns | at most 1000 | 426 | 436 | 382 | 487 | 574 | 340 | schematic | CI-e686cf9 |
-| Sense bias loop phase margin, degrees | at least 45 | 30.6 | 77.6 | 75.6 | 80.0 | 78.5 | 79.5 | schematic | CI-e686cf9 |
-| Bitline pair's difference when an access starts, mV | at most 10 | -0.92 | 7.9 | 10.9 | 5.0 | 9.1 | 8.5 | extracted periphery | CI-e686cf9 |
-| LE's capture after the last sense output settles, ns | at least 0 | 0.20 | 0.54 | 0.81 | 0.20 | 0.64 | 0.69 | extracted periphery | CI-e686cf9 |
-| Sense window, higher input above the steered tail floor, mV | at least 0 | 3.5 | 327 | 25.8 | 664 | 336 | 3.5 | schematic (one column) | CI-e686cf9 |
-| Read static noise margin with mismatch, least of 20 samples, mV | at least 120 | 155 | | | | 275 | | schematic | CI-e686cf9 |
-| Write time with mismatch, one column, worst of 20 samples, ns | at most 2 | -0.48 | | 2.48 | | | 1.79 | extracted periphery (one column) | CI-e686cf9 |
-| Wrong reads at a 120 mV split with mismatch, 20 samples | 0 | met | | 0 | | | 0 | schematic (one column) | CI-e686cf9 |
-| SAE to port A's sense output, drawn column periphery alone, ns | at most 1.0 | -0.020 | 0.731 | 0.945 | 0.744 | 1.020 | 0.730 | extracted periphery (col_periph alone) | CI-e686cf9 |
-| SAE to port A's sense output on floating bitlines, drawn column periphery alone, ns | at most 1.2 | -0.637 | 1.337 | 1.837 | 1.006 | 1.471 | 1.576 | extracted periphery (col_periph alone) | signoff sim, 192cfb7 with the bench |
+| Read access, ns | at most 5 (stretch 3.5) | 1.05 (stretch -0.45) | 2.69 | 3.95 | 2.06 | 3.13 | 3.35 | extracted periphery | CI-2d90872 |
+| Bitline split at SAE, worst cell, other port reading the row, mV | at least 120 | 29 | 168 | 177 | 156 | 149 | 169 | extracted periphery | CI-2d90872 |
+| Read static noise margin, both wordlines high, mV | at least 120 | 187 | 403 | 413 | 340 | 307 | 442 | schematic | CI-2d90872 |
+| Write time after the wordline edge, the other port reading the row at every phase, ns | at most 2 | 0.54 | 0.63 | 1.46 | 0.47 | 0.79 | 0.76 | extracted periphery | CI-2d90872 |
+| Array standby leakage on VDDAR, uA | at most 5 | 4.82 | 0.0053 | 0.0037 | 0.183 | 0.0103 | 0.0037 | schematic (array, precharge, wordline drivers) | CI-2d90872 |
+| Sense amplifier offset sigma, raw, 40 samples, mV | at most 8 (stretch 5) | 1.85 (stretch -1.15) | 6.15 | | | | | schematic | CI-2d90872 |
+| Energy per 16-bit read, every DOUT toggling, pJ | at most 4 | -1.34 | 5.34 | | | | | extracted periphery | CI-2d90872 |
+| Sense amplifier input common-mode margin, mV | at least 0 | 7.9 | 268 | 80.0 | 7.9 | 127 | 64.7 | schematic | CI-2d90872 |
+| Whole macro, full pattern at 100 MHz, bit errors of 1024 | 0 | met | 0 | | | | | extracted periphery | CI-2d90872 |
+| Whole macro, checkerboard and inverse at 100 MHz, bit errors of 512 | 0 | met | 0 | 0 | 0 | 0 | 0 | extracted periphery | CI-2d90872 |
+| Sense bias start-up, VDD's 90% to VBN within 1%, ns | at most 1000 | 413 | 446 | 390 | 500 | 587 | 349 | schematic | CI-2d90872 |
+| Sense bias loop phase margin, degrees | at least 45 | 30.6 | 77.6 | 75.6 | 80.0 | 78.5 | 79.5 | schematic | CI-2d90872 |
+| Bitline pair's difference when an access starts, mV | at most 10 | -1.31 | 7.6 | 11.3 | 4.8 | 8.9 | 9.0 | extracted periphery | CI-2d90872 |
+| LE's capture after the last sense output settles, ns | at least 0 | 0.03 | 0.49 | 0.76 | 0.03 | 0.25 | 0.63 | extracted periphery | CI-2d90872 |
+| Higher sense input above the steered tail floor while SAE is high, read bench, mV | at least 0 | -58.6 | 253 | -58.6 | 580 | 261 | -48.0 | extracted periphery | CI-2d90872 |
+| One amplifier's tail charge while SAE is high, read bench, fC | at most 21 | -17.9 | 38.9 | | | | | extracted periphery | CI-2d90872 |
+| SAE to the slowest sense output, read bench, ns | at most 0.8 | -0.42 | 1.22 | | | | | extracted periphery | CI-2d90872 |
+| Sense window on the coming floorplan's line load, one column, mV | at least 0 | -83.8 | 195 | -80.7 | 502 | 233 | -83.8 | schematic (one column) | CI-2d90872 |
+| Read static noise margin with mismatch, least of 20 samples, mV | at least 120 | 155 | | | | 275 | | schematic | CI-2d90872 |
+| Write time with mismatch, reader's wordline held 4 ns, one column, worst of 20 samples, ns | at most 2 | -0.37 | | 2.37 | | | 1.63 | extracted periphery (one column) | CI-2d90872 |
+| Write time with mismatch, reader at every phase, one column, worst of 20 samples, ns | at most 2 | 0.41 | | 1.59 | | | 1.03 | extracted periphery (one column) | CI-2d90872 |
+| Wrong reads at a 120 mV split with mismatch, 20 samples | 0 | met | | 0 | | | 0 | schematic (one column) | CI-2d90872 |
+| Array's leakage on VDDAR in the whole macro, settled, uA | at most 5 | 4.82 | 0.0053 | 0.0038 | 0.180 | 0.0137 | 0.0037 | extracted periphery | sb_main |
+| SAE to port A's sense output, drawn column periphery alone, ns | at most 1.0 | -0.004 | 0.659 | 0.856 | 0.892 | 1.004 | 0.673 | extracted periphery (col_periph alone) | CI-2d90872 |
+| SAE to port A's sense output on floating bitlines, drawn column periphery alone, ns | at most 1.2 | -0.525 | 1.278 | 1.725 | 0.998 | 1.399 | 1.538 | extracted periphery (col_periph alone) | CI-2d90872 |
 
 The first eight rows and the two function rows are the specification's. The rows from the sense
 bias start-up on are the project's own, and the last two rows are judged in the column periphery's
 own configuration (`signoff/col_periph.toml`). The last row's bench, sense_float, puts the drawn
 block on the macro's bitlines: a real cell reads a 1 one cycle after the port's opposing write,
 its wordline is killed as SAE rises, and both lines float while SAE is high, with the split at SAE
-and the SAE high time of the read bench's slowest read at each corner. Its figures are from
-`signoff sim signoff/col_periph.toml sense_float` at each corner, on commit 192cfb7 with the bench
-added, and agree with the read bench's slowest sense output within 8% at every corner (the README
-compares them). The write time row is specified at ss and held at every
-corner, and the leakage row is specified at ff and held at every corner.
+and the SAE and REL high times of the read bench's slowest read at each corner. It agrees with the
+read bench's slowest sense output within 8% at every corner (the README compares them). The write
+time row is specified at ss and held at every corner, and the leakage row is specified at ff and
+held at every corner. The whole-macro leakage row is run sb_main (`signoff sim
+signoff/jiaport.toml standby` at each corner, commit 578b185), since that bench had no row in run
+CI-2d90872.
 
 These figures are printed by the benches beside their rows and gate nothing:
 
 | Figure | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
-| Supply current of the whole macro (VDD and VDDAR), 10 to 20 ns after its last access, uA | 21.4 | 19.3 | 63.2 | 20.6 | 22.0 | extracted periphery |
-| Settled standby current of the whole macro (VDD and VDDAR), clocks stopped, uA | 16.82 | 15.22 | 56.08 | 15.01 | 17.95 | extracted periphery |
-| its VDD part, uA | 16.82 | 15.21 | 55.90 | 14.99 | 17.94 | extracted periphery |
+| Supply current of the whole macro (VDD and VDDAR), 10 to 20 ns after its last access, uA | 16.3 | 14.8 | 49.7 | 15.8 | 16.8 | extracted periphery |
+| Settled standby current of the whole macro (VDD and VDDAR), clocks stopped, uA (run sb_main) | 11.33 | 10.43 | 43.10 | 9.96 | 12.53 | extracted periphery |
+| its VDD part, uA | 11.32 | 10.43 | 42.92 | 9.95 | 12.52 | extracted periphery |
 | its VDDAR part, uA | 0.0053 | 0.0038 | 0.180 | 0.0137 | 0.0037 | extracted periphery |
-| SAE to the slowest sense output in the read bench, ns | 1.27 | 1.86 | 0.93 | 1.42 | 1.63 | extracted periphery |
-| SAE to port B's sense output, drawn column periphery alone, ns | 0.870 | 1.101 | 0.934 | 1.285 | 0.857 | extracted periphery (col_periph alone) |
-| Mean of the sense amplifier's offset over 40 samples, mV | 9.14 | | | | | schematic |
+| SAE to the slowest sense output in the read bench, ns | 1.22 | 1.74 | 0.93 | 1.36 | 1.55 | extracted periphery |
+| Mean of the sense amplifier's offset over 40 samples, mV | 18.73 | | | | | schematic |
 
 The first supply current comes from the function bench at each corner (func_corners), 10 to
 20 ns after its last access, and is not the macro's settled standby current. In that window the
 bitlines are still charging to their idle level through the precharge devices, so its VDDAR part
-(3.4 to 5.1 uA) is far above the array's settled leakage in the table above.
+(3.3 to 5.0 uA) is far above the array's settled leakage in the table above.
 
 The settled standby current comes from the standby bench. The whole macro, with the extracted
 column periphery, starts from its own operating point with RST_N low, the cells holding a
 checkerboard and the sense biases at their settled levels, so the bitlines stand at their idle
-level (1.53 V at tt, 1.95 V at ff). RST_N is released, each port's clock gives its two release
-edges with EN low and stops, and the currents are averaged from 30 to 50 ns, once each is flat
-within 1% and no bitline moves by 1 mV. Nearly all of it is on VDD: at tt the two sense biases
-(2.9 uA each) and the 34 amplifiers' common-source keepers (about 0.31 uA each, whether or not a
-read runs) come to about 16.3 of its 16.8 uA. The VDD part also holds the leakage of the bench's
-32 DOUT load inverters. The VDDAR part is the array's leakage, within 2% of the leakage row at tt,
-ss, ff and fs. At sf it is 33% above it (0.0137 against 0.0103 uA), which is not traced yet.
-These figures are from `signoff sim signoff/jiaport.toml standby --corner C` at each corner, on
-commit 192cfb7 with the bench added.
+level. RST_N is released, each port's clock gives its two release edges with EN low and stops,
+and the currents are averaged from 30 to 50 ns, once each is flat within 1% and no bitline moves
+by 1 mV. Nearly all of it is on VDD: at tt the two sense biases (2.9 uA each) and the 34
+amplifiers' common-source keepers (about 0.16 uA each, whether or not a read runs) come to about
+11.2 of its 11.3 uA. The VDD part also holds the leakage of the bench's 32 DOUT load inverters.
+The VDDAR part is the array's leakage, within 2% of the leakage row at tt, ss, ff and fs. At sf it
+is 33% above it (0.0137 against 0.0103 uA), which is not traced yet.
 
 The offset bench finds the input at which the amplifier's output inverter switches, so each
-offset includes the mirror's systematic part, and the mean of 9.14 mV is that part. The sigma row
-measures the spread about it, and every one of the 40 samples lies between 0.19 and 20.8 mV.
+offset includes the mirror's systematic part, and the mean of 18.73 mV is that part (the lighter
+mirror load, W 6 at L 0.35, raised it from 9.14 mV). The sigma row measures the spread about it,
+and every one of the 40 samples lies between 8.14 and 29.99 mV.
 
 ## Plots
 
@@ -240,33 +243,33 @@ measures the spread about it, and every one of the 40 samples lies between 0.19 
 bitlines BLA15 and BLAN15, and DOUTA15, with the access time marked](datasheet_read_ss.png)
 
 The slowest read of port A at ss (case a@81.0ns_row14 of the read bench, extracted periphery, run
-CI-e686cf9). The wordline falls with SAE's rise, and LE opens the latch once the sense outputs have
-settled. The access time (4.12 ns) is that of the case's last DOUT bit, and the slowest read at ss
-(4.17 ns) is port B's.
+CI-2d90872). The wordline falls with SAE's rise, both lines then float, and LE opens the latch once
+the sense outputs have settled. The access time (3.71 ns) is that of the case's last DOUT bit, and
+the slowest read at ss (3.95 ns) is port B's.
 
 ![Read access with the DOUT hold, and the least bitline split, at the five corners with their
 limits](datasheet_access_split.png)
 
 Access time and bitline split at the five corners (read bench, extracted periphery, run
-CI-e686cf9).
+CI-2d90872).
 
 ![Histogram of the sense amplifier's offset over 40 samples at tt, with the measured sigma and the
 8 mV limit](datasheet_sa_offset.png)
 
 The sense amplifier's raw input offset with its bias, 40 mismatch samples at tt (sa_offset,
-schematic, run CI-e686cf9). The dashed curve has the limit's sigma, drawn about the measured mean.
+schematic, run CI-2d90872). The dashed curve has the limit's sigma, drawn about the measured mean.
 
 ![Energy per read at tt by block, with the 4 pJ limit on the total](datasheet_energy.png)
 
 The energy per 16-bit read at tt by block, each block on its own supply pin in `jiaport_e`
-(energy bench, extracted periphery, run CI-e686cf9).
+(energy bench, extracted periphery, run CI-2d90872).
 
 ![Layout of the column periphery, cut into three strips turned on their side](col_periph_layout.png)
 
 The drawn column periphery, 3.6 um wide and 159.9 um tall, from its GDS by `scripts/layout_png.py`.
 
 The PNGs above, except the layout, are generated by `scripts/datasheet_plots.py` from the run's
-sign-off folder (`make datasheet-plots RUN=CI-e686cf9` after `make ci`).
+sign-off folder (`make datasheet-plots RUN=CI-2d90872` after `make ci`).
 
 ## Open items
 
@@ -320,15 +323,15 @@ collision and reset rules above make a word undefined.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Model's read access, worst of the read bench's sequence, ns | at most 5 | 2.866 | 4.283 | 2.187 | 3.348 | 3.616 | model | CI-0ef2b66 |
-| Model's access against the transistors' read bench, % | at most 10 | 1.47 | | | | | model and extracted periphery | CI-0ef2b66 |
-| Logic bench, failed checks | 0 | 0 | | | | | model with the RTL logic | CI-0ef2b66 |
-| Reset test, unknown output bits of 156 | 0 | 0 | | | | | synthesised logic and model | CI-0ef2b66 |
-| Logic's worst setup slack, slow and fast corners, ns | at least 0 | 0.11 | | | | | routed logic | CI-0ef2b66 |
-| Logic's worst hold slack, slow and fast corners, ns | at least 0 | 0.20 | | | | | routed logic | CI-0ef2b66 |
-| Logic's routing and antenna violations | 0 | 0 | | | | | routed logic | CI-0ef2b66 |
+| Model's read access, worst of the read bench's sequence, ns | at most 5 | 2.692 | 3.977 | 2.065 | 3.140 | 3.398 | model | CI-2d90872 |
+| Model's access against the transistors' read bench, % | at most 10 | 0.197 | | | | | model and extracted periphery | CI-2d90872 |
+| Logic bench, failed checks | 0 | 0 | | | | | model with the RTL logic | CI-2d90872 |
+| Reset test, unknown output bits of 156 | 0 | 0 | | | | | synthesised logic and model | CI-2d90872 |
+| Logic's worst setup slack, slow and fast corners, ns | at least 0 | 0.11 | | | | | routed logic | CI-2d90872 |
+| Logic's worst hold slack, slow and fast corners, ns | at least 0 | 0.20 | | | | | routed logic | CI-2d90872 |
+| Logic's routing and antenna violations | 0 | 0 | | | | | routed logic | CI-2d90872 |
 
-Run CI-0ef2b66 is `bash .ci/run` in a clean clone of commit 0ef2b66 (benches model_access, model,
+Run CI-2d90872 is `bash .ci/run` in a clean clone of commit 2d90872 (benches model_access, model,
 logic and flow). The logic
 bench drives random traffic on both ports on unrelated clocks (10 ns and 10.3 ns) against a
 reference memory, with same-row collisions of every kind and four resets during a write, after
