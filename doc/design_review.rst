@@ -217,7 +217,7 @@ will cover say so; each stands in ``signoff/pending`` until it is built.
      - high
      - Each port's periphery at its own end of the array, redrawn, at most 10 fF of drawn wiring a
        bitline. Still to come (the next floorplan); until then the block follows every device
-       change and its height fell from 160 to 135 um.
+       change and its height fell from 160 to 153 um.
      - Still to come: pending rows col_periph_bitline_load, col_periph_port_b_output,
        col_periph_cross_port. sa_icmr already carries that floorplan's line load.
    * - E2
@@ -253,12 +253,14 @@ will cover say so; each stands in ``signoff/pending`` until it is built.
        come (the redraw).
      - read, row bitline_equalization (pending at ss).
    * - E6
-     - cell_write with the reader's wordline held 4 ns misses 2 ns at ss (2.48 ns over mismatch).
+     - cell_write with the reader's wordline held 4 ns misses 2 ns at ss (2.48 ns over mismatch;
+       2.37 ns in run CI-2d90872).
      - medium
      - The bench and its row stay as a bound; the redraw's shorter lines are the fix (E1).
      - cell_write, row write_time_mismatch (pending at ss).
    * - E7
-     - CI over its CPU budget (145 against 110 CPU-minutes).
+     - CI over its CPU budget (145 against 110 CPU-minutes; 238.6 in run CI-2d90872, with the
+       write bench's phase sweep and every macro bench at steps of 0.1 ns).
      - medium
      - Each bench's CPU time recorded from a whole CI run; the redraw's smaller extraction.
      - README, bench run times; pending ci_time.
@@ -273,8 +275,9 @@ will cover say so; each stands in ``signoff/pending`` until it is built.
      - high
      - SAE ended at the replica's resolution (E2); the keepers at half their current (W 0.42 L 8),
        counted in the sense share and the whole macro's standby current.
-     - read, row sense_tail_charge; energy, row read_energy; standby (printed beside
-       standby_leakage).
+     - read, row sense_tail_charge; energy, row read_energy; standby, row standby_leakage_macro,
+       with the whole macro's settled standby current printed beside it (11.3 uA at tt, of which
+       the keepers draw about 5.4).
    * - E10
      - The timing block's own nets come to more than its share of the old budget.
      - high

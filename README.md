@@ -188,7 +188,7 @@ The picture is drawn from the GDS by `scripts/layout_png.py` (`make layout-png`)
 `cells/precharge_eq.spice`, `cells/sense_amp.spice` and `cells/write_driver.spice`, and splits a
 device wider than 2.32 um into fingers, so a size change in those files needs no edit of the
 script as long as the devices and their nets stay. The cell is 3.6 um wide, the column pitch of
-`scripts/gen_array.py`, and 159.9 um tall.
+`scripts/gen_array.py`, and 152.9 um tall.
 
 From the top edge down it holds port B's precharge and equalizer, then port A's, port B's write
 driver and sense amplifier, and port A's write driver and sense amplifier. Above each input pair
