@@ -486,16 +486,18 @@ and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the k
 - `scripts/`: sizing (`gmid.py`, `budget_offset.py`, `budget_cm.py`, `cell_sizing.py`,
   `delay_table.py`, `bias_sizing.py`), netlist and stimulus generators, `measure.py`, the
   benches' measurement code, tested by `tests/test_measure.py`, `col_periph_layout.py`, the
-  column periphery's layout (its GDS is built, never committed), and `layout_png.py`, which
-  draws `doc/col_periph_layout.png`.
+  column periphery's layout (its GDS is built, never committed), `layout_png.py`, which
+  draws `doc/col_periph_layout.png`, and `read_timing.py`, which reads the read bench's
+  waveforms at each corner and types out the SAE, REL and precharge timing that sense_margin,
+  sa_icmr and col_periph_float take from the macro (run by hand after a change of the timing).
 - `signoff/`: `jiaport.limits.toml` (the locked limits, an equal copy), `jiaport.toml` (cells,
   benches, planted faults), `col_periph.toml` (the drawn column periphery alone, with its row and
   its planted layout fault) and `pending` (every open item).
 - `tests/faults/`: planted faults, each a patch applied to a copy by signoff.
 - `scripts/energy_ledger.py`: the energy of a read on port A net by net, beside the energy bench's
   shares (`make ledger RUN=FOLDER`, doc/energy_ledger.md), tested by `tests/test_energy_ledger.py`.
-- `doc/design_review.rst`: the review table (R1 to R10, the second reading's S1 to S4, and D1 to D8
-  from the review of the first landing); `doc/crossings.md`: each block's shortest bench at the
+- `doc/design_review.rst`: the review table (R1 to R10, the second reading's S1 to S4, D1 to D8
+  from the review of the first landing, and E1 to E15 from that of the second); `doc/crossings.md`: each block's shortest bench at the
   crossings of the specification's ranges (`make crossings`, outside CI, with
   `scripts/crossings_config.py` for the resistor crossings); `doc/failures.md`: the design
   failures met, with cause and fix; `doc/datasheet.md` and its plots, drawn by
