@@ -387,6 +387,7 @@ working tree before it, step 7 was dropped.
 | 6 | d1a a low-trip inverter (N 2, P 0.42) | 1.30 | -64.3 | SAE falls 0.18 to 0.22 ns after ROUT at tt |
 | 7 | output inverter's NMOS as three minimum devices in series (trip near VDD - Vtp) | 1.34 | -64.2 | dropped: ROUT came later by as much as x's swing fell |
 | 8 | a keeper again, W 0.42 L 8 (half the first one's current) | | | the drawn block's held-bitline read at ss, ff, sf: 0.86, 0.92, 1.02 ns |
+| 9 | the timing block sized to its loads, k = 3 dummy cells (Energy per read, attempts 6 to 8) | 1.22 | -58.6 | fs -48.0 mV, tail charge 38.9 fC at tt, sa_icmr -80.7 and -83.8 mV at ss and fs (run CI-2d90872) |
 
 - **Without a keeper the drawn block's own bench missed its row at three corners.** Its lines
   stand at their idle level, where a floating common source rises to within about 0.15 V of them,
