@@ -438,6 +438,14 @@ and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the k
   at ss. With the series switch the tails' drains still rise by 0.3 to 0.8 V when SAE rises, and
   VBN moves by 0.5 to 1.4% on sa_bias's 4 pF (the charge returns when SAE falls); the switch adds
   about 11 mV to the common-mode floor at W 1.5 (sa_icmr prints it).
+- The amplifier's tail stays at 25 uA at tt, not lowered with x's and the mirror gate's
+  capacitance: at 17 uA the drawn block's x node (5.3 fF of wiring) and common source took SAE to
+  out to 1.65 ns at tt (doc/failures.md). Each amplifier keeps a common-source keeper at half the
+  first one's current (W 0.42 L 8 on VBN, about 0.16 uA at tt): without it the drawn block's own
+  held-bitline bench missed 1.0 ns at ss, ff and sf, since a floating common source rises to
+  within about 0.15 V of the idle lines.
+- The dummy bitline still swings to 0 V: stopped at the detector's trip it would save at most
+  0.02 pJ a read, since the line is already at 0.26 V when the detector switches (energy ledger).
 - `precharge_eq` has a `vss` port for its NMOS bodies.
 - The array puts a VSS shield track at every column boundary (BLA BLAN VSS BLB BLBN VSS), so no
   bitline of one port lies beside one of the other port.
