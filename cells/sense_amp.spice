@@ -16,9 +16,8 @@ XMLX x d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58
 XMS s sae t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * tail: one unit of the sa_bias diode stack, 25 uA at tt
 XMT t vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* common-source keeper at half the old W 0.42 L 4 (0.16 uA at tt): it holds s under the lines'
-* level between reads; L 4 cost 0.19 pJ a read and 10.5 uA of standby in 34 amplifiers, L 16 a
-* block 34 um taller
+* keeper: holds s under the lines' idle level between reads, so the tail needn't pull it down
+* first; L 8 for 0.16 uA at tt, 5.4 uA of standby in the 34 amplifiers
 XMSL s vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * hold: only has to beat leakage
 XMH x rel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
