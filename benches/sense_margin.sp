@@ -4,32 +4,35 @@
 .include ../cells/sense_amp.spice
 
 * corner's edges and start level
-* From the read bench (steps of at most 0.1 ns), run r_main at each corner on commit 4ded310, typed
-* out by scripts/read_timing.py: port A's read of row 15 at 40 ns, both ports reading it. Edge
-* times are 10-90%, the wordline's twice its 10-50% time (a killed wordline may fall before it is
-* fully up); the spacings are between 50% points. v_start is the lines' lowest level at PRE's fall
-* in the reads at 50 and 60 ns, each right after a read. A deck sees no corner name, so the corner
-* is told from the supply and the kit's NMOS threshold shift, as in benches/gen/bias.ic.spice.
+* Typed out by scripts/read_timing.py from the read bench (commits 4ded310 and c88750c, the same
+* netlists): ss and fs, the row's corners, from copies of its deck stepping at most 20 ps (runs
+* read_ss_step20p, read_fs_step20p), since at 0.1 ns its edges come out up to 70 ps long; tt, ff
+* and sf from run r_main (the bench itself, at most 0.1 ns). Port A's read of row 15 at 40 ns,
+* both ports reading it. Edge times are 10-90%, the wordline's twice its 10-50% time (a killed
+* wordline may fall before it is fully up); the spacings are between 50% points. v_start is the
+* lines' lowest level at PRE's fall in the reads at 50 and 60 ns, each right after a read. A deck
+* sees no corner name, so the corner is told from the supply and the kit's NMOS threshold shift,
+* as in benches/gen/bias.ic.spice.
 .param corner_index = {vdd > 1.9 ? 2 : vdd > 1.7 ? 0
 + : sw_vth0_sky130_fd_pr__nfet_01v8 < -0.01 ? 3 : sw_vth0_sky130_fd_pr__nfet_01v8 > 0.02 ? 4 : 1}
 .func corner(tt, ss, ff, sf, fs) {corner_index == 0 ? tt : corner_index == 1 ? ss
 + : corner_index == 2 ? ff : corner_index == 3 ? sf : fs}
-.param wl_rise = {corner(0.116n, 0.109n, 0.074n, 0.117n, 0.109n)}
-.param wl_fall = {corner(0.069n, 0.093n, 0.061n, 0.097n, 0.092n)}
-.param sae_rise = {corner(0.155n, 0.235n, 0.122n, 0.182n, 0.180n)}
-.param sae_fall = {corner(0.134n, 0.161n, 0.122n, 0.157n, 0.135n)}
-.param pre_fall = {corner(0.173n, 0.198n, 0.142n, 0.197n, 0.189n)}
-.param pre_rise = {corner(0.270n, 0.383n, 0.223n, 0.338n, 0.307n)}
-.param pren_rise = {corner(0.320n, 0.350n, 0.339n, 0.401n, 0.305n)}
-.param pren_fall = {corner(0.207n, 0.195n, 0.239n, 0.239n, 0.201n)}
-.param pre_to_wl = {corner(0.258n, 0.392n, 0.194n, 0.312n, 0.309n)}
-.param pre_to_pren = {corner(0.203n, 0.187n, 0.180n, 0.236n, 0.200n)}
-.param pren_to_pre = {corner(0.020n, -0.004n, 0.031n, 0.011n, 0.017n)}
-.param sae_to_wl = {corner(-0.004n, 0.037n, -0.023n, 0.001n, 0.026n)}
-.param sae_high = {corner(0.914n, 1.417n, 0.722n, 1.079n, 1.187n)}
-.param rel_high = {corner(1.392n, 2.102n, 1.100n, 1.668n, 1.734n)}
-.param rel_to_pre = {corner(0.380n, 0.609n, 0.304n, 0.492n, 0.439n)}
-.param rel_fall = {corner(0.146n, 0.200n, 0.142n, 0.191n, 0.157n)}
+.param wl_rise = {corner(0.116n, 0.077n, 0.074n, 0.117n, 0.065n)}
+.param wl_fall = {corner(0.069n, 0.050n, 0.061n, 0.097n, 0.047n)}
+.param sae_rise = {corner(0.155n, 0.223n, 0.122n, 0.182n, 0.168n)}
+.param sae_fall = {corner(0.134n, 0.096n, 0.122n, 0.157n, 0.089n)}
+.param pre_fall = {corner(0.173n, 0.154n, 0.142n, 0.197n, 0.143n)}
+.param pre_rise = {corner(0.270n, 0.379n, 0.223n, 0.338n, 0.289n)}
+.param pren_rise = {corner(0.320n, 0.344n, 0.339n, 0.401n, 0.301n)}
+.param pren_fall = {corner(0.207n, 0.172n, 0.239n, 0.239n, 0.187n)}
+.param pre_to_wl = {corner(0.258n, 0.369n, 0.194n, 0.312n, 0.288n)}
+.param pre_to_pren = {corner(0.203n, 0.188n, 0.180n, 0.236n, 0.190n)}
+.param pren_to_pre = {corner(0.020n, -0.006n, 0.031n, 0.011n, 0.016n)}
+.param sae_to_wl = {corner(-0.004n, 0.032n, -0.023n, 0.001n, 0.034n)}
+.param sae_high = {corner(0.914n, 1.418n, 0.722n, 1.079n, 1.138n)}
+.param rel_high = {corner(1.392n, 2.092n, 1.100n, 1.668n, 1.693n)}
+.param rel_to_pre = {corner(0.380n, 0.583n, 0.304n, 0.492n, 0.449n)}
+.param rel_fall = {corner(0.146n, 0.132n, 0.142n, 0.191n, 0.126n)}
 .param v_start = {corner(1.206, 0.914, 1.509, 1.143, 0.913)}
 
 * read timing

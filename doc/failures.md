@@ -512,6 +512,16 @@ every lever that the ledger supports the read comes to 4.81 pJ at tt, and the fl
   read bench itself is unchanged (signoff/pending, read_time_step). Runs: copies of the read bench's
   run decks in plain ngspice at 0.5 ns, 20 ps and 5 ps, and benches/read_post.py on the whole 20 ps
   runs at ss and fs.
+- **The edges came from the read bench at 0.1 ns again.** Cause: after the timing block was sized
+  to its loads, the bench's timing was retyped by `scripts/read_timing.py` from the read bench
+  itself (run r_main, steps of at most 0.1 ns), which the fix above had replaced. Copies of its
+  deck at 20 ps at ss and fs gave the wordline's fall 0.050 and 0.047 ns against 0.093 and 0.092,
+  SAE's fall 0.096 and 0.089 against 0.161 and 0.135, and REL's fall 0.132 and 0.126 against
+  0.200 and 0.157, while SAE's high time moved by at most 49 ps and the spacings by at most 25 ps.
+  Fix: the ss and fs columns, the row's corners, from the 20 ps copies. Runs: read_ss_step20p and
+  read_fs_step20p, and `signoff sim signoff/jiaport.toml sense_margin --corner ss,fs` on both sets
+  of edges: 0 wrong reads in each of the 40 samples either way, SAE to the output settling 1.13 to
+  1.38 ns at ss and 0.89 to 1.06 ns at fs with the 20 ps edges.
 - **The split at SAE came out 2 to 5 mV above 120 mV.** Cause: SAE's node lags its source by the
   1 kOhm and the switch gate's load, a few ps while the split grows about 1.2 mV a ps. Fix: the
   search run fires SAE late and times that lag. Run: `signoff sim signoff/jiaport.toml sense_margin
