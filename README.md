@@ -58,6 +58,12 @@ timing. The two standby rows come from run sb_main (`signoff sim signoff/jiaport
 at each corner on commit 578b185, the same netlists), since the standby bench had no row in
 CI-2d90872 and did not run there.
 
+Run CI-c9c07d0, the same command on commit c9c07d0 (with row standby_leakage_macro, sense_margin's
+ss and fs edges from the read bench at 20 ps steps, and the regular-Vt load fault rewritten),
+passed pytest (149 cases) and ended SIGNOFF OPEN on both configurations, every failure on the
+pending list, the access-device fault among them. It gave the same figure as CI-2d90872 in every
+row of the table below, and run sb_main's figures in the standby rows.
+
 | Row (limit) | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
 | read_access, ns (at most 5; stretch 3.5) | 2.69 | 3.95 | 2.06 | 3.13 | 3.35 | extracted periphery |
@@ -519,37 +525,37 @@ and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the k
 
 ## Bench run times
 
-Time of each bench run in run CI-2d90872 (`make ci`, four simulations at once on an 8-core,
+Time of each bench run in run CI-c9c07d0 (`make ci`, four simulations at once on an 8-core,
 24 GB machine, KLU for every run; a macro-level ngspice run holds about 4 GB), from the start of
 its deck or command to the last file it wrote. Each run is one ngspice thread, so with four at
 once on 8 cores these are close to CPU time.
 
 | Bench | Netlist | Per corner or sample | Runs | All runs, min | `minutes` |
 |---|---|---|---|---|---|
-| write | jiaport_crit, 38 writes against a read at every phase, steps of at most 0.1 ns | 11.5 to 13.3 min | 5 | 63.5 | 31 |
-| func_corners | jiaport, 32 access cycles and 20 ns idle, steps of at most 0.1 ns | 10.5 to 11.6 min | 5 | 56.1 | 60 |
-| cell_write_phase | one column with its extracted col_periph, 24 writes against a read | 0.5 to 0.75 min a sample | 40 samples (ss, fs) | 23.7 | default |
-| read | jiaport_crit, 16 cycles, steps of at most 0.1 ns | 4.2 to 4.5 min | 5 | 21.8 | 30 |
-| func_tt | jiaport, 58 cycles, steps of at most 0.1 ns | 19.1 min | 1 | 19.1 | 90 |
-| standby (not in CI-2d90872) | jiaport, its operating point and 50 ns | 3.1 to 6.6 min | 5 | 21.3 | 15 |
-| model_access | block runs on jiaport_crit, then the model in Icarus | 1.8 to 2.0 min | 5 | 9.7 | 15 |
-| model | its own block runs on jiaport_crit, the model in Icarus, then the read bench | 6.1 min | 1 | 6.1 | 30 |
-| sense_margin | one column's read path, 16 sense_amp on VBN | 0.12 to 0.16 min a sample | 40 samples (ss, fs) | 5.4 | default |
-| energy | jiaport_e, 16 cycles, steps of at most 0.1 ns | 5.2 min | 1 | 5.2 | 40 |
-| sa_icmr | precharge_eq, the coming floorplan's line load, three sense_amp, sa_bias with 16 more | 0.6 to 1.1 min | 5 | 3.9 | default |
-| cell_write | one column with its extracted col_periph | under 0.15 min a sample | 40 samples (ss, fs) | 3.3 | default |
-| sense (col_periph.toml) | extracted col_periph, sa_bias, dout_latch | 0.4 to 0.5 min | 5 | 2.3 | default |
-| sense_float (col_periph.toml) | extracted col_periph, sa_bias, dout_latch, one bitcell | 0.4 min | 5 | 2.0 | default |
-| leakage | array, 34 precharge_eq, both row_decoders | 0.25 to 0.6 min | 5 | 1.8 | default |
-| logic | synthesis, the model's parameter runs at tt, two Icarus tests | 1.8 min | 1 | 1.8 | default |
-| sa_offset | sense_amp, sa_bias | under 0.1 min a sample | 40 samples at tt | 1.6 | default |
-| flow | the OpenROAD flow on ctrl | 1.3 min | 1 | 1.3 | default |
-| sa_startup, sa_loop, snm | sa_bias with 16 sense_amp; two bitcell_half | under 0.1 min | 5, 5, 25 | 0.6 | default |
+| write | jiaport_crit, 38 writes against a read at every phase, steps of at most 0.1 ns | 12.2 to 13.2 min | 5 | 64.2 | 31 |
+| func_corners | jiaport, 32 access cycles and 20 ns idle, steps of at most 0.1 ns | 9.8 to 10.9 min | 5 | 52.6 | 60 |
+| read | jiaport_crit, 16 cycles, steps of at most 0.1 ns | 4.2 to 4.5 min | 5 | 21.7 | 30 |
+| cell_write_phase | one column with its extracted col_periph, 24 writes against a read | 0.44 to 0.63 min a sample | 40 samples (ss, fs) | 19.6 | default |
+| func_tt | jiaport, 58 cycles, steps of at most 0.1 ns | 18.0 min | 1 | 18.0 | 90 |
+| standby | jiaport, its operating point and 50 ns | 2.3 to 5.5 min | 5 | 15.2 | 15 |
+| model_access | block runs on jiaport_crit, then the model in Icarus | 1.5 to 1.6 min | 5 | 8.0 | 15 |
+| model | its own block runs on jiaport_crit, the model in Icarus, then the read bench | 5.5 min | 1 | 5.5 | 30 |
+| energy | jiaport_e, 16 cycles, steps of at most 0.1 ns | 5.4 min | 1 | 5.4 | 40 |
+| sense_margin | one column's read path, 16 sense_amp on VBN | about 0.1 min a sample | 40 samples (ss, fs) | 4.3 | default |
+| sa_icmr | precharge_eq, the coming floorplan's line load, three sense_amp, sa_bias with 16 more | 0.7 to 1.2 min | 5 | 4.2 | default |
+| sense (col_periph.toml) | extracted col_periph, sa_bias, dout_latch | 0.5 to 0.6 min | 5 | 2.6 | default |
+| cell_write | one column with its extracted col_periph | under 0.1 min a sample | 40 samples (ss, fs) | 2.4 | default |
+| sense_float (col_periph.toml) | extracted col_periph, sa_bias, dout_latch, one bitcell | 0.4 to 0.5 min | 5 | 2.2 | default |
+| leakage | array, 34 precharge_eq, both row_decoders | 0.3 to 0.6 min | 5 | 1.9 | default |
+| sa_offset | sense_amp, sa_bias | under 0.1 min a sample | 40 samples at tt | 1.7 | default |
+| logic | synthesis, the model's parameter runs at tt, two Icarus tests | 1.6 min | 1 | 1.6 | default |
+| flow | the OpenROAD flow on ctrl | 1.1 min | 1 | 1.1 | default |
+| sa_startup, sa_loop, snm | sa_bias with 16 sense_amp; two bitcell_half | under 0.1 min | 5, 5, 25 | 0.5 | default |
 
-The planted faults took 19 CPU-minutes, most of it cell_access_long, which reruns model_access at
-every corner (16.8 minutes). The whole `bash .ci/run` took 67.5 minutes of wall time and 238.6
-CPU-minutes (`time`: user), against the 110 budgeted (signoff/pending, ci_time). The write bench's
-sweep (63.5) and func_corners at steps of 0.1 ns (56.1) are the largest parts; the standby row adds
-about 21 more (run sb_main, `signoff sim -j 5 signoff/jiaport.toml standby` on commit 578b185,
-five runs at once beside five others). On a 2-core machine (two simulations at once) the run would take about two hours,
-at the limit of CI's 120 minutes.
+The planted faults took about 34 CPU-minutes: the regular-Vt load fault reruns sa_icmr at every
+corner (16.8 minutes, 7.0 of them at one corner), and cell_access_long reruns model_access at
+every corner (14.8 minutes). The whole `bash .ci/run` took 67.2 minutes of wall time and 249.1
+CPU-minutes (`time`: user), against the 110 budgeted (signoff/pending, ci_time). The write
+bench's sweep (64.2) and func_corners at steps of 0.1 ns (52.6) are the largest parts. On a
+2-core machine (two simulations at once) the run would take over two hours, past CI's 120
+minutes.

@@ -152,7 +152,8 @@ itself is shown on the sense bias with its 16 amplifiers alone.
 ## Figures
 
 Every figure below comes from run CI-2d90872, a `bash .ci/run` (which runs `make ci`) in a clean
-clone of commit 2d90872, except the settled standby current, whose run is named beside it. The
+clone of commit 2d90872, except the whole macro's settled standby figures, whose run is named
+beside them. The
 Netlist column says what the bench simulates:
 
 - extracted periphery: the whole macro (`jiaport`, `jiaport_crit` or `jiaport_e`) or one column,
@@ -189,7 +190,7 @@ missed. Empty cells are corners at which a row does not run.
 | Write time with mismatch, reader's wordline held 4 ns, one column, worst of 20 samples, ns | at most 2 | -0.37 | | 2.37 | | | 1.63 | extracted periphery (one column) | CI-2d90872 |
 | Write time with mismatch, reader at every phase, one column, worst of 20 samples, ns | at most 2 | 0.41 | | 1.59 | | | 1.03 | extracted periphery (one column) | CI-2d90872 |
 | Wrong reads at a 120 mV split with mismatch, 20 samples | 0 | met | | 0 | | | 0 | schematic (one column) | CI-2d90872 |
-| Array's leakage on VDDAR in the whole macro, settled, uA | at most 5 | 4.82 | 0.0053 | 0.0038 | 0.180 | 0.0137 | 0.0037 | extracted periphery | sb_main |
+| Array's leakage on VDDAR in the whole macro, settled, uA | at most 5 | 4.82 | 0.0053 | 0.0038 | 0.180 | 0.0137 | 0.0037 | extracted periphery | CI-c9c07d0 |
 | SAE to port A's sense output, drawn column periphery alone, ns | at most 1.0 | -0.004 | 0.659 | 0.856 | 0.892 | 1.004 | 0.673 | extracted periphery (col_periph alone) | CI-2d90872 |
 | SAE to port A's sense output on floating bitlines, drawn column periphery alone, ns | at most 1.2 | -0.525 | 1.278 | 1.725 | 0.998 | 1.399 | 1.538 | extracted periphery (col_periph alone) | CI-2d90872 |
 
@@ -201,16 +202,16 @@ its wordline is killed as SAE rises, and both lines float while SAE is high, wit
 and the SAE and REL high times of the read bench's slowest read at each corner. It agrees with the
 read bench's slowest sense output within 8% at every corner (the README compares them). The write
 time row is specified at ss and held at every corner, and the leakage row is specified at ff and
-held at every corner. The whole-macro leakage row is run sb_main (`signoff sim
-signoff/jiaport.toml standby` at each corner, commit 578b185), since that bench had no row in run
-CI-2d90872.
+held at every corner. The whole-macro leakage row is from run CI-c9c07d0, the same command on
+commit c9c07d0, since that bench had no row in run CI-2d90872; CI-c9c07d0 gave the same figure as
+CI-2d90872 in every other row.
 
 These figures are printed by the benches beside their rows and gate nothing:
 
 | Figure | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
 | Supply current of the whole macro (VDD and VDDAR), 10 to 20 ns after its last access, uA | 16.3 | 14.8 | 49.7 | 15.8 | 16.8 | extracted periphery |
-| Settled standby current of the whole macro (VDD and VDDAR), clocks stopped, uA (run sb_main) | 11.33 | 10.43 | 43.10 | 9.96 | 12.53 | extracted periphery |
+| Settled standby current of the whole macro (VDD and VDDAR), clocks stopped, uA (run CI-c9c07d0) | 11.33 | 10.43 | 43.10 | 9.96 | 12.53 | extracted periphery |
 | its VDD part, uA | 11.32 | 10.43 | 42.92 | 9.95 | 12.52 | extracted periphery |
 | its VDDAR part, uA | 0.0053 | 0.0038 | 0.180 | 0.0137 | 0.0037 | extracted periphery |
 | SAE to the slowest sense output in the read bench, ns | 1.22 | 1.74 | 0.93 | 1.36 | 1.55 | extracted periphery |
