@@ -9,7 +9,6 @@ within 1% (or 1 pA) of its first half, and no saved bitline moves by more than 1
 Also prints i_vdd_ua, the VDD current of the row decoders and the dummy bitlines' holds.
 """
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
@@ -22,18 +21,6 @@ BITLINE_DRIFT_V = 1e-3
 BITLINES = ("v(bla0)", "v(blan0)", "v(blb15)", "v(blbn15)", "v(dbla)", "v(dblb)")
 
 
-def stored_bits(path):
-    """{cell: bit} from the .ic lines of q."""
-    bits = {}
-    with open(path) as f:
-        for line in f:
-            for cell, value in re.findall(r"v\((\S+)\.q\)=(\S+)", line):
-                bits[cell] = 0 if value == "0" else 1
-    if not bits:
-        raise m.MeasureError(f"{path} sets no cell")
-    return bits
-
-
 def main(argv):
     if len(argv) != 2:
         sys.exit(__doc__)
@@ -44,17 +31,9 @@ def main(argv):
     tm = (t0 + t1) / 2
 
     # check the sampled cells
-    bits = stored_bits(argv[1])
-    sampled = [c for c in bits if f"v({c}.q)" in waves]
-    if not sampled:
-        raise m.MeasureError("no cell of the initial states was saved")
-    for cell in sampled:
-        q = m.value_at(t, m.wave(waves, f"v({cell}.q)"), t1)
-        qb = m.value_at(t, m.wave(waves, f"v({cell}.qb)"), t1)
-        hi, lo = (q, qb) if bits[cell] else (qb, q)
-        if hi < 0.9 * vdd or lo > 0.1 * vdd:
-            raise m.MeasureError(f"{cell} lost its {bits[cell]} (q {q:.3f} V, qb {qb:.3f} V)")
-    print(f"cells checked: {len(sampled)}, each holds its bit")
+    bits = m.stored_bits(argv[1])
+    count = m.check_cells(waves, bits, vdd, t1, "initial states")
+    print(f"cells checked: {count}, each holds its bit")
 
     # check that the current and the bitlines are flat
     current = -m.wave(waves, "i(vddar)")
@@ -65,11 +44,9 @@ def main(argv):
     print(f"i_array_second_half_ua = {second * 1e6:.6g}")
     if abs(drift) > max(DRIFT_FRACTION * abs(first), DRIFT_FLOOR_A):
         raise m.MeasureError(f"VDDAR current drifts {drift * 1e6:.3g} uA in the window: not settled")
-    moved = 0.0
-    for name in BITLINES:
-        v = m.wave(waves, name)
-        moved = max(moved, abs(m.value_at(t, v, t1) - m.value_at(t, v, t0)))
-        print(f"{name}: {m.value_at(t, v, t1):.4f} V")
+    moved, ends = m.line_drift_v(waves, BITLINES, t0, t1)
+    for name, level in ends.items():
+        print(f"{name}: {level:.4f} V")
     print(f"bitline_drift_mv = {moved * 1e3:.4g}")
     if moved > BITLINE_DRIFT_V:
         raise m.MeasureError(f"a bitline moves {moved * 1e3:.3g} mV in the window: not at its idle level")

@@ -10,7 +10,6 @@ cells hold the data that NODESET_FILE gives them; each supply current over the w
 half is within 1% (or 1 pA) of its first half; no saved bitline moves by more than 1 mV.
 """
 import os
-import re
 import sys
 
 import numpy as np
@@ -44,21 +43,6 @@ def window(path):
     return t0, t1
 
 
-def stored_bits(path):
-    """{cell: bit} from the .nodeset (or .ic) lines of q."""
-    bits = {}
-    try:
-        with open(path) as f:
-            for line in f:
-                for cell, value in re.findall(r"v\((\S+)\.q\)=(\S+)", line):
-                    bits[cell] = 0 if value == "0" else 1
-    except OSError as e:
-        raise m.MeasureError(f"cannot read {path}: {e}") from e
-    if not bits:
-        raise m.MeasureError(f"{path} sets no cell")
-    return bits
-
-
 def figures(waves, t0, t1, bits, vdd):
     """{name: value} of the standby figures, after the checks."""
     t = m.wave(waves, "time")
@@ -75,16 +59,8 @@ def figures(waves, t0, t1, bits, vdd):
             raise m.MeasureError(f"{clk} is not stopped low through the window")
 
     # check the sampled cells
-    sampled = [c for c in bits if f"v({c}.q)" in waves]
-    if not sampled:
-        raise m.MeasureError("no cell of the operating-point guesses was saved")
-    for cell in sampled:
-        q = m.value_at(t, m.wave(waves, f"v({cell}.q)"), t1)
-        qb = m.value_at(t, m.wave(waves, f"v({cell}.qb)"), t1)
-        hi, lo = (q, qb) if bits[cell] else (qb, q)
-        if hi < 0.9 * vdd or lo > 0.1 * vdd:
-            raise m.MeasureError(f"{cell} lost its {bits[cell]} (q {q:.3f} V, qb {qb:.3f} V)")
-    print(f"cells checked: {len(sampled)}, each holds its bit")
+    count = m.check_cells(waves, bits, vdd, t1, "operating-point guesses")
+    print(f"cells checked: {count}, each holds its bit")
 
     # check that each supply current and the bitlines are flat
     out = {}
@@ -98,11 +74,9 @@ def figures(waves, t0, t1, bits, vdd):
             raise m.MeasureError(f"{name} current drifts {(second - first) * 1e6:.3g} uA in the "
                                  "window: not settled")
         out[name] = m.average(t, current, t0, t1)
-    moved = 0.0
-    for name in BITLINES:
-        v = m.wave(waves, name)
-        moved = max(moved, abs(m.value_at(t, v, t1) - m.value_at(t, v, t0)))
-        print(f"{name}: {m.value_at(t, v, t1):.4f} V")
+    moved, ends = m.line_drift_v(waves, BITLINES, t0, t1)
+    for name, level in ends.items():
+        print(f"{name}: {level:.4f} V")
     print(f"bitline_drift_mv = {moved * 1e3:.4g}")
     if moved > BITLINE_DRIFT_V:
         raise m.MeasureError(f"a bitline moves {moved * 1e3:.3g} mV in the window: not at its idle level")
@@ -117,7 +91,7 @@ def main(argv):
         sys.exit(__doc__)
     vdd = float(os.environ["SIGNOFF_VDD"])
     t0, t1 = window(argv[1])
-    bits = stored_bits(argv[2])
+    bits = m.stored_bits(argv[2])
     waves = m.load_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "standby.txt"))
     for name, value in figures(waves, t0, t1, bits, vdd).items():
         print(f"{name} = {value:.6g}")

@@ -35,6 +35,7 @@ Conventions (the architecture's bench table):
 - phase margin: of a loop's return ratio T(f), the least 180 degrees + phase wherever |T| >= 1.
 """
 import math
+import re
 
 import numpy as np
 
@@ -124,6 +125,45 @@ def average(t, v, t_from, t_to):
     tw = np.concatenate(([t_from], t[inside], [t_to]))
     vw = np.concatenate(([np.interp(t_from, t, v)], v[inside], [np.interp(t_to, t, v)]))
     return float(np.sum((vw[1:] + vw[:-1]) * np.diff(tw)) / 2 / (t_to - t_from))
+
+
+def stored_bits(path):
+    """{cell: bit} from the .ic or .nodeset lines that set v(CELL.q)."""
+    bits = {}
+    try:
+        with open(path) as f:
+            for line in f:
+                for cell, value in re.findall(r"v\((\S+)\.q\)=(\S+)", line):
+                    bits[cell] = 0 if value == "0" else 1
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    if not bits:
+        raise MeasureError(f"{path} sets no cell")
+    return bits
+
+
+def check_cells(waves, bits, vdd, when, source):
+    """Number of saved cells of `bits` that hold their bit within 10% of the rails at `when`;
+    MeasureError if none was saved or one has lost its bit."""
+    t = wave(waves, "time")
+    sampled = [c for c in bits if f"v({c}.q)" in waves]
+    if not sampled:
+        raise MeasureError(f"no cell of the {source} was saved")
+    for cell in sampled:
+        q = value_at(t, wave(waves, f"v({cell}.q)"), when)
+        qb = value_at(t, wave(waves, f"v({cell}.qb)"), when)
+        hi, lo = (q, qb) if bits[cell] else (qb, q)
+        if hi < 0.9 * vdd or lo > 0.1 * vdd:
+            raise MeasureError(f"{cell} lost its {bits[cell]} (q {q:.3f} V, qb {qb:.3f} V)")
+    return len(sampled)
+
+
+def line_drift_v(waves, names, t_from, t_to):
+    """Largest move of the named lines over [t_from, t_to], with each line's level at t_to."""
+    t = wave(waves, "time")
+    ends = {n: value_at(t, wave(waves, n), t_to) for n in names}
+    moved = max(abs(ends[n] - value_at(t, wave(waves, n), t_from)) for n in names)
+    return moved, ends
 
 
 def split_mv(waves, bl, bln, sae, bit, vdd, t_from=0.0, t_to=math.inf):

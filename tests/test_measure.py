@@ -521,3 +521,37 @@ def test_window_margin_with_probes_swapped_or_missing_fails():
     with pytest.raises(m.MeasureError):
         m.window_margin_mv(w, "bl", "bln", 1, "sae", ("p1", "absent"), (0.95, 1.15), 0.094, VDD,
                            1e-9, 5e-9)
+
+
+# ---- stored cells and line drift
+
+def test_stored_bits_reads_ic_and_nodeset(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".ic v(xa.x0.q)=0 v(xa.x0.qb)=1.8\n.nodeset v(xa.x1.q)=1.8\n")
+    assert m.stored_bits(str(path)) == {"xa.x0": 0, "xa.x1": 1}
+
+
+def test_stored_bits_empty_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* nothing\n")
+    with pytest.raises(m.MeasureError):
+        m.stored_bits(str(path))
+
+
+def test_check_cells_counts_and_catches_a_lost_bit():
+    t = np.linspace(0, 1e-9, 11)
+    waves = {"time": t, "v(c0.q)": np.zeros_like(t), "v(c0.qb)": np.full_like(t, 1.8),
+             "v(c1.q)": np.full_like(t, 1.8), "v(c1.qb)": np.zeros_like(t)}
+    assert m.check_cells(waves, {"c0": 0, "c1": 1, "c2": 1}, 1.8, 1e-9, "test") == 2
+    with pytest.raises(m.MeasureError):
+        m.check_cells(waves, {"c0": 1}, 1.8, 1e-9, "test")
+    with pytest.raises(m.MeasureError):
+        m.check_cells(waves, {"c9": 1}, 1.8, 1e-9, "test")
+
+
+def test_line_drift_v():
+    t = np.linspace(0, 1e-9, 11)
+    waves = {"time": t, "v(a)": np.full_like(t, 1.2), "v(b)": 1.2 + 2e-3 * t / 1e-9}
+    moved, ends = m.line_drift_v(waves, ("v(a)", "v(b)"), 0.0, 1e-9)
+    assert moved == pytest.approx(2e-3)
+    assert ends["v(b)"] == pytest.approx(1.202)
