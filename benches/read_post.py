@@ -26,9 +26,6 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import measure as m  # noqa: E402
 
 BL = {"a": ("bla", "blan"), "b": ("blb", "blbn")}
-# floor probes of benches/read.sp: inputs (V) and the tail's Vdsat that sa_icmr also uses
-PROBE_LEVELS = (0.95, 1.15)
-VDSAT_TAIL = 0.094
 
 
 def figures(waves, lines, vdd):
@@ -75,7 +72,8 @@ def figures(waves, lines, vdd):
                 te, te + 9e-9)
             window[f"{case}_col{col}"] = m.window_margin_mv(
                 waves, f"v(xdut.{bl}{col})", f"v(xdut.{bln}{col})", bit, f"v(xdut.sae{p})",
-                (f"v(xf1{p}.t)", f"v(xf2{p}.t)"), PROBE_LEVELS, VDSAT_TAIL, vdd, te, te + 9e-9)
+                (f"v(xf1{p}.t)", f"v(xf2{p}.t)"), m.FLOOR_PROBE_LEVELS, m.VDSAT_TAIL, vdd,
+                te, te + 9e-9)
             if do_split:
                 split[f"{case}_col{col}"] = m.split_mv(
                     waves, f"v(xdut.{bl}{col})", f"v(xdut.{bln}{col})", f"v(xdut.sae{p})",

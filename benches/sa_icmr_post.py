@@ -14,8 +14,6 @@ import measure as m  # noqa: E402
 
 # the reads of benches/sa_icmr.sp: cycle start (s) and the bit that cell 0 then holds
 READS = ((10e-9, 1), (30e-9, 0), (50e-9, 1), (60e-9, 1))
-PROBE_LEVELS = (0.95, 1.15)
-VDSAT_TAIL = 0.094
 
 
 def main():
@@ -27,8 +25,8 @@ def main():
         highs[case] = m.high_input_min_v(waves, "v(bla)", "v(blan)", bit, "v(sae)", vdd,
                                          start, start + 10e-9)
         margins[case] = m.window_margin_mv(waves, "v(bla)", "v(blan)", bit, "v(sae)",
-                                           ("v(xf1.t)", "v(xf2.t)"), PROBE_LEVELS, VDSAT_TAIL,
-                                           vdd, start, start + 10e-9)
+                                           ("v(xf1.t)", "v(xf2.t)"), m.FLOOR_PROBE_LEVELS,
+                                           m.VDSAT_TAIL, vdd, start, start + 10e-9)
         print(f"{case}: higher input {highs[case]:.3f} V, {margins[case]:.1f} mV above the floor")
     worst, case = m.worst(margins, "min")
     print(f"least window at the {case}")

@@ -367,6 +367,12 @@ def high_input_min_v(waves, bl, bln, bit, sae, vdd, t_from, t_to):
     return float(min(np.min(v[win]), value_at(t, v, t_on), value_at(t, v, t_off)))
 
 
+# floor probes of benches/read.sp and benches/sa_icmr.sp: their higher inputs (V), and the tail's
+# Vdsat from scripts/gmid.py, the largest over the five corners (V)
+FLOOR_PROBE_LEVELS = (0.95, 1.15)
+VDSAT_TAIL = 0.094
+
+
 def window_margin_mv(waves, bl, bln, bit, sae, probes, levels, vdsat, vdd, t_from, t_to):
     """The higher input's least level while SAE is high less the steered floor, mV.
 
