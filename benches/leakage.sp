@@ -1,5 +1,6 @@
 * leakage: standby current of the array on VDDAR, both ports idle
 .include ../cells/precharge_eq.spice
+.include ../cells/write_driver.spice
 .include ../cells/bitcell.spice
 .include ../cells/gen/array.spice
 .include gen/leakage.ic.spice
@@ -83,6 +84,43 @@ xpreb13 blb13 blbn13 preb prenb vddar 0 precharge_eq
 xpreb14 blb14 blbn14 preb prenb vddar 0 precharge_eq
 xpreb15 blb15 blbn15 preb prenb vddar 0 precharge_eq
 
+* write drivers, 16 a port and the replica column's, WDEN low: their pull-downs' leakage holds
+* the idle lines under VDD with the precharge
+xwda0 bla0 blan0 0 0 vdd 0 write_driver
+xwda1 bla1 blan1 0 0 vdd 0 write_driver
+xwda2 bla2 blan2 0 0 vdd 0 write_driver
+xwda3 bla3 blan3 0 0 vdd 0 write_driver
+xwda4 bla4 blan4 0 0 vdd 0 write_driver
+xwda5 bla5 blan5 0 0 vdd 0 write_driver
+xwda6 bla6 blan6 0 0 vdd 0 write_driver
+xwda7 bla7 blan7 0 0 vdd 0 write_driver
+xwda8 bla8 blan8 0 0 vdd 0 write_driver
+xwda9 bla9 blan9 0 0 vdd 0 write_driver
+xwda10 bla10 blan10 0 0 vdd 0 write_driver
+xwda11 bla11 blan11 0 0 vdd 0 write_driver
+xwda12 bla12 blan12 0 0 vdd 0 write_driver
+xwda13 bla13 blan13 0 0 vdd 0 write_driver
+xwda14 bla14 blan14 0 0 vdd 0 write_driver
+xwda15 bla15 blan15 0 0 vdd 0 write_driver
+xwdar rbla rblan 0 0 vdd 0 write_driver
+xwdb0 blb0 blbn0 0 0 vdd 0 write_driver
+xwdb1 blb1 blbn1 0 0 vdd 0 write_driver
+xwdb2 blb2 blbn2 0 0 vdd 0 write_driver
+xwdb3 blb3 blbn3 0 0 vdd 0 write_driver
+xwdb4 blb4 blbn4 0 0 vdd 0 write_driver
+xwdb5 blb5 blbn5 0 0 vdd 0 write_driver
+xwdb6 blb6 blbn6 0 0 vdd 0 write_driver
+xwdb7 blb7 blbn7 0 0 vdd 0 write_driver
+xwdb8 blb8 blbn8 0 0 vdd 0 write_driver
+xwdb9 blb9 blbn9 0 0 vdd 0 write_driver
+xwdb10 blb10 blbn10 0 0 vdd 0 write_driver
+xwdb11 blb11 blbn11 0 0 vdd 0 write_driver
+xwdb12 blb12 blbn12 0 0 vdd 0 write_driver
+xwdb13 blb13 blbn13 0 0 vdd 0 write_driver
+xwdb14 blb14 blbn14 0 0 vdd 0 write_driver
+xwdb15 blb15 blbn15 0 0 vdd 0 write_driver
+xwdbr rblb rblbn 0 0 vdd 0 write_driver
+
 * dummy bitline holds: the timing block's PMOS from VDD (W 1, L 0.15), on while idle
 xmdbla dbla 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdblb dblb 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,8 +129,6 @@ xmdblb dblb 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * (the precharge NMOS's leakage-limited level, which they approach only slowly after an access)
 * and the cells hold their checkerboard (.ic). benches/leakage_post.py averages the last 10 ns
 * and fails if the current or a bitline still moves there.
-* The write drivers are left out: at ff their off headers leak enough to lift idle bitlines from
-* 1.86 to 1.95 V, which lowers the VDDAR current by about 2%, so leaving them out is conservative.
 .option noinit
 .tran 0.5n 20n 0 1n
 .control

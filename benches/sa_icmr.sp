@@ -4,7 +4,7 @@
 * coupling to the shield and to the partner line, and 10 fF of drawn wiring, the most that floorplan
 * allows, 2 fF of it beside the partner line over the 20 um that a line runs in the drawn cell),
 * the sense_amp on that pair, its sa_bias with the port's 16 other
-* amplifiers on VBN; a write emulated by the write driver's devices.
+* amplifiers on VBN, and the port's write driver.
 * Figure margin_mv (mV) = the least of
 *   upper: VCM,max - V_idle, with V_idle the pair's idle level from the operating point with PRE
 *          on (the NMOS precharge creeps up while idle: the highest the inputs sit);
@@ -15,6 +15,8 @@
 * saturated while v(t) >= VDSAT_TAIL (t: the tail's drain, under the switch on SAE, so VCM,min
 * includes the switch's I*R); the pair while v(d) - v(s) and v(x) - v(s) >= VDSAT_PAIR. The two
 * Vdsat are the kit model's from scripts/gmid.py, the largest over the five corners.
+* Figure resolve_margin_mv (mV) = V_resolve,max - V_idle, with V_resolve,max the highest common
+* mode (a DC sweep) at which a fourth sense_amp, its inputs 120 mV apart, still reads 1.
 * Figure window_margin_mv (mV, benches/sa_icmr_post.py): the least level of the higher input
 * while SAE is high in the cycling, less the steered floor at the tail current that flows then.
 * Two floor probes on a copy of VBN, whose other 16 amplifiers lift it as in the macro, hold their
@@ -26,6 +28,7 @@
 * Inputs: ideal pulses with 100 ps edges through 1 kOhm.
 .include ../cells/precharge_eq.spice
 .include ../cells/sense_amp.spice
+.include ../cells/write_driver.spice
 * read timing of the macro at the corner: the split at SAE's rise, SAE's high time and REL's
 * (SAE's rise to LE's fall), the largest over the read bench's reads (run named in the comment
 * below). A deck sees only {vdd} and the kit's parameters, so the corner is told from the supply
@@ -40,6 +43,7 @@
 .param rel_high = {corner(1.930n, 2.791n, 1.478n, 2.226n, 2.426n)}
 .param twl = 1.3n
 .csparam split_target = {split_sae}
+.csparam vdd_cs = {vdd}
 VDD vdd 0 {vdd}
 VDDAR vddar 0 {vdd}
 XB vbn vdd 0 sa_bias
@@ -55,6 +59,12 @@ VST cml cmls 0.3
 RCL cmls cmli 1k
 XSS cmli cmdi vdd vdd vbn outs vdd 0 sense_amp
 COS outs 0 3f
+* ---- DC part: a fourth sense_amp reading a 120 mV split (inn under inp), SAE high ----
+ECR cmr 0 cmd 0 1
+VSR cmr cmrs 0.12
+RCR cmrs cmri 1k
+XSR cmdi cmri vdd vdd vbn outr vdd 0 sense_amp
+COR outr 0 3f
 * ---- transient part: 10 ns cycles: precharge 0 to 5 ns, access 5 to 10 ns ----
 * cycle order (from 10 ns): read, write bl=0, read, write bln=0, read, read
 XPE bla blan pre pren vddar 0 precharge_eq
@@ -188,22 +198,16 @@ XF1 fp1 fn1 sae rel fvbn fo1 vdd 0 sense_amp
 XF2 fp2 fn2 sae rel fvbn fo2 vdd 0 sense_amp
 CFO1 fo1 0 3f
 CFO2 fo2 0 3f
-* write emulation: cycle at 20 ns writes 0 (bla low, blan high), at 40 ns writes 1
-VWN1s wn1s 0 pwl 0 0 25.2n 0 25.3n {vdd} 27.9n {vdd} 28n 0
-RWN1 wn1s wn1 1k
-XWN1 bla wn1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-VWP1s wp1s 0 pwl 0 {vdd} 25.2n {vdd} 25.3n 0 27.9n 0 28n {vdd}
-RWP1 wp1s wp1 1k
-XWP1 blan wp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-VWN2s wn2s 0 pwl 0 0 45.2n 0 45.3n {vdd} 47.9n {vdd} 48n 0
-RWN2 wn2s wn2 1k
-XWN2 blan wn2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-VWP2s wp2s 0 pwl 0 {vdd} 45.2n {vdd} 45.3n 0 47.9n 0 48n {vdd}
-RWP2 wp2s wp2 1k
-XWP2 bla wp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the port's write driver, idle but for the writes: cycle at 20 ns writes 0 (bla low), at 40 ns
+* writes 1 (blan low); between writes its leakage sets the lines' idle level with the precharge
+VWDs wdens 0 pwl 0 0 25.2n 0 25.3n {vdd} 27.9n {vdd} 28n 0 45.2n 0 45.3n {vdd} 47.9n {vdd} 48n 0
+RWD wdens wden 1k
+VDs ds 0 pwl 0 0 40n 0 40.1n {vdd}
+RD ds d 1k
+XWD bla blan d wden vdd 0 write_driver
 .ic v(q0)={vdd} v(qb0)=0 v(q1)=0 v(qb1)={vdd} v(q2)=0 v(qb2)={vdd} v(q3)=0 v(qb3)={vdd} v(q4)=0 v(qb4)={vdd} v(q5)=0 v(qb5)={vdd} v(q6)=0 v(qb6)={vdd} v(q7)=0 v(qb7)={vdd} v(q8)=0 v(qb8)={vdd} v(q9)=0 v(qb9)={vdd} v(q10)=0 v(qb10)={vdd} v(q11)=0 v(qb11)={vdd} v(q12)=0 v(qb12)={vdd} v(q13)=0 v(qb13)={vdd} v(q14)=0 v(qb14)={vdd} v(q15)=0 v(qb15)={vdd}
 .control
-save v(xsd.s) v(xsd.t) v(xsd.d) v(xsd.x) v(xss.t) v(cmd) v(bla) v(blan) v(wl0) v(sae) v(out) v(vbn) v(xf1.t) v(xf2.t)
+save v(xsd.s) v(xsd.t) v(xsd.d) v(xsd.x) v(xss.t) v(outr) v(cmd) v(bla) v(blan) v(wl0) v(sae) v(rel) v(out) v(vbn) v(xf1.t) v(xf2.t)
 * ---- ICMR edges: DC sweep of the common mode (as a share of VDD), balanced inputs ----
 dc VFR 0.15 1.0 0.0025
 let vds_tail = v(xsd.t)
@@ -274,6 +278,20 @@ while kk < n
 end
 set swdropv = $&swdrop
 set vcmmax = $&vcm_max
+* the highest common mode at which the split still reads 1 (its output above VDD/2): the pair's
+* common source follows the inputs, and x cannot fall under it to the inverter's trip
+let vout_r = v(outr)
+let vres = -1
+let k = n - 1
+while k > 0
+  if vres < 0
+    if vout_r[k] > vdd_cs / 2
+      let vres = vc[k]
+    end
+  end
+  let k = k - 1
+end
+set vresmax = $&vres
 * ---- idle level: operating point with PRE on, WL off ----
 op
 let vi = v(bla)
@@ -291,7 +309,7 @@ set twlx = $&tw
 alterparam twl = $twlx
 reset
 * ---- 100 MHz cycling: read, write 0, read, write 1, read, read ----
-tran 5p 68n
+tran 5p 70n
 * end of each precharge phase after an access (reads at 15, 35, 55 ns; writes at 25, 45 ns)
 meas tran pr1a find v(bla) at=25n
 meas tran pr1b find v(blan) at=25n
@@ -322,7 +340,7 @@ let v_low = vp - (split_target + droop) / 2
 * the window's figures come from benches/sa_icmr_post.py
 set wr_singlescale
 set wr_vecnames
-wrdata window.txt v(sae) v(bla) v(blan) v(xf1.t) v(xf2.t)
+wrdata window.txt v(sae) v(rel) v(out) v(bla) v(blan) v(xf1.t) v(xf2.t)
 let up_mv = ($vcmmax - $vidle) * 1000
 let lo_mv = (v_low - $vcmmin) * 1000
 let margin = up_mv
@@ -343,5 +361,8 @@ echo "upper_margin_mv = $&up_mv"
 echo "lower_margin_mv = $&lo_mv"
 echo "margin_mv = $&margin"
 echo "floor_static_v = $vfloorv"
+let res_mv = ($vresmax - $vidle) * 1000
+echo "v_resolve_max_v = $vresmax"
+echo "resolve_margin_mv = $&res_mv"
 .endc
 .end

@@ -4,7 +4,9 @@
 For each read of the cycling (SAE's rises after 10 ns): the higher input's least level while SAE
 is high, and that level less the steered floor from the two floor probes (scripts/measure.py,
 window_margin_mv). Prints a line per read, then high_min_v, floor_steered_v and
-window_margin_mv, the least.
+window_margin_mv, the least. A read whose output does not stand at its bit (within 10% of the
+rail) when REL falls, where the macro's latch captures, fails the bench: the first read starts
+from the lines' idle level.
 """
 import os
 import sys
@@ -22,6 +24,12 @@ def main():
     margins, highs = {}, {}
     for start, bit in READS:
         case = f"read of {bit} at {start * 1e9:.0f} ns"
+        t = m.wave(waves, "time")
+        t_on, _ = m.sae_window(waves, "v(sae)", vdd, start, start + 10e-9)
+        t_cap = m.crossing(t, m.wave(waves, "v(rel)"), vdd / 2, "fall", t_on, start + 10e-9)
+        right, _ = m.sense_read(waves, "v(out)", bit, vdd, t_on, t_cap)
+        if not right:
+            raise m.MeasureError(f"the {case} does not stand at {bit} when REL falls")
         highs[case] = m.high_input_min_v(waves, "v(bla)", "v(blan)", bit, "v(sae)", vdd,
                                          start, start + 10e-9)
         margins[case] = m.window_margin_mv(waves, "v(bla)", "v(blan)", bit, "v(sae)",

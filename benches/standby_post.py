@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Figures of the standby bench, from SIGNOFF_DIR/standby.txt, the window in EXPECT and the cells'
-states in NODESET_FILE.
+"""Figures of the standby bench, from SIGNOFF_DIR/standby.txt, the window and reads in EXPECT and
+the cells' states in NODESET_FILE.
 
 Usage: standby_post.py EXPECT NODESET_FILE
 
@@ -8,6 +8,10 @@ Prints i_standby_ua (VDD and VDDAR), i_standby_vdd_ua and i_standby_vddar_ua, ea
 the window, once these hold: RST_N stands high and both clocks low through the window; the sampled
 cells hold the data that NODESET_FILE gives them; each supply current over the window's second
 half is within 1% (or 1 pA) of its first half; no saved bitline moves by more than 1 mV.
+Then, for the reads after the window: idle_read_bit_errors, every DOUT bit that is wrong or not
+within 10% of its rail 9.5 ns after its read's edge, and idle_read_access_ns, the slowest
+access over the reads (scripts/measure.py, access_ns), which is printed only if every bit is
+right, so that its row then has no figure and fails.
 """
 import os
 import sys
@@ -16,6 +20,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import measure as m  # noqa: E402
+from func_post import count_errors  # noqa: E402
 
 DRIFT_FRACTION = 0.01
 DRIFT_FLOOR_A = 1e-12
@@ -23,6 +28,7 @@ BITLINE_DRIFT_V = 1e-3
 BITLINES = ("v(xdut.bla0)", "v(xdut.blan0)", "v(xdut.blb15)", "v(xdut.blbn15)", "v(xdut.rbla)",
             "v(xdut.rblan)", "v(xdut.dbla)", "v(xdut.dblb)")
 SUPPLIES = (("vdd", "i(vdd)"), ("vddar", "i(vddar)"))
+SAMPLE_AFTER = 9.5e-9
 
 
 def window(path):
@@ -41,6 +47,51 @@ def window(path):
     if not 0 <= t0 < t1:
         raise m.MeasureError(f"{path}: empty window {t0} to {t1}")
     return t0, t1
+
+
+def reads(path):
+    """[(port, edge_s, row, bits)] of the expect file's `read` lines; at least one."""
+    out = []
+    try:
+        with open(path) as f:
+            rows = [line.split() for line in f if line.startswith("read")]
+    except OSError as e:
+        raise m.MeasureError(f"cannot read {path}: {e}") from e
+    for row in rows:
+        if len(row) != 20 or row[1] not in ("a", "b"):
+            raise m.MeasureError(f"{path}: unparsed read line: {' '.join(row)}")
+        try:
+            bits = [int(b) for b in row[4:]]
+            out.append((row[1], float(row[2]), int(row[3]), bits))
+        except ValueError as e:
+            raise m.MeasureError(f"{path}: unparsed read line: {e}") from e
+        if set(bits) - {0, 1}:
+            raise m.MeasureError(f"{path}: a read's bit is neither 0 nor 1")
+    if not out:
+        raise m.MeasureError(f"{path} lists no read")
+    return out
+
+
+def read_figures(waves, cases, vdd):
+    """(bit errors, slowest access in ns or None) of the reads after the idle stretch."""
+    errors, access = 0, {}
+    for port, edge, row, bits in cases:
+        line = f"{port} {edge + SAMPLE_AFTER:.6e} " + " ".join(map(str, bits))
+        wrong, _ = count_errors(waves, [line], vdd)
+        errors += wrong
+        case = f"port {port} reading row {row} at {edge * 1e9:.1f} ns"
+        if wrong:
+            print(f"{case}: {wrong} bit errors")
+            continue
+        douts = [f"v(dout{port}{i})" for i in range(16)]
+        access[case] = m.access_ns(waves, f"v(clk{port})", douts, bits, vdd, edge - 1e-9,
+                                   edge + SAMPLE_AFTER)
+        print(f"{case}: right, access {access[case]:.3f} ns")
+    if errors:
+        return errors, None
+    slowest, case = m.worst(access, "max")
+    print(f"slowest read: {case}")
+    return errors, slowest
 
 
 def figures(waves, t0, t1, bits, vdd):
@@ -91,10 +142,19 @@ def main(argv):
         sys.exit(__doc__)
     vdd = float(os.environ["SIGNOFF_VDD"])
     t0, t1 = window(argv[1])
+    cases = reads(argv[1])
+    if min(edge for _, edge, _, _ in cases) - 1e-9 < t1:
+        raise m.MeasureError("a read starts inside the standby window")
     bits = m.stored_bits(argv[2])
     waves = m.load_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "standby.txt"))
     for name, value in figures(waves, t0, t1, bits, vdd).items():
         print(f"{name} = {value:.6g}")
+    errors, slowest = read_figures(waves, cases, vdd)
+    print(f"idle_read_bit_errors = {errors}")
+    if slowest is None:
+        print(f"no idle_read_access_ns: {errors} bits read wrong")
+    else:
+        print(f"idle_read_access_ns = {slowest:.4f}")
 
 
 if __name__ == "__main__":

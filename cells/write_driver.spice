@@ -1,8 +1,8 @@
 * write_driver: one port's write driver of one column.
 * wden high: d = 1 pulls bln low, d = 0 pulls bl low (a 1 is stored as q = 1: BL high, BLN low);
 * a cross-coupled PMOS pair under a header that is on only while wden is high pulls the other
-* line up to VDD. wden low: both pull-downs and the header are off, so the driver neither
-* discharges nor lifts the bitlines (the precharge owns them between writes).
+* line up to VDD. wden low: both pull-downs and the header are off, and the pull-downs' leakage
+* holds the precharged lines under VDD while they idle (below).
 * Gate decode (full gate drive on the pull-downs, no series stack on the 50 fF bitline):
 *   wdenb = !wden, db = !d, gbl = NOR(wdenb, d) = wden & !d, gbln = NOR(wdenb, db) = wden & d.
 * Junction areas: ad = as = W * 0.29 um, pd = ps = 2 (W + 0.29) um (single finger).
@@ -24,18 +24,20 @@ XMNC2 gbln db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMPC1 nc1 wdenb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMPC2 gbln db nc1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * bitline pull-downs: 50 fF from the precharge level (0.8 V at fs, -40 C) to under 0.1 V in about
-* 0.1 ns needs near 400 uA; W 2 um gives 710 uA at fs, -40 C, 1.62 V, Vds 0.8 V (op), and holds the
+* 0.1 ns needs near 400 uA; W 2 um gives 830 uA at fs, -40 C, 1.62 V, Vds 0.8 V (op), and holds the
 * line within 30 mV of VSS while it sinks the cell's and the other port's bitline current (under
-* 100 uA). Unit bench (one column, 50 fF lines): BL under 0.1 V 0.26 ns after WDEN's 50% point at
-* fs, -40 C (NOR delay included); write done 0.41 ns after the wordline's 50% point.
-XMDB bl gbl vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDC bln gbln vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* header: on only during wden, so between writes no path from VDD reaches the bitlines. The
-* pair lifts the high line from the precharge level (it takes the cell's new 1 node off the
-* bitline's load); at 0.84 um, under a fifth of the pull-down's W, the pair's fight at the start of
-* the write costs the pull-down little (unit bench at fs, -40 C: the high line passes 1.5 V
-* 1.3 ns after the wordline, the cell is written 0.41 ns after it)
-XMH h wdenb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 100 uA).
+* lvt, for their leakage: an idle line charges through the precharge NMOS in subthreshold, and
+* with regular-Vt pull-downs it settled at 1.95 V at ff (1.98 V, 85 C), where the sense pair's
+* common source held x above the output inverter's trip. The lvt pull-downs sink about 2.7 nA a
+* line there and hold it at 1.71 V; below 25 C they leak under 0.1 nA.
+XMDB bl gbl vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDC bln gbln vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* header: on only during wden. The pair lifts the high line from the precharge level (it takes
+* the cell's new 1 node off the bitline's load); at 0.84 um, under a fifth of the pull-down's W,
+* the pair's fight at the start of the write costs the pull-down little. L 0.25: at L 0.15 its
+* leakage lifted idle lines to 1.97 V at fs, 1.98 V, 85 C, past the pull-downs' (1.71 V at 0.25)
+XMH h wdenb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * cross-coupled pair: the line that stays high turns its partner's device off
 XMXB bl bln h vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMXC bln bl h vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -26,9 +26,10 @@ opposite bits, each with the other cells of its column opposite, set by .ic), le
 alone, a checkerboard set by .ic), energy (every row written, then port A reads words whose 16
 bits all toggle), model_char (the model's block runs on jiaport_crit: both ports read, write
 and read again on one edge), standby (the whole macro idle after the reset release, clocks
-stopped, a checkerboard), cell_write_phase (the controls of cell_write's column pair, port B's
-read at every phase of port A's write). Whole-macro benches write every row before they measure rather than set 512 storage
-nodes by .ic, whose operating point took about 6 minutes against 45 s without it.
+stopped, a checkerboard, then two reads on both ports), cell_write_phase (the controls of
+cell_write's column pair, port B's read at every phase of port A's write). Whole-macro benches
+write every row before they measure rather than set 512 storage nodes by .ic, whose operating
+point took about 6 minutes against 45 s without it.
 """
 import sys
 
@@ -481,22 +482,31 @@ def leakage_bench():
 
 
 # standby: RST_N released at 2 ns, each port's two release edges with EN low, then the clocks
-# stop; the supply currents are averaged from 30 to 50 ns
+# stop; the supply currents are averaged from 30 to 50 ns. The third edge of both ports reads row
+# 0 from the bitlines' idle level, and the fourth reads row 1.
 STANDBY_RST = 2e-9
 STANDBY_EDGES = (5e-9, 15e-9)
 STANDBY_WINDOW = (30e-9, 50e-9)
+STANDBY_READS = ((55e-9, 0), (65e-9, 1))
 
 
 def standby_bench():
-    """The whole macro idles with its clocks stopped after the reset release. It starts from the
-    macro's own operating point, bitlines at their idle level (benches/standby.sp): the cells'
-    checkerboard is set by .ic, and both biases' settled levels are .nodeset."""
+    """The whole macro idles with its clocks stopped after the reset release, then both ports
+    read. It starts from the macro's own operating point, bitlines at their idle level
+    (benches/standby.sp): the cells' checkerboard is set by .ic, and both biases' settled levels
+    are .nodeset."""
     a, b = idle_ports(STANDBY_EDGES, STANDBY_EDGES)
     states = {(r, c): (checker(r) >> c) & 1 for r in range(NROW) for c in range(NCOL)}
     ic = ic_lines(states) + bias_ic((), card=".nodeset")
     t0, t1 = STANDBY_WINDOW
-    expect = ["# window_from_s window_to_s", f"window {t0:.5e} {t1:.5e}"]
-    return stim([a, b], [(0, 0), (STANDBY_RST, 1)], t1), ic, expect, None
+    expect = ["# window_from_s window_to_s", f"window {t0:.5e} {t1:.5e}",
+              "# read port edge_s row bit0 ... bit15"]
+    for t, row in STANDBY_READS:
+        for port in (a, b):
+            port.at(t, ("r", row))
+            expect.append(f"read {port.name} {t:.5e} {row} " + " ".join(map(str, bits(checker(row)))))
+    t_end = STANDBY_READS[-1][0] + T
+    return stim([a, b], [(0, 0), (STANDBY_RST, 1)], t_end), ic, expect, None
 
 
 def energy_bench():

@@ -1,5 +1,5 @@
-"""Short tests of the write, cell_write, cell_write_phase, leakage and sense_margin post scripts,
-on files with known answers."""
+"""Short tests of the write, cell_write, cell_write_phase, leakage, sense_margin and sa_icmr post
+scripts, on files with known answers."""
 import os
 import subprocess
 import sys
@@ -324,3 +324,44 @@ def test_sense_margin_missing_read_fails(tmp_path):
     r = run_sense(tmp_path, sense_columns(1), None)
     assert r.returncode != 0
     assert "errors" not in r.stdout
+
+
+# ---- sa_icmr
+
+ICMR_READS = ((10e-9, 1), (30e-9, 0), (50e-9, 1), (60e-9, 1))
+
+
+def icmr_waves(stuck_low_at=None):
+    """SAE high from 6 to 7.5 ns into each read's cycle, REL until 8 ns; the higher line at 1.2 V
+    and the lower at 1.0 V; the floor probes' tails at 0.05 and 0.25 V, a floor of 0.994 V. The
+    output follows each read's bit, or stays low in the read that starts at stuck_low_at."""
+    t = np.linspace(0, 70e-9, 7001)
+    sae, rel, out = (np.zeros_like(t) for _ in range(3))
+    bla, blan = np.full_like(t, 1.2), np.full_like(t, 1.2)
+    for start, bit in ICMR_READS:
+        on, off, cap = start + 6e-9, start + 7.5e-9, start + 8e-9
+        sae += ramp(t, on, on + 0.1e-9, 0, VDD) - ramp(t, off, off + 0.1e-9, 0, VDD)
+        rel += ramp(t, on, on + 0.1e-9, 0, VDD) - ramp(t, cap, cap + 0.1e-9, 0, VDD)
+        low = blan if bit else bla
+        low -= ramp(t, start + 5e-9, start + 5.5e-9, 0, 0.2) - ramp(t, start + 8.5e-9, start + 9e-9, 0, 0.2)
+        if bit and start != stuck_low_at:
+            out += ramp(t, on + 0.3e-9, on + 0.4e-9, 0, VDD) - ramp(t, cap + 0.2e-9, cap + 0.3e-9, 0, VDD)
+    return {"time": t, "v(sae)": sae, "v(rel)": rel, "v(out)": out, "v(bla)": bla, "v(blan)": blan,
+            "v(xf1.t)": np.full_like(t, 0.05), "v(xf2.t)": np.full_like(t, 0.25)}
+
+
+def test_sa_icmr_window_known_answer(tmp_path):
+    write_table(tmp_path / "window.txt", icmr_waves())
+    r = run_post("sa_icmr_post.py", tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert figure(r.stdout, "floor_steered_v") == pytest.approx(0.994, abs=1e-3)
+    assert figure(r.stdout, "window_margin_mv") == pytest.approx(206, abs=1)
+
+
+def test_sa_icmr_unresolved_read_fails(tmp_path):
+    # the first read, from the lines' idle level, leaves the output low
+    write_table(tmp_path / "window.txt", icmr_waves(stuck_low_at=10e-9))
+    r = run_post("sa_icmr_post.py", tmp_path)
+    assert r.returncode != 0
+    assert "does not stand at 1" in r.stderr
+    assert "window_margin_mv" not in r.stdout
