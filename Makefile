@@ -14,7 +14,7 @@ CTRL_SP  := build/ctrl/jiaport_ctrl.spice
 GEN      := cells/gen/array.spice cells/gen/array_crit.spice cells/gen/jiaport.spice cells/gen/jiaport_crit.spice
 STIM     := benches/gen/func_tt.stim.spice benches/gen/func_corners.stim.spice
 
-.PHONY: all setup ctrl ctrl-verilog netlists stim layout layout-png test signoff clean ci func crossings datasheet-plots flow ledger
+.PHONY: all setup ctrl ctrl-verilog netlists stim layout layout-png test signoff clean ci func crossings idle-crossings datasheet-plots flow ledger
 all: ctrl netlists stim layout
 
 # Python packages that the scripts, the layout and the tests import, installed where missing
@@ -80,10 +80,15 @@ clean:
 
 # The test command of CI (README): measurement tests, the whole sign-off of both configurations,
 # the open items. It fails if either configuration fails.
+# The column periphery's configuration runs beside the macro's, on two more simulations (its runs
+# are one column, under 1 GB each), and its output follows the macro's.
 ci: all
 	$(PYTHON) -m pytest -q tests
+	mkdir -p build
+	signoff run -j 2 signoff/col_periph.toml > build/ci_col_periph.log 2>&1 & col=$$!; \
 	signoff run -j $(J) signoff/jiaport.toml; rc=$$?; \
-	signoff run -j $(J) signoff/col_periph.toml || rc=1; \
+	wait $$col || rc=1; \
+	echo "---- signoff run signoff/col_periph.toml ----"; cat build/ci_col_periph.log; \
 	echo "---- signoff/pending (open items, printed by CI) ----"; cat signoff/pending; exit $$rc
 
 # The main job: the whole macro at typical, full pattern.
@@ -115,6 +120,15 @@ AT_ff_cold := --corner ff --at temp=-40
 AT_sf_cold := --corner sf --at temp=-40
 AT_fs_hot  := --corner fs --at temp=85 --at vdd=1.98
 xsim = signoff sim -j 1 --samples 0 $(1) $(2) $(3) --out build/crossings/$(4)/$(2) || rc=1;
+
+# The first read from the bitlines' idle level (standby bench) at 1.98 V and 85 C on typical, slow
+# and skewed devices, outside CI (ff is that corner already): four runs of about 10 CPU-minutes.
+IDLE_AT := --at vdd=1.98 --at temp=85
+idle-crossings: all
+	rc=0; \
+	$(foreach c,tt ss sf fs,signoff sim -j 1 --samples 0 signoff/jiaport.toml standby --corner $(c) \
+	  $(IDLE_AT) --out build/crossings/$(c)_hot_high/standby || rc=1;) \
+	exit $$rc
 
 crossings: all
 	$(PYTHON) scripts/crossings_config.py signoff/jiaport.toml build/crossings/jiaport_rc.toml
