@@ -29,7 +29,7 @@ XMPC2 gbln db nc1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 
 * 100 uA).
 * lvt, for their leakage: an idle line charges through the precharge NMOS in subthreshold, and
 * with regular-Vt pull-downs it settled at 1.95 V at ff (1.98 V, 85 C), where the sense pair's
-* common source held x above the output inverter's trip. The lvt pull-downs sink about 2.7 nA a
+* common source held x above the output inverter's trip. The lvt pull-downs sink about 3.2 nA a
 * line there and hold it at 1.71 V; below 25 C they leak under 0.1 nA.
 XMDB bl gbl vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDC bln gbln vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -324,6 +324,11 @@ will cover say so; each stands in ``signoff/pending`` until it is built.
      - The held case stays the row (sae_to_out, at most 1.0 ns); the floating case is a row of
        its own (at most 1.2 ns).
      - col_periph.toml, benches sense and sense_float, rows sae_to_out and sae_to_out_floating.
+   * - Idle read
+     - A first read from the 1.95 V idle level at ff reads ones as 0.
+     - high
+     - lvt write-driver pull-downs hold idle lines at 1.71 V; header L 0.25.
+     - standby, rows idle_read_function and idle_read_access; sa_icmr, row sense_resolve_top.
 
 Tests added with the model and the logic
 ----------------------------------------

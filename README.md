@@ -43,99 +43,127 @@ self-test, which is not built, stand in `signoff/pending`, which CI prints.
 
 ## Results
 
-Run CI-2d90872 is `bash .ci/run` (so `make ci`) in a fresh clone of commit 2d90872 with ../shared
-beside it and an empty HOME, on 2026-12-26, on an 8-core machine with `-j 4`: pytest (144 cases,
-passed), then `signoff run` on `signoff/jiaport.toml` (SIGNOFF FAIL) and on
-`signoff/col_periph.toml` (SIGNOFF OPEN). Every row that failed in it is on the pending list; the
-jiaport run failed on one planted fault, cell_access_long, which its row no longer catches and
-which now stands in `signoff/pending` as a listed miss (below). Macro benches (read, write, energy,
-func_tt, func_corners, standby) and cell_write and cell_write_phase simulate the column
-periphery's extracted netlist (capacitance, from the drawn GDS) with everything else as
-schematics; the other benches are schematics. signoff's table says "on the schematic" for all of
-them. The read bench's figures equal those of run r_main (`signoff sim signoff/jiaport.toml read
---corner C` on commit 4ded310, the same netlists), whose waveforms set the stand-in benches'
-timing. The two standby rows come from run sb_main (`signoff sim signoff/jiaport.toml standby`
-at each corner on commit 578b185, the same netlists), since the standby bench had no row in
-CI-2d90872 and did not run there.
-
-Run CI-c9c07d0, the same command on commit c9c07d0 (with row standby_leakage_macro, sense_margin's
-ss and fs edges from the read bench at 20 ps steps, and the regular-Vt load fault rewritten),
-passed pytest (149 cases) and ended SIGNOFF OPEN on both configurations, every failure on the
-pending list, the access-device fault among them. It gave the same figure as CI-2d90872 in every
-row of the table below, and run sb_main's figures in the standby rows.
+Run CI-38a5881 is `bash .ci/run` (so `make ci`) in a fresh clone of commit 38a5881 with ../shared
+beside it and an empty HOME, on 2026-12-27, on an 8-core machine with `-j 4` for the macro's
+configuration and `-j 2` for the column periphery's beside it: pytest (164 cases, passed), then
+`signoff run` on `signoff/jiaport.toml` and on `signoff/col_periph.toml`, both SIGNOFF OPEN, every
+failure on the pending list. Macro benches (read, write, energy, func_tt, func_corners, standby)
+and cell_write and cell_write_phase simulate the column periphery's extracted netlist
+(capacitance, from the drawn GDS) with everything else as schematics; the other benches are
+schematics. signoff's table says "on the schematic" for all of them.
 
 | Row (limit) | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
-| read_access, ns (at most 5; stretch 3.5) | 2.69 | 3.95 | 2.06 | 3.13 | 3.35 | extracted periphery |
-| bitline_split, mV (at least 120) | 168 | 177 | 156 | 149 | 169 | extracted periphery |
+| read_access, ns (at most 5; stretch 3.5) | 2.69 | 3.92 | 2.04 | 3.11 | 3.35 | extracted periphery |
+| bitline_split, mV (at least 120) | 171 | 178 | 156 | 149 | 169 | extracted periphery |
 | read_snm, mV (at least 120) | 403 | 413 | 340 | 307 | 442 | schematic |
-| write_time, ns (at most 2), reader at every phase | 0.632 | 1.456 | 0.474 | 0.788 | 0.757 | extracted periphery |
-| standby_leakage, i_array, uA (at most 5) | 0.0053 | 0.0037 | 0.183 | 0.0103 | 0.0037 | schematic (array, precharge, wordline drivers) |
+| write_time, ns (at most 2), reader at every phase | 0.628 | 1.503 | 0.516 | 0.754 | 0.789 | extracted periphery |
+| standby_leakage, i_array, uA (at most 5) | 0.0061 | 0.0038 | 0.397 | 0.0588 | 0.0037 | schematic (array, precharge, write drivers, wordline drivers) |
 | whole-macro supply current 10 to 20 ns after the last access, uA (func_corners, printed) | 16.3 | 14.8 | 49.7 | 15.8 | 16.8 | extracted periphery |
-| standby_leakage_macro, the array's part of the whole macro's settled standby current, uA (project, at most 5) | 0.0053 | 0.0038 | 0.180 | 0.0137 | 0.0037 | extracted periphery |
-| whole-macro settled standby current i_standby, uA (standby, printed beside it) | 11.33 | 10.43 | 43.10 | 9.96 | 12.53 | extracted periphery |
+| standby_leakage_macro, the array's part of the whole macro's settled standby current, uA (project, at most 5) | 0.0061 | 0.0038 | 0.397 | 0.0588 | 0.0037 | extracted periphery |
+| whole-macro settled standby current i_standby, uA (standby, printed beside it) | 11.33 | 10.43 | 43.28 | 10.00 | 12.53 | extracted periphery |
+| idle_read_function, bits wrong of 64 (project, 0) | 0 | 0 | 0 | 0 | 0 | extracted periphery |
+| idle_read_access, ns (project, at most 5) | 2.30 | 3.67 | 1.85 | 2.87 | 2.84 | extracted periphery |
 | sa_offset_sigma, mV (at most 8; stretch 5), 40 samples at tt | 6.15 | | | | | schematic |
-| sa_common_mode, mV (at least 0) | 268 | 80.0 | 7.9 | 127 | 64.7 | schematic |
-| read_energy, pJ (at most 4), tt only | 5.34 (unmet, pending) | | | | | extracted periphery |
+| sa_common_mode, mV (at least 0) | 283 | 77.6 | 273 | 226 | 65.9 | schematic |
+| sense_resolve_top, mV (project, at least 0) | 247 | 455 | 99.8 | 116 | 454 | schematic |
+| read_energy, pJ (at most 4), tt only | 5.32 (unmet, pending) | | | | | extracted periphery |
 | function_typical, bit errors of 1024 (0) | 0 | | | | | extracted periphery |
 | function_corners, bit errors of 512 (0) | 0 | 0 | 0 | 0 | 0 | extracted periphery |
 | bias_startup, ns (project, at most 1000) | 446 | 390 | 500 | 587 | 349 | schematic |
 | bias_loop_phase_margin, degrees (project, at least 45) | 77.6 | 75.6 | 80.0 | 78.5 | 79.5 | schematic |
-| bitline_equalization, mV (project, at most 10) | 7.6 | 11.3 (unmet, pending) | 4.8 | 8.9 | 9.0 | extracted periphery |
-| sense_end_margin, LE's capture after the last output settles, ns (project, at least 0) | 0.49 | 0.76 | 0.03 | 0.25 | 0.63 | extracted periphery |
-| sense_window_macro, higher input above the steered floor in the read bench, mV (project, at least 0) | 253 | -58.6 (unmet, pending) | 580 | 261 | -48.0 (unmet, pending) | extracted periphery |
-| sense_tail_charge, one amplifier while SAE is high, fC (project, at most 21), tt | 38.9 (unmet, pending) | | | | | extracted periphery |
-| sense_sae_to_out, SAE to the slowest sense output, ns (project, at most 0.8), tt | 1.22 (unmet, pending) | | | | | extracted periphery |
-| sense_window, one column on the coming floorplan's lines, mV (project, at least 0) | 195 | -80.7 (unmet, pending) | 502 | 233 | -83.8 (unmet, pending) | schematic (one column) |
+| bitline_equalization, mV (project, at most 10) | 7.4 | 11.3 (unmet, pending) | 4.8 | 8.6 | 8.9 | extracted periphery |
+| sense_end_margin, LE's capture after the last output settles, ns (project, at least 0) | 0.50 | 0.76 | 0.04 | 0.25 | 0.63 | extracted periphery |
+| sense_window_macro, higher input above the steered floor in the read bench, mV (project, at least 0) | 250 | -59.4 (unmet, pending) | 578 | 258 | -54.1 (unmet, pending) | extracted periphery |
+| sense_tail_charge, one amplifier while SAE is high, fC (project, at most 21), tt | 39.0 (unmet, pending) | | | | | extracted periphery |
+| sense_sae_to_out, SAE to the slowest sense output, ns (project, at most 0.8), tt | 1.21 (unmet, pending) | | | | | extracted periphery |
+| sense_window, one column on the coming floorplan's lines, mV (project, at least 0) | 195 | -80.4 (unmet, pending) | 513 | 233 | -82.2 (unmet, pending) | schematic (one column) |
 | read_snm_mismatch, mV (project, at least 120), 20 samples at sf | | | | 275 least | | schematic |
-| write_time_mismatch, reader's wordline held 4 ns, ns (project, at most 2), 20 samples | | 2.37 worst (unmet, pending) | | | 1.63 worst | extracted periphery (one column) |
-| write_phase_mismatch, reader at every phase, ns (project, at most 2), 20 samples | | 1.59 worst | | | 1.03 worst | extracted periphery (one column) |
+| write_time_mismatch, reader's wordline held 4 ns, ns (project, at most 2), 20 samples | | 2.47 worst (unmet, pending) | | | 1.63 worst | extracted periphery (one column) |
+| write_phase_mismatch, reader at every phase, ns (project, at most 2), 20 samples | | 1.66 worst | | | 1.09 worst | extracted periphery (one column) |
 | sense_split_floor, wrong reads (project, 0), 20 samples | | 0 | | | 0 | schematic (one column) |
 
-Figures the read bench prints beside its rows (CI-2d90872):
+Figures the read bench prints beside its rows (CI-38a5881):
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| SAE to the slowest sense output, ns | 1.22 | 1.74 | 0.93 | 1.36 | 1.55 |
-| the wordline's 50% fall after SAE's 50% rise, ns | 0.000 | 0.037 | -0.003 | 0.011 | 0.032 |
-| LE's rise after the last output settles, ns | 0.05 | 0.14 | -0.33 | -0.27 | 0.12 |
-| the higher input's least level while SAE is high, V | 0.967 | 0.708 | 1.246 | 0.895 | 0.736 |
-| one amplifier's tail charge while SAE is high, fC | 38.9 | 48.6 | 33.7 | 38.1 | 48.5 |
+| SAE to the slowest sense output, ns | 1.21 | 1.70 | 0.90 | 1.34 | 1.55 |
+| the wordline's 50% fall after SAE's 50% rise, ns | 0.001 | 0.037 | -0.003 | 0.012 | 0.031 |
+| LE's rise after the last output settles, ns | 0.06 | 0.14 | -0.32 | -0.27 | 0.12 |
+| the higher input's least level while SAE is high, V | 0.964 | 0.707 | 1.243 | 0.891 | 0.730 |
+| one amplifier's tail charge while SAE is high, fC | 39.0 | 47.7 | 33.2 | 37.5 | 48.1 |
 
-SAE now ends one stage after the replica column's output, and the amplifier's output node is held
-free by REL until LE's fall, so x keeps its level through the capture. SAE to out is still 1.22 ns
+SAE ends one stage after the replica column's output, and the amplifier's output node is held
+free by REL until LE's fall, so x keeps its level through the capture. SAE to out is still 1.21 ns
 at tt against the 0.8 ns aimed at: the slowest read follows its own port's write, whose common
-source starts near the written line's level (0.79 to 0.91 ns after a read), and the drawn block
+source starts near the written line's level (0.69 to 0.88 ns after a read), and the drawn block
 puts 6.3 fF on each amplifier's x node and 33 to 35 fF on port A's bitlines. At ff and sf LE opens
-before the slowest output has reached 90% (it captures 0.03 and 0.25 ns after), so DOUT moves once
+before the slowest output has reached 90% (it captures 0.04 and 0.25 ns after), so DOUT moves once
 the output passes the latch's trip; the access figure counts only a DOUT edge that settles. At ss
 and fs the higher input falls under the steered floor late in SAE's high time, in the macro and in
 sa_icmr's stand-in on the coming floorplan's lighter lines alike; both stand in `signoff/pending`.
 The energy per read, block by block (pJ, tt): sense amplifiers 1.30, timing block with the replica
-column 2.05, bitlines on VDDAR 0.53, latches and DOUT loads 0.69, ctrl 0.28, both biases 0.10,
-decoder 0.39: 5.34 in all. doc/failures.md records nine attempts, and the energy ledger
-(`doc/energy_ledger.md`, `make ledger`) takes the read apart net by net, within 1% of the bench,
-and projects 4.81 pJ with the coming floorplan's loads and every lever that the other rows allow.
-The crossings of the specification's ranges are in doc/crossings.md (run before these changes).
+column 2.04, bitlines on VDDAR 0.53, latches and DOUT loads 0.67, ctrl 0.28, both biases 0.10,
+decoder 0.39: 5.32 in all. doc/failures.md records nine attempts, and the energy ledger
+(`doc/energy_ledger.md`, `make ledger`, on run energy_tt of commit c88750c, whose bench read
+5.34 pJ) takes the read apart net by net, within 1% of the bench, and projects 4.81 pJ with the
+coming floorplan's loads and every lever that the other rows allow. The crossings of the
+specification's ranges are in doc/crossings.md (most of them run before these changes).
+
+### A read after a long idle time
+
+While a port idles, its bitlines charge through the precharge NMOS in subthreshold and settle,
+after tens of microseconds, at an idle level well above the level that a read's precharge restores
+(1.24 V at tt). The write driver's lvt pull-downs hold that level under the highest common mode at
+which the amplifier still reads a 120 mV split. The standby bench starts from the macro's own
+operating point with RST_N low, so every line stands at its idle level, and after its standby
+window both ports read row 0 on the third edge after RST_N's release and row 1 on the next. Rows
+idle_read_function and idle_read_access judge both reads at every corner. The idle level is
+highest at 1.98 V and 85 C, so the same bench also ran at that supply and temperature on typical,
+slow and skewed devices, outside CI (`make idle-crossings`). The corners' figures are from run
+CI-38a5881, and the crossings' from run sb_rest1 (`signoff sim signoff/jiaport.toml standby
+--corner tt,ss,sf,fs` with the crossings as rows, on commit 3a6d37c's netlists, which
+CI-38a5881 simulates too).
+
+| Figure (limit) | tt | ss | ff | sf | fs | tt, 1.98 V, 85 C | ss, 1.98 V, 85 C | sf, 1.98 V, 85 C | fs, 1.98 V, 85 C |
+|---|---|---|---|---|---|---|---|---|---|
+| bitlines' idle level in the macro, V | 1.517 | 1.165 | 1.707 | 1.393 | 1.166 | 1.720 | 1.703 | 1.729 | 1.706 |
+| idle_read_function, bits wrong of 64 (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| idle_read_access, ns (at most 5) | 2.296 | 3.665 | 1.849 | 2.869 | 2.837 | 2.121 | 2.499 | 2.253 | 2.130 |
+| the first reads alone, ns | 2.218 | 3.289 | 1.849 | 2.831 | 2.591 | 2.086 | 2.441 | 2.253 | 2.040 |
+
+sa_icmr gives the amplifier's side on one column with its write driver: the highest common mode at
+which a 120 mV split still reads 1 (a DC sweep of one sense_amp on its sa_bias), and that less the
+pair's idle level (row sense_resolve_top, run CI-38a5881).
+
+| Figure (limit) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| highest common mode that reads a 120 mV split, V | 1.764 | 1.620 (VDD) | 1.807 | 1.511 | 1.620 (VDD) |
+| idle level, V | 1.517 | 1.165 | 1.707 | 1.394 | 1.166 |
+| sense_resolve_top, mV (at least 0) | 247.2 | 454.8 | 99.8 | 116.4 | 453.7 |
+
+With regular-Vt pull-downs and the header at L 0.15 the idle level at ff was 1.953 V, and the
+first reads lost every 1 of row 0 on both ports (16 bits, run sb_ff_before). Above about 1.8 V
+the pair's common source sits so high that x cannot fall to the output inverter's trip.
 
 ### A write against a read at every phase
 
 Since the two clocks may be unrelated, the write bench sweeps the reading port's edge from 0.5 ns
 before the writer's edge to 4.0 ns after it in 0.25 ns steps, in both port orders, with columns 15
 and 14 taking opposite bits: 38 writes of the critical row, each flipping it. The sweep ends past
-the writer's wordline's end at every corner (3.83 ns after its edge at ss, the latest), and
+the writer's wordline's end at every corner (3.82 ns after its edge at ss, the latest), and
 `write_post.py` fails if the wordline outlasts it at the corner it runs. A read whose wordline
 rises once the cell stands within 10% of its rails ends that write's window, since its bump on the
-low node is a read disturb, not the write. The figures below are from run CI-2d90872, with steps of
+low node is a read disturb, not the write. The figures below are from run CI-38a5881, with steps of
 at most 0.1 ns.
 
 | Corner | write_time, ns (at most 2) | Longest case | Writer's wordline end, ns after its edge | CPU time, min |
 |---|---|---|---|---|
-| tt | 0.632 | B writes, A's edge 3.75 ns later, column 14 written 1 | 2.62 | 13.0 |
-| ss | 1.456 | B writes, A's edge 0.25 ns earlier, column 14 written 1 | 3.83 | 12.5 |
-| ff | 0.474 | B writes, A's edge 0.50 ns earlier, column 15 written 1 | 2.08 | 13.2 |
-| sf | 0.788 | B writes, A's edge 0.25 ns earlier, column 14 written 1 | 3.29 | 11.5 |
-| fs | 0.757 | B writes, A's edge 0.50 ns earlier, column 15 written 1 | 3.12 | 13.3 |
+| tt | 0.628 | B writes, A's edge 3.75 ns later, column 14 written 1 | 2.62 | 24.2 |
+| ss | 1.503 | B writes, A's edge 0.75 ns later, column 14 written 1 | 3.82 | 23.0 |
+| ff | 0.516 | B writes, A's edge 0.50 ns earlier, column 15 written 1 | 2.08 | 24.1 |
+| sf | 0.754 | B writes, A's edge 0.25 ns earlier, column 14 written 1 | 3.29 | 21.8 |
+| fs | 0.789 | B writes, A's edge 0.50 ns earlier, column 15 written 1 | 3.12 | 24.6 |
 
 Port B's writes are the slow ones, since the reader is then port A, whose lines carry the drawn
 block's 33 to 35 fF of wiring. Much of the spread between cases is the time step, since a write
@@ -148,25 +176,24 @@ precharge falls 0.4 ns before its wordline, which stays up 0.35 ns (the macro's 
 0.5 ns before the writer's wordline to 2.75 ns after it, and the writer's wordline stays up 2.6 ns
 (the macro's write at ss). Its netlist is cell_write's, so sample k draws the same mismatch as
 cell_write's sample k, and row write_phase_mismatch judges it over the 20 samples at ss and fs.
-In run cwp_main (`signoff sim signoff/jiaport.toml cell_write_phase --corner ss,fs --samples 20`,
-commit 7bb05c3) the worst case is 1.593 ns at ss (sample 9, port B's wordline 1.00 ns after port
-A's, column w1 written 1) and 1.033 ns at fs, against 2 ns. cell_write's three worst seeds (run
-cw_main, its reader's wordline held 4 ns) give 1.563, 1.443 and 1.593 ns at ss (samples 18, 7, 9;
-2.37, 2.33 and 2.31 ns in cell_write) and 0.998, 0.953 and 0.933 ns at fs (samples 17, 7, 12). A
-sample takes about 28 CPU-seconds, so the row adds about 19 CPU-minutes to CI.
+In run CI-38a5881 the worst case is 1.663 ns at ss (sample 18, port B's wordline 1.00 ns after
+port A's, column w1 written 1) and 1.093 ns at fs (sample 2), against 2 ns. cell_write's three
+worst seeds in run CI-2d90872 (its reader's wordline held 4 ns; samples 18, 7 and 9 at ss, 17, 7
+and 12 at fs) give 1.663, 1.598 and 1.643 ns at ss here (2.47, 2.25 and 2.26 ns in cell_write)
+and 0.998, 1.063 and 0.983 ns at fs. A sample takes 1.2 to 2.0 minutes, so the row adds about
+60 CPU-minutes to CI on the machine of run CI-38a5881.
 
-The planted faults, each a patch that signoff applies to a copy: the mirror load as regular-Vt
-pfet_01v8 (`tests/faults/sa_load_regular_vt.patch`, rewritten for the load's present size after its
-old hunk no longer applied in run CI-2d90872) makes sa_common_mode fail at every corner (-73.7 to
--423 mV in run fault_rvt, `signoff sim signoff/jiaport.toml sa_icmr` on a patched copy of commit
-578b185); the start-up device's gate on vss (`tests/faults/bias_startup_gate_vss.patch`) failed
-bias_startup in CI-2d90872 (1584 to 2910 ns against 1000); port A's BLAN dropped on BLA's track
-(`tests/faults/col_periph_blan_on_bla.patch`) failed col_periph's LVS; the toggle flop moved off the
-port's reset (`tests/faults/ctrl_toggle_no_reset.patch`) was caught by logic_reset. The cell's
-access devices at L 1.8 for 0.18 (`tests/faults/cell_access_long.patch`) slow every cell's read
-current at ss, and with it the dummy bitline. When it was planted the model's access from its block
-runs read 5.407 ns at ss against 5 (CI-0ef2b66); in CI-2d90872 it reads 4.856 ns, so
-model_read_access no longer fails. The fault stays as planted and stands in `signoff/pending` as a
+The planted faults, each a patch that signoff applies to a copy, in run CI-38a5881: the mirror load
+as regular-Vt pfet_01v8 (`tests/faults/sa_load_regular_vt.patch`) makes sa_common_mode fail at
+every corner (-74.1 to -324.1 mV); the start-up device's gate on vss
+(`tests/faults/bias_startup_gate_vss.patch`) fails bias_startup (1584 to 2910 ns against 1000);
+port A's BLAN dropped on BLA's track (`tests/faults/col_periph_blan_on_bla.patch`) fails
+col_periph's LVS; the toggle flop moved off the port's reset
+(`tests/faults/ctrl_toggle_no_reset.patch`) fails logic_reset (4 unknown bits). The cell's access
+devices at L 1.8 for 0.18 (`tests/faults/cell_access_long.patch`) slow every cell's read current
+at ss, and with it the dummy bitline. When it was planted the model's access from its block runs
+read 5.407 ns at ss against 5 (CI-0ef2b66); in CI-38a5881 it reads 4.893 ns, so
+model_read_access does not fail. The fault stays as planted and stands in `signoff/pending` as a
 listed miss (jiaport:faults:cell_access_long).
 
 The sense bias at the five corners, from `python3 scripts/bias_sizing.py check` (one sense_amp
@@ -194,7 +221,7 @@ The picture is drawn from the GDS by `scripts/layout_png.py` (`make layout-png`)
 `cells/precharge_eq.spice`, `cells/sense_amp.spice` and `cells/write_driver.spice`, and splits a
 device wider than 2.32 um into fingers, so a size change in those files needs no edit of the
 script as long as the devices and their nets stay. The cell is 3.6 um wide, the column pitch of
-`scripts/gen_array.py`, and 152.9 um tall.
+`scripts/gen_array.py`, and 153.1 um tall.
 
 From the top edge down it holds port B's precharge and equalizer, then port A's, port B's write
 driver and sense amplifier, and port A's write driver and sense amplifier. Above each input pair
@@ -230,14 +257,15 @@ its 48 um of metal2 from `scripts/gen_array.py --print-caps` and 16 access drain
 |---|---|---|---|---|---|
 | DRC, Magic and KLayout (0 errors) | 0 | | | | |
 | LVS (match) | match | | | | |
-| sae_to_out, port A, extracted, ns (at most 1.0) | 0.659 | 0.856 | 0.892 | 1.004 (unmet, pending) | 0.673 |
-| sae_to_outb, port B, extracted, ns (printed) | 0.845 | 1.049 | 1.555 | 1.424 | 0.816 |
+| sae_to_out, port A, extracted, ns (at most 1.0) | 0.659 | 0.856 | 0.723 | 0.964 | 0.673 |
+| sae_to_outb, port B, extracted, ns (printed) | 0.845 | 1.049 | 0.969 | 1.325 | 0.817 |
 
-The extracted figures, DRC and LVS are from run CI-2d90872 (`signoff run signoff/col_periph.toml`,
-which ended SIGNOFF OPEN on this row). The read of 0 gives 0 ns at every corner: `souta` never
-reaches 10% of VDD. At sf the row misses by 4 ps; it stands in `signoff/pending`. Port B's figure
-at ff (1.555 ns against port A's 0.892) is not traced yet; in the macro's read bench no sense
-output at ff takes more than 0.93 ns. The amplifier's node x carries 6.3 fF of wiring, most of it in the
+The extracted figures, DRC and LVS are from run CI-38a5881 (`signoff run signoff/col_periph.toml`,
+which ended SIGNOFF OPEN on the floating row below). The read of 0 gives 0 ns at every corner:
+`souta` never reaches 10% of VDD. The bench takes its lines' level from the block's operating
+point, their idle level, which the write drivers' lvt pull-downs hold at 1.71 V at ff and 1.39 V
+at sf; at the regular-Vt pull-downs' 1.95 V and 1.48 V port A took 0.892 and 1.004 ns there and
+port B 1.555 and 1.424 ns (run CI-2d90872). The amplifier's node x carries 6.3 fF of wiring, most of it in the
 pair's and the load's own strips, the common source 5.2 fF and the load's gate node 11.9 fF, and
 port B's output crosses port A's zone with 15 fF, which is why port B is slower. The drawn block
 puts 32 to 35 fF of wiring on each of port A's bitlines (which run its whole height) and 17 to 19
@@ -258,23 +286,24 @@ first run. A second run moves SAE on by the split lost, because the kill stops t
 
 | Figure (limit) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| sae_to_out_floating, port A, extracted, ns (at most 1.2) | 1.278 (unmet) | 1.725 (unmet) | 0.998 | 1.399 (unmet) | 1.538 (unmet) |
-| read bench, slowest sense output, ns | 1.224 | 1.738 | 0.926 | 1.356 | 1.550 |
-| floating bench against the read bench | +4.4% | -0.7% | +7.8% | +3.2% | -0.8% |
-| higher input's least level while SAE is high, floating bench, V | 0.995 | 0.759 | 1.278 | 0.921 | 0.742 |
-| the same over the read bench's reads, V | 0.967 | 0.708 | 1.246 | 0.895 | 0.736 |
+| sae_to_out_floating, port A, extracted, ns (at most 1.2) | 1.254 (unmet) | 1.697 (unmet) | 0.963 | 1.370 (unmet) | 1.520 (unmet) |
+| read bench, slowest sense output, ns | 1.209 | 1.705 | 0.902 | 1.336 | 1.552 |
+| floating bench against the read bench | +3.8% | -0.4% | +6.8% | +2.5% | -2.1% |
+| higher input's least level while SAE is high, floating bench, V | 0.989 | 0.751 | 1.275 | 0.915 | 0.736 |
+| the same over the read bench's reads, V | 0.964 | 0.707 | 1.243 | 0.891 | 0.730 |
 | split at SAE taken from the slowest read, mV | 197 | 219 | 218 | 197 | 198 |
 | SAE high time taken from the slowest read, ns | 1.464 | 2.119 | 1.089 | 1.632 | 1.866 |
 
-The floating figures are from run sf_main, `signoff sim signoff/col_periph.toml sense_float
---corner C` on commit c88750c (about 30 s of CPU a corner). The read bench's figures are from run
-r_main, `signoff sim signoff/jiaport.toml read --corner C` on the same netlists (commit 4ded310),
-whose waveforms `scripts/read_timing.py` reads for the bench's per-corner timing. The slowest read
-is port B's at 70.5 ns at tt and ss and at 102.0 ns at ff, sf and fs, one cycle after port B's own
-write. The row misses 1.2 ns at four corners and stands in `signoff/pending`.
+The floating and read figures are from run CI-38a5881 (about 30 s of CPU a corner for the
+floating bench). The bench's split at SAE and SAE high time come from run r_main, `signoff sim
+signoff/jiaport.toml read --corner C` on commit 4ded310, whose waveforms `scripts/read_timing.py`
+reads for the bench's per-corner timing; the read bench's sense outputs in CI-38a5881 lie within
+2% of r_main's. The slowest read is port B's at 70.5 ns at tt and ss and at 102.0 ns at ff, sf and
+fs, one cycle after port B's own write. The row misses 1.2 ns at four corners and stands in
+`signoff/pending`.
 
-The floating bench agrees with the read bench within 10% at every corner, and within 4.4% at tt
-and 0.7% at ss. It reads port A under the timing of port B's slowest read. Port B's output, which
+The floating bench agrees with the read bench within 7% at every corner, and within 3.8% at tt
+and 0.4% at ss. It reads port A under the timing of port B's slowest read. Port B's output, which
 crosses port A's zone, makes port B slower in the held case, while in the macro sixteen more tails
 switch on with the amplifier and lift VBN through their gate-drain capacitance; the two partly
 cancel.
@@ -320,11 +349,11 @@ access alone; the datasheet's model figures come from there.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| model_read_access, ns (project, at most 5) | 2.692 | 3.977 | 2.065 | 3.140 | 3.398 |
-| read_access on the transistors, ns | 2.687 | 3.952 | 2.056 | 3.126 | 3.352 |
-| model_agreement, % (at most 10) | 0.197 | | | | |
+| model_read_access, ns (project, at most 5) | 2.657 | 3.942 | 2.036 | 3.125 | 3.382 |
+| read_access on the transistors, ns | 2.690 | 3.921 | 2.039 | 3.110 | 3.353 |
+| model_agreement, % (at most 10) | 1.21 | | | | |
 
-The model's figures are from run CI-2d90872 (benches model_access at each corner and model at
+The model's figures are from run CI-38a5881 (benches model_access at each corner and model at
 tt, which reran the transistors' read). The model's worst read is port B's first read after its own
 write at every corner, as on the transistors at tt.
 
@@ -376,7 +405,7 @@ ss. The routed block is 100 x 100 um with 246 cells (48 registers, 2 clock gates
 | logic_hold_slack, ns (at least 0) | 0.20 |
 | logic_route_violations (0) | 0 |
 
-The logic and flow figures are from run CI-2d90872 (benches logic and flow). The macro benches keep
+The logic and flow figures are from run CI-38a5881 (benches logic and flow). The macro benches keep
 Yosys's netlist of ctrl from `make ctrl`, not the flow's routed one: with the routed netlist the
 address outputs can arrive up to 0.26 ns after START and DIN_Q 0.68 ns after it at the slow
 corner, against the decoder's and the write driver's timing, which was set on Yosys's netlist,
@@ -400,8 +429,8 @@ and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the k
       make func
 
 - The tests (CI's test command): pytest on the measurement code, then `signoff run` on
-  `signoff/jiaport.toml` and on `signoff/col_periph.toml`, then the open items in
-  `signoff/pending`. It fails if either configuration fails:
+  `signoff/jiaport.toml` with `signoff/col_periph.toml` beside it (its output printed after),
+  then the open items in `signoff/pending`. It fails if either configuration fails:
 
       make ci
 
@@ -411,7 +440,8 @@ and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the k
   `clk en we addr[0:3] din[0:15] dout[0:15]`. VDDAR feeds the array, the bitline precharge and the
   dummy bitlines; tie it to VDD (it is separate so the array's leakage can be measured).
 - An access starts on a rising clock edge with EN high (WE high writes DIN to ADDR, low reads it);
-  DOUT is valid at most 5 ns later and held until the port's next read. The clocks may be unrelated.
+  DOUT is valid at most 5 ns later and held until the port's next read. The clocks may be unrelated,
+  and a port may idle for any time before a read.
 - Same-row collisions: two reads of one row both return the word; a write while the other port
   reads that row completes and the reading port's word is undefined; two writes of one row with
   different data leave it undefined; a write stopped by reset leaves its row undefined.
@@ -453,6 +483,13 @@ and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the k
 - The dummy bitline still swings to 0 V: stopped at the detector's trip it would save at most
   0.02 pJ a read, since the line is already at 0.26 V when the detector switches (energy ledger).
 - `precharge_eq` has a `vss` port for its NMOS bodies.
+- The write driver's bitline pull-downs are lvt, and its header is at L 0.25. A port's idle lines
+  charge through the precharge NMOS in subthreshold towards VDD for tens of microseconds, and with
+  regular-Vt pull-downs they settled at 1.95 V at ff, above the highest common mode at which the
+  amplifier still reads a 120 mV split (1.81 V at ff): the first read after a long idle time read
+  every 1 as 0 there. The lvt pull-downs' leakage sinks what the precharge sources and holds the
+  lines at 1.71 V at ff, and the longer header keeps its own leakage from lifting them at fs,
+  1.98 V, 85 C. Below 25 C they leak under 0.1 nA a line.
 - The array puts a VSS shield track at every column boundary (BLA BLAN VSS BLB BLBN VSS), so no
   bitline of one port lies beside one of the other port.
 - Only k = 3 cells of the dummy column read 0 onto each dummy bitline, and only their access
@@ -525,37 +562,42 @@ and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the k
 
 ## Bench run times
 
-Time of each bench run in run CI-c9c07d0 (`make ci`, four simulations at once on an 8-core,
-24 GB machine, KLU for every run; a macro-level ngspice run holds about 4 GB), from the start of
-its deck or command to the last file it wrote. Each run is one ngspice thread, so with four at
-once on 8 cores these are close to CPU time.
+Time of each bench run in run CI-38a5881 (`make ci`, four simulations at once for the macro's
+configuration and two for the column periphery's beside it, on an 8-core, 24 GB machine, KLU for
+every run; a macro-level ngspice run holds 3.6 to 4.3 GB), from the start of its deck or command
+to the last file it wrote. Each run is one ngspice thread, so these are close to CPU time. Every
+bench took 1.5 to 1.8 times its time in run CI-c9c07d0 on an 8-core machine of the day before,
+the same decks on nearly the same netlists (sa_offset, whose netlist did not change, 1.5 times).
 
 | Bench | Netlist | Per corner or sample | Runs | All runs, min | `minutes` |
 |---|---|---|---|---|---|
-| write | jiaport_crit, 38 writes against a read at every phase, steps of at most 0.1 ns | 12.2 to 13.2 min | 5 | 64.2 | 31 |
-| func_corners | jiaport, 32 access cycles and 20 ns idle, steps of at most 0.1 ns | 9.8 to 10.9 min | 5 | 52.6 | 60 |
-| read | jiaport_crit, 16 cycles, steps of at most 0.1 ns | 4.2 to 4.5 min | 5 | 21.7 | 30 |
-| cell_write_phase | one column with its extracted col_periph, 24 writes against a read | 0.44 to 0.63 min a sample | 40 samples (ss, fs) | 19.6 | default |
-| func_tt | jiaport, 58 cycles, steps of at most 0.1 ns | 18.0 min | 1 | 18.0 | 90 |
-| standby | jiaport, its operating point and 50 ns | 2.3 to 5.5 min | 5 | 15.2 | 15 |
-| model_access | block runs on jiaport_crit, then the model in Icarus | 1.5 to 1.6 min | 5 | 8.0 | 15 |
-| model | its own block runs on jiaport_crit, the model in Icarus, then the read bench | 5.5 min | 1 | 5.5 | 30 |
-| energy | jiaport_e, 16 cycles, steps of at most 0.1 ns | 5.4 min | 1 | 5.4 | 40 |
-| sense_margin | one column's read path, 16 sense_amp on VBN | about 0.1 min a sample | 40 samples (ss, fs) | 4.3 | default |
-| sa_icmr | precharge_eq, the coming floorplan's line load, three sense_amp, sa_bias with 16 more | 0.7 to 1.2 min | 5 | 4.2 | default |
-| sense (col_periph.toml) | extracted col_periph, sa_bias, dout_latch | 0.5 to 0.6 min | 5 | 2.6 | default |
-| cell_write | one column with its extracted col_periph | under 0.1 min a sample | 40 samples (ss, fs) | 2.4 | default |
-| sense_float (col_periph.toml) | extracted col_periph, sa_bias, dout_latch, one bitcell | 0.4 to 0.5 min | 5 | 2.2 | default |
-| leakage | array, 34 precharge_eq, both row_decoders | 0.3 to 0.6 min | 5 | 1.9 | default |
-| sa_offset | sense_amp, sa_bias | under 0.1 min a sample | 40 samples at tt | 1.7 | default |
-| logic | synthesis, the model's parameter runs at tt, two Icarus tests | 1.6 min | 1 | 1.6 | default |
-| flow | the OpenROAD flow on ctrl | 1.1 min | 1 | 1.1 | default |
-| sa_startup, sa_loop, snm | sa_bias with 16 sense_amp; two bitcell_half | under 0.1 min | 5, 5, 25 | 0.5 | default |
+| write | jiaport_crit, 38 writes against a read at every phase, steps of at most 0.1 ns | 21.8 to 24.6 min | 5 | 117.8 | 31 |
+| func_corners | jiaport, 32 access cycles and 20 ns idle, steps of at most 0.1 ns | 21.1 to 23.3 min | 5 | 110.8 | 60 |
+| cell_write_phase | one column with its extracted col_periph, 24 writes against a read | 1.2 to 2.0 min a sample | 40 samples (ss, fs) | 62.7 | default |
+| standby | jiaport, its operating point, 50 ns idle and two reads | 10.5 to 11.9 min | 5 | 56.7 | 25 |
+| func_tt | jiaport, 58 cycles, steps of at most 0.1 ns | 38.2 min | 1 | 38.2 | 90 |
+| read | jiaport_crit, 16 cycles, steps of at most 0.1 ns | 6.8 to 7.8 min | 5 | 36.9 | 30 |
+| model_access | block runs on jiaport_crit, then the model in Icarus | 3.4 to 3.7 min | 5 | 17.5 | 15 |
+| model | its own block runs on jiaport_crit, the model in Icarus, then the read bench | 12.1 min | 1 | 12.1 | 30 |
+| energy | jiaport_e, 16 cycles, steps of at most 0.1 ns | 10.6 min | 1 | 10.6 | 40 |
+| sa_icmr | precharge_eq, write_driver, the coming floorplan's line load, four sense_amp, sa_bias with 16 more | 1.2 to 2.6 min | 5 | 8.4 | default |
+| sense_margin | one column's read path, 16 sense_amp on VBN | 0.15 to 0.25 min a sample | 40 samples (ss, fs) | 7.9 | default |
+| leakage | array, 34 precharge_eq, 34 write_driver, both row_decoders | 0.6 to 3.2 min | 5 | 7.3 | default |
+| cell_write | one column with its extracted col_periph | 0.12 to 0.22 min a sample | 40 samples (ss, fs) | 6.9 | default |
+| logic | synthesis, the model's parameter runs at tt, two Icarus tests | 3.9 min | 1 | 3.9 | default |
+| sense (col_periph.toml) | extracted col_periph, sa_bias, dout_latch | 0.6 to 0.8 min | 5 | 3.4 | default |
+| sense_float (col_periph.toml) | extracted col_periph, sa_bias, dout_latch, one bitcell | 0.6 to 0.7 min | 5 | 3.0 | default |
+| sa_offset | sense_amp, sa_bias | under 0.15 min a sample | 40 samples at tt | 2.5 | default |
+| flow | the OpenROAD flow on ctrl | 1.9 min | 1 | 1.9 | default |
+| sa_startup, sa_loop, snm | sa_bias with 16 sense_amp; two bitcell_half | under 0.1 min | 5, 5, 25 | 0.8 | default |
 
-The planted faults took about 34 CPU-minutes: the regular-Vt load fault reruns sa_icmr at every
-corner (16.8 minutes, 7.0 of them at one corner), and cell_access_long reruns model_access at
-every corner (14.8 minutes). The whole `bash .ci/run` took 67.2 minutes of wall time and 249.1
-CPU-minutes (`time`: user), against the 110 budgeted (signoff/pending, ci_time). The write
-bench's sweep (64.2) and func_corners at steps of 0.1 ns (52.6) are the largest parts. On a
-2-core machine (two simulations at once) the run would take over two hours, past CI's 120
-minutes.
+The standby bench's time is nearly all its operating point (8.8 of 10.5 minutes at ff in a run of
+the deck alone); its two reads add about a minute. The planted faults took about 50 CPU-minutes:
+cell_access_long reruns model_access at every corner (29.2 minutes), the regular-Vt load fault
+reruns sa_icmr at every corner (16.8), and the other two 3.9. The whole `bash .ci/run` took 142.8
+minutes of wall time and 536.4 CPU-minutes (`time`: user), against the 110 budgeted
+(signoff/pending, ci_time); run CI-c9c07d0 took 67.2 minutes and 249.1 CPU-minutes. The write
+bench's sweep, func_corners at steps of 0.1 ns and cell_write_phase's 40 samples are the largest
+parts. cell_write_phase took 3.2 times its time in CI-c9c07d0: its nominal run at ss took 101 s
+on this commit's netlists against 65 s on commit 06b08c7's, run side by side on one machine, so
+the write driver's new sizes make that bench slower to simulate as well.

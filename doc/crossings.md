@@ -77,13 +77,32 @@ The settling times come from `settle_from` and `bias_nodes` in `scripts/bias_siz
 with 16 idle amplifiers, VDD on from time 0, the bias's nodes at the bench's values, 2 us), called
 from a short script outside the project at each crossing.
 
+### The hot crossings with the write driver's lvt pull-downs
+
+Commit 3a6d37c holds idle bitlines under VDD by the leakage of the write driver's pull-downs, and
+sa_icmr then includes the write driver. The benches whose figures depend on the idle level were
+run again at the hot crossings on that commit (runs xicmr_CROSSING and xcps_CROSSING, the
+command above with `--out` in a scratch folder). The standby bench's reads from the idle level
+ran at 1.98 V and 85 C on tt, ss, sf and fs devices (`make idle-crossings`; run sb_rest1 on the
+same netlists): every bit reads right, with the slowest access 2.121, 2.499, 2.253 and 2.130 ns,
+from idle levels of 1.720, 1.703, 1.729 and 1.706 V.
+
+| Figure (bench) | Limit | ss_hot | ff_low | fs_hot | ff_rc_high |
+|---|---|---|---|---|---|
+| v_idle_v (sa_icmr) | | 1.364 | 1.378 | 1.706 | 1.707 |
+| margin_mv (sa_icmr) | at least 0 | 254.5 | 241.7 | 274.4 | 273.0 |
+| resolve_margin_mv (sa_icmr) | at least 0 | 256.2 | 241.7 | 269.4 | 84.9 |
+| window_margin_mv (sa_icmr) | at least 0 | 67.8 | 234.2 | 406.2 | 596.7 |
+| sae_to_out_ns (sense, extracted) | at most 1.0 | 0.903 | | | 0.923 |
+
 ## Misses and benches that stopped
 
 - **cell_write** gives 2.343 ns at sf_cold and 2.113 ns at ss_rc_low (at most 2). Run at the plain
   corners for comparison, it gives 2.113 ns at ss and 1.843 ns at sf, so the ss figure misses
   at the sign-off corner too, and the passives do not change it.
-- **sense** gives 1.052 ns at ss_hot and 1.017 ns at ff_rc_high (at most 1.0). It misses at ss
-  already (1.038 ns).
+- **sense** gave 1.052 ns at ss_hot and 1.017 ns at ff_rc_high (at most 1.0). It missed at ss
+  already (1.038 ns). The bench starts from the lines' idle level, and on commit 3a6d37c, whose
+  write drivers hold that level lower, it gives 0.903 and 0.923 ns (below).
 - **read, eq_mv** gives 11.68 mV at ss_hot and 11.55 mV at ss_rc_low (at most 10). The read bench at
   ss itself (`signoff sim -j 1 --samples 0 signoff/jiaport.toml read --corner ss`) gives 11.56 mV,
   with t_access_ns 4.190, split_mv 246.7 and capture_margin_ns 0.546.

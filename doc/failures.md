@@ -23,6 +23,25 @@ while sizing; `signoff sim ...` runs are the project's benches.
   (-31 mV) with 7 um.** Cause: the lvt NMOS precharge creeps up to near VDD while idle at 85 C.
   Fix: a wider load (lower current density, smaller VSG). Run: `signoff sim signoff/jiaport.toml
   sa_icmr --corner ff`, then `--corner sf`.
+- **The first read after a long idle time read every 1 as 0 at ff.** From the macro's operating
+  point with RST_N low, both ports' reads of row 0 on the third edge after RST_N's release lost all
+  8 ones each at ff, and the next read was right. Cause: an idle line charges through the
+  precharge NMOS in subthreshold towards VDD, and the write driver's off header and cross-coupled
+  pair lifted it further, to 1.953 V at ff. With both inputs there the pair's common source sits
+  near 1.0 V and x cannot fall to the output inverter's trip: one sense_amp reads a 120 mV split
+  only up to 1.81 V at ff (DC). No bench read from that level. The macro benches start from
+  initial conditions and charge the lines only in a 15 ns reset, the standby bench never read, and
+  sa_icmr took the top of the range from saturation alone, on a pair without the write driver.
+  Fix: the write driver's pull-downs are lvt, and their leakage holds an idle line at 1.71 V at ff
+  (1.72 and 1.70 V at tt and ss at 1.98 V, 85 C); its header is at L 0.25, since at L 0.15 it
+  lifted idle lines to 1.97 V at fs, 1.98 V, 85 C. Added lvt leakers beside the old pull-downs
+  did the same in a unit DC bench, and an output inverter with its NMOS at L 0.5 lifted the
+  amplifier's top by 0.12 V at ff, but neither was needed. The standby bench now reads after its
+  idle window, and sa_icmr prints the highest common mode at which a split still resolves. Runs:
+  `signoff sim signoff/jiaport.toml standby --corner ff` before and after the change (sb_ff_before:
+  16 bits wrong; sb_ff_after1: right, 1.85 ns), then the other corners and the 1.98 V, 85 C
+  crossings (sb_rest1); unit DC benches of one column (precharge, write drivers, 16 load cells)
+  and of one sense_amp on its sa_bias at each corner.
 - **sa_icmr lost values between analyses.** Cause: `.param` values are not visible in `.control`,
   and `let` vectors are lost when the plot changes. Fix: sweep a fraction of VDD and carry values
   in `set` variables. Run: `signoff sim signoff/jiaport.toml sa_icmr --corner tt`, first cut.
@@ -247,9 +266,11 @@ signoff/col_periph.toml --only drc,lvs`.
 - **The write drivers lift idle bitlines at ff.** With 32 idle write drivers added to the leakage
   bench at ff, the bitlines settle at 1.95 V against 1.86 V without them: the header and
   cross-coupled PMOS leak from VDD while WDEN is low. The VDDAR current then falls by 2% (0.1698
-  against 0.1728 uA), so the leakage bench leaves them out. It also means the idle input common
+  against 0.1728 uA), so the leakage bench left them out. It also means the idle input common
   mode at ff is about 30 mV under VDD rather than the precharge NMOS's level. Run: plain ngspice
-  copy of the leakage deck at ff with the write drivers added.
+  copy of the leakage deck at ff with the write drivers added. (Since the first read after a long
+  idle time failed at ff, the pull-downs are lvt and the leakage bench includes the drivers: see
+  Sense amplifier, bias and precharge.)
 - **func_corners took 20 CPU-minutes at tt instead of 9 and printed no standby figure.** Cause:
   the idle window's averages were `.meas` cards, which ngspice (batch mode with a control
   section) evaluates only after a second run of the whole transient, and whose results the
