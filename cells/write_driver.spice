@@ -34,10 +34,11 @@ XMPC2 gbln db nc1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 
 XMDB bl gbl vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDC bln gbln vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * header: on only during wden. The pair lifts the high line from the precharge level (it takes
-* the cell's new 1 node off the bitline's load); at 0.84 um, under a fifth of the pull-down's W,
-* the pair's fight at the start of the write costs the pull-down little. L 0.25: at L 0.15 its
-* leakage lifted idle lines to 1.97 V at fs, 1.98 V, 85 C, past the pull-downs' (1.71 V at 0.25)
-XMH h wdenb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the cell's new 1 node off the bitline's load). L 0.25: at L 0.15 its leakage lifted idle lines
+* to 1.97 V at fs, 1.98 V, 85 C, past the pull-downs' (1.71 V at L 0.25). W 1.26 keeps about the
+* current of a W 0.84, L 0.15 header, whose fight with the pull-down at the start of a write
+* costs it little.
+XMH h wdenb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * cross-coupled pair: the line that stays high turns its partner's device off
 XMXB bl bln h vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMXC bln bl h vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
