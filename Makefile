@@ -6,9 +6,10 @@ PYTHON_EXE ?= python3
 KITLIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT   := $(KITLIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 export TMPDIR := /tmp
-# Concurrent simulations: a whole-macro ngspice run takes about 4 GB, and every machine of this
-# project has 24 GB, so at most 4 at once, and no more than the cores.
-J ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# Concurrent simulations: as many whole-macro ngspice runs (4.43 GB each at most) as the free
+# memory holds with 1.2 GB left for a column run beside them, and no more than the cores less one
+# (5 on an 8-core, 24 GB machine).
+J ?= $(shell awk -v n=$$(nproc) '/^MemAvailable/ {j = int(($$2 - 1200000) / 4431000); if (j > n - 1) j = n - 1; if (j < 1) j = 1; print j}' /proc/meminfo)
 
 CTRL_SP  := build/ctrl/jiaport_ctrl.spice
 GEN      := cells/gen/array.spice cells/gen/array_crit.spice cells/gen/jiaport.spice cells/gen/jiaport_crit.spice
@@ -73,22 +74,27 @@ test: setup
 
 signoff: all
 	signoff run -j $(J) signoff/jiaport.toml; rc=$$?; \
-	signoff run -j $(J) signoff/col_periph.toml || rc=1; exit $$rc
+	signoff run -j $(J) signoff/col_periph.toml || rc=1; \
+	signoff run -j $(J) signoff/column_mismatch.toml || rc=1; exit $$rc
 
 clean:
 	rm -rf build
 
-# The test command of CI (README): measurement tests, the whole sign-off of both configurations,
-# the open items. It fails if either configuration fails.
-# The column periphery's configuration runs beside the macro's, on two more simulations (its runs
-# are one column, under 1 GB each), and its output follows the macro's.
+# The test command of CI (README): measurement tests, the whole sign-off of the three
+# configurations, the open items. It fails if any configuration fails.
+# The macro's configuration takes J simulations; beside it, on one more, the column periphery's
+# and then the column's mismatch samples (one column, 0.42 GB a run), whose output follows.
 ci: all
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build
-	signoff run -j 2 signoff/col_periph.toml > build/ci_col_periph.log 2>&1 & col=$$!; \
+	echo "J=$(J) macro simulations at once, and one of the column configurations beside them"; \
+	( signoff run -j 1 signoff/col_periph.toml > build/ci_col_periph.log 2>&1; c=$$?; \
+	  signoff run -j 1 signoff/column_mismatch.toml > build/ci_column_mismatch.log 2>&1 || c=1; \
+	  exit $$c ) & side=$$!; \
 	signoff run -j $(J) signoff/jiaport.toml; rc=$$?; \
-	wait $$col || rc=1; \
+	wait $$side || rc=1; \
 	echo "---- signoff run signoff/col_periph.toml ----"; cat build/ci_col_periph.log; \
+	echo "---- signoff run signoff/column_mismatch.toml ----"; cat build/ci_column_mismatch.log; \
 	echo "---- signoff/pending (open items, printed by CI) ----"; cat signoff/pending; exit $$rc
 
 # The main job: the whole macro at typical, full pattern.
@@ -111,7 +117,7 @@ ledger: all
 # (doc/crossings.md). It runs one simulation at a time, about 46 CPU-minutes; each run lands in
 # build/crossings/CROSSING/BENCH. The passive crossings need corners of their own, so their
 # configurations are typed out under build/, where CI never runs them.
-XBENCH := snm cell_write sa_icmr sa_startup sa_loop leakage read
+XBENCH := snm sa_icmr sa_startup sa_loop leakage read
 XING   := ss_hot ff_low ff_cold sf_cold fs_hot
 XRC    := ff_rc_high ss_rc_low
 AT_ss_hot  := --corner ss --at temp=85
@@ -133,9 +139,12 @@ idle-crossings: all
 crossings: all
 	$(PYTHON) scripts/crossings_config.py signoff/jiaport.toml build/crossings/jiaport_rc.toml
 	$(PYTHON) scripts/crossings_config.py signoff/col_periph.toml build/crossings/col_periph_rc.toml
+	$(PYTHON) scripts/crossings_config.py signoff/column_mismatch.toml build/crossings/column_mismatch_rc.toml
 	rc=0; \
 	$(foreach x,$(XING),$(foreach b,$(XBENCH),$(call xsim,signoff/jiaport.toml,$(b),$(AT_$(x)),$(x))) \
+	  $(call xsim,signoff/column_mismatch.toml,cell_write,$(AT_$(x)),$(x)) \
 	  $(call xsim,signoff/col_periph.toml,sense,$(AT_$(x)),$(x))) \
 	$(foreach x,$(XRC),$(foreach b,$(XBENCH),$(call xsim,build/crossings/jiaport_rc.toml,$(b),--corner $(x),$(x))) \
+	  $(call xsim,build/crossings/column_mismatch_rc.toml,cell_write,--corner $(x),$(x)) \
 	  $(call xsim,build/crossings/col_periph_rc.toml,sense,--corner $(x),$(x))) \
 	exit $$rc

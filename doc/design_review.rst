@@ -327,7 +327,7 @@ will cover say so; each stands in ``signoff/pending`` until it is built.
    * - Idle read
      - A first read from the 1.95 V idle level at ff reads ones as 0.
      - high
-     - lvt write-driver pull-downs hold idle lines at 1.71 V; header L 0.25.
+     - lvt write-driver pull-downs hold idle lines at 1.71 V; header W 1.26, L 0.25.
      - standby, rows idle_read_function and idle_read_access; sa_icmr, row sense_resolve_top.
 
 Tests added with the model and the logic

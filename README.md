@@ -429,8 +429,9 @@ and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the k
       make func
 
 - The tests (CI's test command): pytest on the measurement code, then `signoff run` on
-  `signoff/jiaport.toml` with `signoff/col_periph.toml` beside it (its output printed after),
-  then the open items in `signoff/pending`. It fails if either configuration fails:
+  `signoff/jiaport.toml`, with `signoff/col_periph.toml` and then `signoff/column_mismatch.toml`
+  beside it on one more simulation (their output printed after), then the open items in
+  `signoff/pending`. It fails if any configuration fails:
 
       make ci
 
@@ -483,13 +484,14 @@ and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the k
 - The dummy bitline still swings to 0 V: stopped at the detector's trip it would save at most
   0.02 pJ a read, since the line is already at 0.26 V when the detector switches (energy ledger).
 - `precharge_eq` has a `vss` port for its NMOS bodies.
-- The write driver's bitline pull-downs are lvt, and its header is at L 0.25. A port's idle lines
+- The write driver's bitline pull-downs are lvt, and its header is at W 1.26, L 0.25. A port's idle lines
   charge through the precharge NMOS in subthreshold towards VDD for tens of microseconds, and with
   regular-Vt pull-downs they settled at 1.95 V at ff, above the highest common mode at which the
   amplifier still reads a 120 mV split (1.81 V at ff): the first read after a long idle time read
   every 1 as 0 there. The lvt pull-downs' leakage sinks what the precharge sources and holds the
   lines at 1.71 V at ff, and the longer header keeps its own leakage from lifting them at fs,
-  1.98 V, 85 C. Below 25 C they leak under 0.1 nA a line.
+  1.98 V, 85 C, while its width keeps the write's pace. Below 25 C the pull-downs leak under
+  0.1 nA a line.
 - The array puts a VSS shield track at every column boundary (BLA BLAN VSS BLB BLBN VSS), so no
   bitline of one port lies beside one of the other port.
 - Only k = 3 cells of the dummy column read 0 onto each dummy bitline, and only their access
@@ -543,7 +545,9 @@ and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the k
   sa_icmr and col_periph_float take from the macro (run by hand after a change of the timing).
 - `signoff/`: `jiaport.limits.toml` (the locked limits, an equal copy), `jiaport.toml` (cells,
   benches, planted faults), `col_periph.toml` (the drawn column periphery alone, with its row and
-  its planted layout fault) and `pending` (every open item).
+  its planted layout fault), `column_mismatch.toml` (one column with the extracted periphery under
+  local mismatch: the rows write_time_mismatch, write_phase_mismatch and sense_split_floor) and
+  `pending` (every open item).
 - `tests/faults/`: planted faults, each a patch applied to a copy by signoff.
 - `scripts/energy_ledger.py`: the energy of a read on port A net by net, beside the energy bench's
   shares (`make ledger RUN=FOLDER`, doc/energy_ledger.md), tested by `tests/test_energy_ledger.py`.

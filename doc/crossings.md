@@ -3,7 +3,7 @@
 The five sign-off corners pair each process with the supply and temperature that stress it most.
 The specification's ranges (1.62 to 1.98 V, -40 to 85 C) also allow the other pairings, called
 crossings here. Each block's shortest bench was run once at each crossing, outside CI. The
-crossings are no row of either configuration, and CI never runs them.
+crossings are no row of any configuration, and CI never runs them.
 
 ## The crossings
 
@@ -22,7 +22,8 @@ Every figure below comes from one run of
     signoff sim -j 1 --samples 0 CONFIG BENCH ARGS --out build/crossings/CROSSING/BENCH
 
 with CONFIG and ARGS from the table above. The `sense` bench runs on `signoff/col_periph.toml`
-(or `build/crossings/col_periph_rc.toml`) in place of the jiaport configuration. `--at` takes one
+(or `build/crossings/col_periph_rc.toml`) and `cell_write` on `signoff/column_mismatch.toml` (or
+`build/crossings/column_mismatch_rc.toml`) in place of the jiaport configuration. `--at` takes one
 condition, so give it once for each. `--samples 0` leaves out the mismatch rows on `snm` and
 `cell_write`, so each of them is one run without mismatch.
 
@@ -31,7 +32,8 @@ read bench). It does not stop at a failed run and exits non-zero if any run fail
 
 signoff takes res and cap only from a `[[corner]]` entry, so the two passive crossings need
 configurations of their own. `scripts/crossings_config.py` types them out under `build/crossings/`
-from `signoff/jiaport.toml` and `signoff/col_periph.toml`. Each has no include and no rows. It
+from `signoff/jiaport.toml`, `signoff/col_periph.toml` and `signoff/column_mismatch.toml`. Each
+has no include and no rows. It
 takes kind, kit and the models note from the limits file, and the `[spice]` options, cells and
 benches as they stand. The ss and ff corners are copied with res and cap swapped, and renamed.
 `col_periph_rc.toml` also keeps tt, which kind analog requires and which is not run. Never place

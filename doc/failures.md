@@ -33,11 +33,13 @@ while sizing; `signoff sim ...` runs are the project's benches.
   initial conditions and charge the lines only in a 15 ns reset, the standby bench never read, and
   sa_icmr took the top of the range from saturation alone, on a pair without the write driver.
   Fix: the write driver's pull-downs are lvt, and their leakage holds an idle line at 1.71 V at ff
-  (1.72 and 1.70 V at tt and ss at 1.98 V, 85 C); its header is at L 0.25, since at L 0.15 it
-  lifted idle lines to 1.97 V at fs, 1.98 V, 85 C. Added lvt leakers beside the old pull-downs
-  did the same in a unit DC bench, and an output inverter with its NMOS at L 0.5 lifted the
-  amplifier's top by 0.12 V at ff, but neither was needed. The standby bench now reads after its
-  idle window, and sa_icmr prints the highest common mode at which a split still resolves. Runs:
+  (1.72 and 1.70 V at tt and ss at 1.98 V, 85 C). Its header is at L 0.25, since at L 0.15 it
+  lifted idle lines to 1.97 V at fs, 1.98 V, 85 C, and at W 1.26 for the L 0.15 header's current:
+  at W 0.84 cell_write's worst sample at ss took 2.47 against 2.37 ns (run CI-38a5881). Added lvt
+  leakers beside the old pull-downs did the same in a unit DC bench, and an output inverter with
+  its NMOS at L 0.5 lifted the amplifier's top by 0.12 V at ff, but neither was needed. The
+  standby bench now reads after its idle window, and sa_icmr prints the highest common mode at
+  which a split still resolves. Runs:
   `signoff sim signoff/jiaport.toml standby --corner ff` before and after the change (sb_ff_before:
   16 bits wrong; sb_ff_after1: right, 1.85 ns), then the other corners and the 1.98 V, 85 C
   crossings (sb_rest1); unit DC benches of one column (precharge, write drivers, 16 load cells)
