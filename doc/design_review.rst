@@ -262,8 +262,10 @@ will cover say so; each stands in ``signoff/pending`` until it is built.
      - CI over its CPU budget (145 against 110 CPU-minutes; 238.6 in run CI-2d90872, with the
        write bench's phase sweep and every macro bench at steps of 0.1 ns).
      - medium
-     - Each bench's CPU time recorded from a whole CI run; the redraw's smaller extraction.
-     - README, bench run times; pending ci_time.
+     - Each bench's CPU time recorded from a whole CI run; the redraw's smaller extraction; as
+       many macro simulations at once as the memory holds, the column's mismatch rows in their
+       own configuration beside them.
+     - README, bench run times; pending ci_time; ``make ci``.
    * - E8
      - The march self-test is not built.
      - medium

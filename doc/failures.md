@@ -617,3 +617,24 @@ every lever that the ledger supports the read comes to 4.81 pJ at tt, and the fl
   side. The finer step costs the energy bench 2.9 times and the write bench 2.6 times its CPU
   time, so the benches keep 0.1 ns, and the 20 ps runs stay outside CI. The CPU times are the
   runs' wall times, one ngspice thread each on a machine with free cores.
+
+## CI run time
+
+- **CI ran past its 120 minutes.** Run CI-38a5881 took 142.8 minutes of wall time and 536.4
+  CPU-minutes, on a machine whose benches ran 1.5 to 1.8 times slower than those of run
+  CI-c9c07d0 (67.2 minutes), and CI stopped the next submission at 120 minutes. Cause: `make ci`
+  ran at most four simulations at once, for memory, so on eight cores the run was its CPU time
+  over four, and the column's 40 mismatch samples of cell_write_phase and the other one-column
+  samples (77 CPU-minutes) took macro lanes. Tried first, on copies of that run's decks: ngspice's
+  device bypass cut the read bench's CPU time by 22% but moved an access by up to 0.1 ns (2.249 to
+  2.347 ns at tt), so it was dropped; cell_write_phase capped at 20 ps for 10 ps took 4403 time
+  points for 8119 and the same CPU time (each point took twice the iterations); the write bench
+  at 0.2 ns for 0.1 ns was still running after 19 minutes against 22 to 25, and was stopped; the
+  standby bench's operating point at tt with Newton first, with the cells' states as nodesets,
+  with fixed gmin steps, with itl1 at 1000, or with its bitlines guessed at their idle level had
+  not converged after 9 minutes, against about 7 minutes for the dynamic gmin stepping, and
+  source stepping at ff not after 13 (7.5 by gmin stepping); each was stopped. Fix: J from free
+  memory, five whole-macro runs of 4.43 GB at most on a 24 GB machine; the three one-column
+  mismatch rows in a configuration of their own, signoff/column_mismatch.toml, beside the macro's
+  on its own simulations after the column periphery's; the standby rows first among the
+  project's own rows, so no long run starts last. Run: CI-RUNID.
