@@ -7,8 +7,8 @@ KITLIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT   := $(KITLIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 export TMPDIR := /tmp
 # Concurrent simulations: as many whole-macro ngspice runs (4.43 GB each at most) as the free
-# memory holds with 1.2 GB left for a column run beside them, and no more than the cores less one
-# (5 on an 8-core, 24 GB machine).
+# memory holds with 1.2 GB left for the column runs beside them (two of 0.42 GB), and no more than
+# the cores less one (5 on an 8-core, 24 GB machine).
 J ?= $(shell awk -v n=$$(nproc) '/^MemAvailable/ {j = int(($$2 - 1200000) / 4431000); if (j > n - 1) j = n - 1; if (j < 1) j = 1; print j}' /proc/meminfo)
 
 CTRL_SP  := build/ctrl/jiaport_ctrl.spice
@@ -82,8 +82,9 @@ clean:
 
 # The test command of CI (README): measurement tests, the whole sign-off of the three
 # configurations, the open items. It fails if any configuration fails.
-# The macro's configuration takes J simulations; beside it, on one more, the column periphery's
-# and then the column's mismatch samples (one column, 0.42 GB a run), whose output follows.
+# The macro's configuration takes J simulations; beside it, at -j 1, which signoff runs two at a
+# time, the column periphery's and then the column's mismatch samples (one column, 0.42 GB a run),
+# whose output follows.
 ci: all
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build

@@ -43,21 +43,25 @@ self-test, which is not built, stand in `signoff/pending`, which CI prints.
 
 ## Results
 
-Run CI-38a5881 is `bash .ci/run` (so `make ci`) in a fresh clone of commit 38a5881 with ../shared
-beside it and an empty HOME, on 2026-12-27, on an 8-core machine with `-j 4` for the macro's
-configuration and `-j 2` for the column periphery's beside it: pytest (164 cases, passed), then
-`signoff run` on `signoff/jiaport.toml` and on `signoff/col_periph.toml`, both SIGNOFF OPEN, every
-failure on the pending list. Macro benches (read, write, energy, func_tt, func_corners, standby)
-and cell_write and cell_write_phase simulate the column periphery's extracted netlist
+Run CI-cce262b is `bash .ci/run` (so `make ci`) in a fresh clone of commit cce262b with ../shared
+beside it and an empty HOME, on 2026-12-27, on an 8-core, 24 GB machine with five macro
+simulations at once (see Bench run times): pytest (164 cases, passed), then `signoff run` on
+`signoff/jiaport.toml` and `signoff/col_periph.toml`, both SIGNOFF OPEN with every failure on the
+pending list, and on `signoff/column_mismatch.toml`, which failed there as kind analog (see
+doc/failures.md, CI run time). Run CI-c3e2a45, the same on commit c3e2a45, where that
+configuration takes the macro's kind, ended with all three configurations SIGNOFF OPEN and every
+failure on the pending list, with the same figures, in 87.5 minutes and 442.2 CPU-minutes. The
+figures below are CI-cce262b's. Macro benches (read, write, energy, func_tt, func_corners,
+standby) and cell_write and cell_write_phase simulate the column periphery's extracted netlist
 (capacitance, from the drawn GDS) with everything else as schematics; the other benches are
 schematics. signoff's table says "on the schematic" for all of them.
 
 | Row (limit) | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
-| read_access, ns (at most 5; stretch 3.5) | 2.69 | 3.92 | 2.04 | 3.11 | 3.35 | extracted periphery |
-| bitline_split, mV (at least 120) | 171 | 178 | 156 | 149 | 169 | extracted periphery |
+| read_access, ns (at most 5; stretch 3.5) | 2.69 | 3.95 | 2.06 | 3.15 | 3.37 | extracted periphery |
+| bitline_split, mV (at least 120) | 168 | 177 | 156 | 149 | 169 | extracted periphery |
 | read_snm, mV (at least 120) | 403 | 413 | 340 | 307 | 442 | schematic |
-| write_time, ns (at most 2), reader at every phase | 0.628 | 1.503 | 0.516 | 0.754 | 0.789 | extracted periphery |
+| write_time, ns (at most 2), reader at every phase | 0.627 | 1.440 | 0.425 | 0.722 | 0.731 | extracted periphery |
 | standby_leakage, i_array, uA (at most 5) | 0.0061 | 0.0038 | 0.397 | 0.0588 | 0.0037 | schematic (array, precharge, write drivers, wordline drivers) |
 | whole-macro supply current 10 to 20 ns after the last access, uA (func_corners, printed) | 16.3 | 14.8 | 49.7 | 15.8 | 16.8 | extracted periphery |
 | standby_leakage_macro, the array's part of the whole macro's settled standby current, uA (project, at most 5) | 0.0061 | 0.0038 | 0.397 | 0.0588 | 0.0037 | extracted periphery |
@@ -65,36 +69,36 @@ schematics. signoff's table says "on the schematic" for all of them.
 | idle_read_function, bits wrong of 64 (project, 0) | 0 | 0 | 0 | 0 | 0 | extracted periphery |
 | idle_read_access, ns (project, at most 5) | 2.30 | 3.67 | 1.85 | 2.87 | 2.84 | extracted periphery |
 | sa_offset_sigma, mV (at most 8; stretch 5), 40 samples at tt | 6.15 | | | | | schematic |
-| sa_common_mode, mV (at least 0) | 283 | 77.6 | 273 | 226 | 65.9 | schematic |
+| sa_common_mode, mV (at least 0) | 283 | 81.9 | 273 | 226 | 66.7 | schematic |
 | sense_resolve_top, mV (project, at least 0) | 247 | 455 | 99.8 | 116 | 454 | schematic |
-| read_energy, pJ (at most 4), tt only | 5.32 (unmet, pending) | | | | | extracted periphery |
+| read_energy, pJ (at most 4), tt only | 5.33 (unmet, pending) | | | | | extracted periphery |
 | function_typical, bit errors of 1024 (0) | 0 | | | | | extracted periphery |
 | function_corners, bit errors of 512 (0) | 0 | 0 | 0 | 0 | 0 | extracted periphery |
 | bias_startup, ns (project, at most 1000) | 446 | 390 | 500 | 587 | 349 | schematic |
 | bias_loop_phase_margin, degrees (project, at least 45) | 77.6 | 75.6 | 80.0 | 78.5 | 79.5 | schematic |
-| bitline_equalization, mV (project, at most 10) | 7.4 | 11.3 (unmet, pending) | 4.8 | 8.6 | 8.9 | extracted periphery |
-| sense_end_margin, LE's capture after the last output settles, ns (project, at least 0) | 0.50 | 0.76 | 0.04 | 0.25 | 0.63 | extracted periphery |
-| sense_window_macro, higher input above the steered floor in the read bench, mV (project, at least 0) | 250 | -59.4 (unmet, pending) | 578 | 258 | -54.1 (unmet, pending) | extracted periphery |
-| sense_tail_charge, one amplifier while SAE is high, fC (project, at most 21), tt | 39.0 (unmet, pending) | | | | | extracted periphery |
-| sense_sae_to_out, SAE to the slowest sense output, ns (project, at most 0.8), tt | 1.21 (unmet, pending) | | | | | extracted periphery |
-| sense_window, one column on the coming floorplan's lines, mV (project, at least 0) | 195 | -80.4 (unmet, pending) | 513 | 233 | -82.2 (unmet, pending) | schematic (one column) |
+| bitline_equalization, mV (project, at most 10) | 7.5 | 11.3 (unmet, pending) | 4.9 | 8.8 | 9.0 | extracted periphery |
+| sense_end_margin, LE's capture after the last output settles, ns (project, at least 0) | 0.49 | 0.75 | 0.04 | 0.25 | 0.63 | extracted periphery |
+| sense_window_macro, higher input above the steered floor in the read bench, mV (project, at least 0) | 258 | -59.35 (unmet, pending) | 577 | 256 | -54.8 (unmet, pending) | extracted periphery |
+| sense_tail_charge, one amplifier while SAE is high, fC (project, at most 21), tt | 39.2 (unmet, pending) | | | | | extracted periphery |
+| sense_sae_to_out, SAE to the slowest sense output, ns (project, at most 0.8), tt | 1.22 (unmet, pending) | | | | | extracted periphery |
+| sense_window, one column on the coming floorplan's lines, mV (project, at least 0) | 195 | -77.5 (unmet, pending) | 515 | 233 | -81.5 (unmet, pending) | schematic (one column) |
 | read_snm_mismatch, mV (project, at least 120), 20 samples at sf | | | | 275 least | | schematic |
-| write_time_mismatch, reader's wordline held 4 ns, ns (project, at most 2), 20 samples | | 2.47 worst (unmet, pending) | | | 1.63 worst | extracted periphery (one column) |
-| write_phase_mismatch, reader at every phase, ns (project, at most 2), 20 samples | | 1.66 worst | | | 1.09 worst | extracted periphery (one column) |
+| write_time_mismatch, reader's wordline held 4 ns, ns (project, at most 2), 20 samples | | 2.38 worst (unmet, pending) | | | 1.64 worst | extracted periphery (one column) |
+| write_phase_mismatch, reader at every phase, ns (project, at most 2), 20 samples | | 1.56 worst | | | 1.01 worst | extracted periphery (one column) |
 | sense_split_floor, wrong reads (project, 0), 20 samples | | 0 | | | 0 | schematic (one column) |
 
-Figures the read bench prints beside its rows (CI-38a5881):
+Figures the read bench prints beside its rows (CI-cce262b):
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| SAE to the slowest sense output, ns | 1.21 | 1.70 | 0.90 | 1.34 | 1.55 |
-| the wordline's 50% fall after SAE's 50% rise, ns | 0.001 | 0.037 | -0.003 | 0.012 | 0.031 |
-| LE's rise after the last output settles, ns | 0.06 | 0.14 | -0.32 | -0.27 | 0.12 |
-| the higher input's least level while SAE is high, V | 0.964 | 0.707 | 1.243 | 0.891 | 0.730 |
-| one amplifier's tail charge while SAE is high, fC | 39.0 | 47.7 | 33.2 | 37.5 | 48.1 |
+| SAE to the slowest sense output, ns | 1.22 | 1.77 | 0.92 | 1.36 | 1.58 |
+| the wordline's 50% fall after SAE's 50% rise, ns | 0.000 | 0.037 | -0.003 | 0.011 | 0.031 |
+| LE's rise after the last output settles, ns | 0.04 | 0.14 | -0.32 | -0.27 | 0.12 |
+| the higher input's least level while SAE is high, V | 0.971 | 0.707 | 1.242 | 0.889 | 0.730 |
+| one amplifier's tail charge while SAE is high, fC | 39.2 | 48.2 | 33.8 | 38.4 | 48.8 |
 
 SAE ends one stage after the replica column's output, and the amplifier's output node is held
-free by REL until LE's fall, so x keeps its level through the capture. SAE to out is still 1.21 ns
+free by REL until LE's fall, so x keeps its level through the capture. SAE to out is still 1.22 ns
 at tt against the 0.8 ns aimed at: the slowest read follows its own port's write, whose common
 source starts near the written line's level (0.69 to 0.88 ns after a read), and the drawn block
 puts 6.3 fF on each amplifier's x node and 33 to 35 fF on port A's bitlines. At ff and sf LE opens
@@ -103,8 +107,8 @@ the output passes the latch's trip; the access figure counts only a DOUT edge th
 and fs the higher input falls under the steered floor late in SAE's high time, in the macro and in
 sa_icmr's stand-in on the coming floorplan's lighter lines alike; both stand in `signoff/pending`.
 The energy per read, block by block (pJ, tt): sense amplifiers 1.30, timing block with the replica
-column 2.04, bitlines on VDDAR 0.53, latches and DOUT loads 0.67, ctrl 0.28, both biases 0.10,
-decoder 0.39: 5.32 in all. doc/failures.md records nine attempts, and the energy ledger
+column 2.03, bitlines on VDDAR 0.53, latches and DOUT loads 0.70, ctrl 0.28, both biases 0.10,
+decoder 0.39: 5.33 in all. doc/failures.md records nine attempts, and the energy ledger
 (`doc/energy_ledger.md`, `make ledger`, on run energy_tt of commit c88750c, whose bench read
 5.34 pJ) takes the read apart net by net, within 1% of the bench, and projects 4.81 pJ with the
 coming floorplan's loads and every lever that the other rows allow. The crossings of the
@@ -121,20 +125,22 @@ window both ports read row 0 on the third edge after RST_N's release and row 1 o
 idle_read_function and idle_read_access judge both reads at every corner. The idle level is
 highest at 1.98 V and 85 C, so the same bench also ran at that supply and temperature on typical,
 slow and skewed devices, outside CI (`make idle-crossings`). The corners' figures are from run
-CI-38a5881, and the crossings' from run sb_rest1 (`signoff sim signoff/jiaport.toml standby
---corner tt,ss,sf,fs` with the crossings as rows, on commit 3a6d37c's netlists, which
-CI-38a5881 simulates too).
+CI-cce262b, and the crossings' from run sb_rest1 (`signoff sim signoff/jiaport.toml standby
+--corner tt,ss,sf,fs` with the crossings as rows, on commit 3a6d37c's netlists, whose write
+driver header is W 0.84). At the corners the header's W 1.26 left every idle level, current and
+bit as they were and moved one access by 1 ps (ss, 3.665 in run CI-38a5881), so the crossings
+were not run again.
 
 | Figure (limit) | tt | ss | ff | sf | fs | tt, 1.98 V, 85 C | ss, 1.98 V, 85 C | sf, 1.98 V, 85 C | fs, 1.98 V, 85 C |
 |---|---|---|---|---|---|---|---|---|---|
 | bitlines' idle level in the macro, V | 1.517 | 1.165 | 1.707 | 1.393 | 1.166 | 1.720 | 1.703 | 1.729 | 1.706 |
 | idle_read_function, bits wrong of 64 (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| idle_read_access, ns (at most 5) | 2.296 | 3.665 | 1.849 | 2.869 | 2.837 | 2.121 | 2.499 | 2.253 | 2.130 |
+| idle_read_access, ns (at most 5) | 2.296 | 3.666 | 1.849 | 2.869 | 2.837 | 2.121 | 2.499 | 2.253 | 2.130 |
 | the first reads alone, ns | 2.218 | 3.289 | 1.849 | 2.831 | 2.591 | 2.086 | 2.441 | 2.253 | 2.040 |
 
 sa_icmr gives the amplifier's side on one column with its write driver: the highest common mode at
 which a 120 mV split still reads 1 (a DC sweep of one sense_amp on its sa_bias), and that less the
-pair's idle level (row sense_resolve_top, run CI-38a5881).
+pair's idle level (row sense_resolve_top, run CI-cce262b).
 
 | Figure (limit) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -154,36 +160,37 @@ and 14 taking opposite bits: 38 writes of the critical row, each flipping it. Th
 the writer's wordline's end at every corner (3.82 ns after its edge at ss, the latest), and
 `write_post.py` fails if the wordline outlasts it at the corner it runs. A read whose wordline
 rises once the cell stands within 10% of its rails ends that write's window, since its bump on the
-low node is a read disturb, not the write. The figures below are from run CI-38a5881, with steps of
+low node is a read disturb, not the write. The figures below are from run CI-cce262b, with steps of
 at most 0.1 ns.
 
 | Corner | write_time, ns (at most 2) | Longest case | Writer's wordline end, ns after its edge | CPU time, min |
 |---|---|---|---|---|
-| tt | 0.628 | B writes, A's edge 3.75 ns later, column 14 written 1 | 2.62 | 24.2 |
-| ss | 1.503 | B writes, A's edge 0.75 ns later, column 14 written 1 | 3.82 | 23.0 |
-| ff | 0.516 | B writes, A's edge 0.50 ns earlier, column 15 written 1 | 2.08 | 24.1 |
-| sf | 0.754 | B writes, A's edge 0.25 ns earlier, column 14 written 1 | 3.29 | 21.8 |
-| fs | 0.789 | B writes, A's edge 0.50 ns earlier, column 15 written 1 | 3.12 | 24.6 |
+| tt | 0.627 | B writes, A's edge 0.50 ns earlier, column 15 written 1 | 2.62 | 24.8 |
+| ss | 1.440 | B writes, A's edge 0.75 ns later, column 14 written 1 | 3.83 | 23.4 |
+| ff | 0.425 | B writes, A's edge 2.75 ns later, column 14 written 1 | 2.08 | 25.4 |
+| sf | 0.722 | B writes, A's edge 0.50 ns earlier, column 15 written 1 | 3.29 | 21.7 |
+| fs | 0.731 | B writes, A's edge 0.25 ns earlier, column 14 written 1 | 3.11 | 24.0 |
 
 Port B's writes are the slow ones, since the reader is then port A, whose lines carry the drawn
 block's 33 to 35 fF of wiring. Much of the spread between cases is the time step, since a write
-ends at the first time point after the last one outside the band, so up to one step late: at tt
-the longest case's reader comes after the write has completed, and with steps of at most 20 ps the
-same bench gives 0.552 ns at tt (doc/failures.md, Time steps of the macro benches).
+ends at the first time point after the last one outside the band, so up to one step late: with
+steps of at most 20 ps the same bench gave 0.552 ns at tt on commit c88750c's netlists against
+0.632 at 0.1 ns (doc/failures.md, Time steps of the macro benches).
 
 `benches/cell_write_phase.sp` runs the same sweep on cell_write's column pair: the reading port's
 precharge falls 0.4 ns before its wordline, which stays up 0.35 ns (the macro's read at ss), from
 0.5 ns before the writer's wordline to 2.75 ns after it, and the writer's wordline stays up 2.6 ns
 (the macro's write at ss). Its netlist is cell_write's, so sample k draws the same mismatch as
 cell_write's sample k, and row write_phase_mismatch judges it over the 20 samples at ss and fs.
-In run CI-38a5881 the worst case is 1.663 ns at ss (sample 18, port B's wordline 1.00 ns after
-port A's, column w1 written 1) and 1.093 ns at fs (sample 2), against 2 ns. cell_write's three
+In run CI-cce262b the worst case is 1.563 ns at ss (sample 18, port B's wordline 1.00 ns after
+port A's, column w1 written 1) and 1.013 ns at fs (sample 7), against 2 ns. cell_write's three
 worst seeds in run CI-2d90872 (its reader's wordline held 4 ns; samples 18, 7 and 9 at ss, 17, 7
-and 12 at fs) give 1.663, 1.598 and 1.643 ns at ss here (2.47, 2.25 and 2.26 ns in cell_write)
-and 0.998, 1.063 and 0.983 ns at fs. A sample takes 1.2 to 2.0 minutes, so the row adds about
-60 CPU-minutes to CI on the machine of run CI-38a5881.
+and 12 at fs) give 1.563, 1.513 and 1.533 ns at ss here (2.38, 2.18 and 2.18 ns in cell_write)
+and 0.953, 1.013 and 0.923 ns at fs. Both benches and sense_margin run in their own
+configuration, `signoff/column_mismatch.toml`, beside the macro's in CI (README, Bench run
+times).
 
-The planted faults, each a patch that signoff applies to a copy, in run CI-38a5881: the mirror load
+The planted faults, each a patch that signoff applies to a copy, in run CI-cce262b: the mirror load
 as regular-Vt pfet_01v8 (`tests/faults/sa_load_regular_vt.patch`) makes sa_common_mode fail at
 every corner (-74.1 to -324.1 mV); the start-up device's gate on vss
 (`tests/faults/bias_startup_gate_vss.patch`) fails bias_startup (1584 to 2910 ns against 1000);
@@ -192,7 +199,7 @@ col_periph's LVS; the toggle flop moved off the port's reset
 (`tests/faults/ctrl_toggle_no_reset.patch`) fails logic_reset (4 unknown bits). The cell's access
 devices at L 1.8 for 0.18 (`tests/faults/cell_access_long.patch`) slow every cell's read current
 at ss, and with it the dummy bitline. When it was planted the model's access from its block runs
-read 5.407 ns at ss against 5 (CI-0ef2b66); in CI-38a5881 it reads 4.893 ns, so
+read 5.407 ns at ss against 5 (CI-0ef2b66); in CI-cce262b it reads 4.919 ns, so
 model_read_access does not fail. The fault stays as planted and stands in `signoff/pending` as a
 listed miss (jiaport:faults:cell_access_long).
 
@@ -260,7 +267,7 @@ its 48 um of metal2 from `scripts/gen_array.py --print-caps` and 16 access drain
 | sae_to_out, port A, extracted, ns (at most 1.0) | 0.659 | 0.856 | 0.723 | 0.964 | 0.673 |
 | sae_to_outb, port B, extracted, ns (printed) | 0.845 | 1.049 | 0.969 | 1.325 | 0.817 |
 
-The extracted figures, DRC and LVS are from run CI-38a5881 (`signoff run signoff/col_periph.toml`,
+The extracted figures, DRC and LVS are from run CI-cce262b (`signoff run signoff/col_periph.toml`,
 which ended SIGNOFF OPEN on the floating row below). The read of 0 gives 0 ns at every corner:
 `souta` never reaches 10% of VDD. The bench takes its lines' level from the block's operating
 point, their idle level, which the write drivers' lvt pull-downs hold at 1.71 V at ff and 1.39 V
@@ -286,24 +293,24 @@ first run. A second run moves SAE on by the split lost, because the kill stops t
 
 | Figure (limit) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| sae_to_out_floating, port A, extracted, ns (at most 1.2) | 1.254 (unmet) | 1.697 (unmet) | 0.963 | 1.370 (unmet) | 1.520 (unmet) |
-| read bench, slowest sense output, ns | 1.209 | 1.705 | 0.902 | 1.336 | 1.552 |
-| floating bench against the read bench | +3.8% | -0.4% | +6.8% | +2.5% | -2.1% |
-| higher input's least level while SAE is high, floating bench, V | 0.989 | 0.751 | 1.275 | 0.915 | 0.736 |
-| the same over the read bench's reads, V | 0.964 | 0.707 | 1.243 | 0.891 | 0.730 |
+| sae_to_out_floating, port A, extracted, ns (at most 1.2) | 1.284 (unmet) | 1.746 (unmet) | 0.988 | 1.398 (unmet) | 1.557 (unmet) |
+| read bench, slowest sense output, ns | 1.222 | 1.765 | 0.922 | 1.360 | 1.579 |
+| floating bench against the read bench | +5.0% | -1.1% | +7.1% | +2.9% | -1.4% |
+| higher input's least level while SAE is high, floating bench, V | 0.990 | 0.754 | 1.276 | 0.917 | 0.736 |
+| the same over the read bench's reads, V | 0.971 | 0.707 | 1.242 | 0.889 | 0.730 |
 | split at SAE taken from the slowest read, mV | 197 | 219 | 218 | 197 | 198 |
 | SAE high time taken from the slowest read, ns | 1.464 | 2.119 | 1.089 | 1.632 | 1.866 |
 
-The floating and read figures are from run CI-38a5881 (about 30 s of CPU a corner for the
-floating bench). The bench's split at SAE and SAE high time come from run r_main, `signoff sim
+The floating and read figures are from run CI-cce262b (about 30 s of CPU a corner for the
+floating bench alone). The bench's split at SAE and SAE high time come from run r_main, `signoff sim
 signoff/jiaport.toml read --corner C` on commit 4ded310, whose waveforms `scripts/read_timing.py`
-reads for the bench's per-corner timing; the read bench's sense outputs in CI-38a5881 lie within
-2% of r_main's. The slowest read is port B's at 70.5 ns at tt and ss and at 102.0 ns at ff, sf and
+reads for the bench's per-corner timing; the read bench's sense outputs lay within 2% of r_main's
+in run CI-38a5881, and within 3.6% of CI-38a5881's in CI-cce262b. The slowest read is port B's at 70.5 ns at tt and ss and at 102.0 ns at ff, sf and
 fs, one cycle after port B's own write. The row misses 1.2 ns at four corners and stands in
 `signoff/pending`.
 
-The floating bench agrees with the read bench within 7% at every corner, and within 3.8% at tt
-and 0.4% at ss. It reads port A under the timing of port B's slowest read. Port B's output, which
+The floating bench agrees with the read bench within 7.1% at every corner, and within 5.0% at tt
+and 1.1% at ss. It reads port A under the timing of port B's slowest read. Port B's output, which
 crosses port A's zone, makes port B slower in the held case, while in the macro sixteen more tails
 switch on with the amplifier and lift VBN through their gate-drain capacitance; the two partly
 cancel.
@@ -349,11 +356,11 @@ access alone; the datasheet's model figures come from there.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| model_read_access, ns (project, at most 5) | 2.657 | 3.942 | 2.036 | 3.125 | 3.382 |
-| read_access on the transistors, ns | 2.690 | 3.921 | 2.039 | 3.110 | 3.353 |
-| model_agreement, % (at most 10) | 1.21 | | | | |
+| model_read_access, ns (project, at most 5) | 2.674 | 4.019 | 2.045 | 3.141 | 3.392 |
+| read_access on the transistors, ns | 2.695 | 3.951 | 2.059 | 3.148 | 3.373 |
+| model_agreement, % (at most 10) | 0.76 | | | | |
 
-The model's figures are from run CI-38a5881 (benches model_access at each corner and model at
+The model's figures are from run CI-cce262b (benches model_access at each corner and model at
 tt, which reran the transistors' read). The model's worst read is port B's first read after its own
 write at every corner, as on the transistors at tt.
 
@@ -405,7 +412,7 @@ ss. The routed block is 100 x 100 um with 246 cells (48 registers, 2 clock gates
 | logic_hold_slack, ns (at least 0) | 0.20 |
 | logic_route_violations (0) | 0 |
 
-The logic and flow figures are from run CI-38a5881 (benches logic and flow). The macro benches keep
+The logic and flow figures are from run CI-cce262b (benches logic and flow). The macro benches keep
 Yosys's netlist of ctrl from `make ctrl`, not the flow's routed one: with the routed netlist the
 address outputs can arrive up to 0.26 ns after START and DIN_Q 0.68 ns after it at the slow
 corner, against the decoder's and the write driver's timing, which was set on Yosys's netlist,
@@ -430,7 +437,7 @@ and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the k
 
 - The tests (CI's test command): pytest on the measurement code, then `signoff run` on
   `signoff/jiaport.toml`, with `signoff/col_periph.toml` and then `signoff/column_mismatch.toml`
-  beside it on one more simulation (their output printed after), then the open items in
+  beside it (their output printed after), then the open items in
   `signoff/pending`. It fails if any configuration fails:
 
       make ci
@@ -566,42 +573,48 @@ and gdstk, and the sky130A kit under `$PDK_ROOT`. The layout picture needs the k
 
 ## Bench run times
 
-Time of each bench run in run CI-38a5881 (`make ci`, four simulations at once for the macro's
-configuration and two for the column periphery's beside it, on an 8-core, 24 GB machine, KLU for
-every run; a macro-level ngspice run holds 3.6 to 4.3 GB), from the start of its deck or command
-to the last file it wrote. Each run is one ngspice thread, so these are close to CPU time. Every
-bench took 1.5 to 1.8 times its time in run CI-c9c07d0 on an 8-core machine of the day before,
-the same decks on nearly the same netlists (sa_offset, whose netlist did not change, 1.5 times).
+Time of each bench run in run CI-cce262b (`make ci` on an 8-core, 24 GB machine, KLU for every
+run), from the start of its deck or command to the last file it wrote. `make ci` takes J, the
+number of macro simulations at once, from the free memory: a whole-macro ngspice run holds up to
+4.43 GB (3.73 GB on jiaport_crit), so J is 5 there. Beside the macro's configuration run the
+column periphery's configuration and then the column's mismatch rows
+(`signoff/column_mismatch.toml`, 0.42 GB a run) at `-j 1`, which signoff runs two at a time. Each
+run is one ngspice thread, so these are close to CPU time. The macro benches took 1.5 to 2.0 times
+their time in run CI-c9c07d0 on an 8-core machine of an earlier day (func_tt 36.5 against 18.0
+minutes, sa_offset 2.5 against 1.7), the same decks on nearly the same netlists, and the
+one-column runs, with seven simulations sharing the machine, took up to three times their time
+alone (cell_write_phase's nominal run at ss: 1.05 minutes alone).
 
 | Bench | Netlist | Per corner or sample | Runs | All runs, min | `minutes` |
 |---|---|---|---|---|---|
-| write | jiaport_crit, 38 writes against a read at every phase, steps of at most 0.1 ns | 21.8 to 24.6 min | 5 | 117.8 | 31 |
-| func_corners | jiaport, 32 access cycles and 20 ns idle, steps of at most 0.1 ns | 21.1 to 23.3 min | 5 | 110.8 | 60 |
-| cell_write_phase | one column with its extracted col_periph, 24 writes against a read | 1.2 to 2.0 min a sample | 40 samples (ss, fs) | 62.7 | default |
-| standby | jiaport, its operating point, 50 ns idle and two reads | 10.5 to 11.9 min | 5 | 56.7 | 25 |
-| func_tt | jiaport, 58 cycles, steps of at most 0.1 ns | 38.2 min | 1 | 38.2 | 90 |
-| read | jiaport_crit, 16 cycles, steps of at most 0.1 ns | 6.8 to 7.8 min | 5 | 36.9 | 30 |
-| model_access | block runs on jiaport_crit, then the model in Icarus | 3.4 to 3.7 min | 5 | 17.5 | 15 |
-| model | its own block runs on jiaport_crit, the model in Icarus, then the read bench | 12.1 min | 1 | 12.1 | 30 |
-| energy | jiaport_e, 16 cycles, steps of at most 0.1 ns | 10.6 min | 1 | 10.6 | 40 |
-| sa_icmr | precharge_eq, write_driver, the coming floorplan's line load, four sense_amp, sa_bias with 16 more | 1.2 to 2.6 min | 5 | 8.4 | default |
-| sense_margin | one column's read path, 16 sense_amp on VBN | 0.15 to 0.25 min a sample | 40 samples (ss, fs) | 7.9 | default |
-| leakage | array, 34 precharge_eq, 34 write_driver, both row_decoders | 0.6 to 3.2 min | 5 | 7.3 | default |
-| cell_write | one column with its extracted col_periph | 0.12 to 0.22 min a sample | 40 samples (ss, fs) | 6.9 | default |
-| logic | synthesis, the model's parameter runs at tt, two Icarus tests | 3.9 min | 1 | 3.9 | default |
-| sense (col_periph.toml) | extracted col_periph, sa_bias, dout_latch | 0.6 to 0.8 min | 5 | 3.4 | default |
-| sense_float (col_periph.toml) | extracted col_periph, sa_bias, dout_latch, one bitcell | 0.6 to 0.7 min | 5 | 3.0 | default |
+| write | jiaport_crit, 38 writes against a read at every phase, steps of at most 0.1 ns | 21.7 to 25.4 min | 5 | 119.3 | 31 |
+| func_corners | jiaport, 32 access cycles and 20 ns idle, steps of at most 0.1 ns | 19.9 to 22.3 min | 5 | 106.6 | 60 |
+| cell_write_phase (column_mismatch.toml) | one column with its extracted col_periph, 24 writes against a read | 1.4 to 4.5 min a sample | 40 samples (ss, fs) | 115.2 | default |
+| standby | jiaport, its operating point, 50 ns idle and two reads | 10.5 to 12.3 min | 5 | 54.9 | 25 |
+| read | jiaport_crit, 16 cycles, steps of at most 0.1 ns | 8.0 to 8.5 min | 5 | 41.5 | 30 |
+| func_tt | jiaport, 58 cycles, steps of at most 0.1 ns | 36.5 min | 1 | 36.5 | 90 |
+| model_access | block runs on jiaport_crit, then the model in Icarus | 2.8 to 3.3 min | 5 | 15.3 | 15 |
+| sense_margin (column_mismatch.toml) | one column's read path, 16 sense_amp on VBN | 0.17 to 0.56 min a sample | 40 samples (ss, fs) | 13.7 | default |
+| cell_write (column_mismatch.toml) | one column with its extracted col_periph | 0.12 to 0.49 min a sample | 40 samples (ss, fs) | 13.1 | default |
+| model | its own block runs on jiaport_crit, the model in Icarus, then the read bench | 11.0 min | 1 | 11.0 | 30 |
+| energy | jiaport_e, 16 cycles, steps of at most 0.1 ns | 10.3 min | 1 | 10.3 | 40 |
+| sa_icmr | precharge_eq, write_driver, the coming floorplan's line load, four sense_amp, sa_bias with 16 more | 1.2 to 2.3 min | 5 | 7.5 | default |
+| leakage | array, 34 precharge_eq, 34 write_driver, both row_decoders | 0.4 to 2.4 min | 5 | 7.0 | default |
+| sense (col_periph.toml) | extracted col_periph, sa_bias, dout_latch | 0.8 to 1.5 min | 5 | 6.6 | default |
+| sense_float (col_periph.toml) | extracted col_periph, sa_bias, dout_latch, one bitcell | 1.1 to 1.4 min | 5 | 6.2 | default |
+| logic | synthesis, the model's parameter runs at tt, two Icarus tests | 3.5 min | 1 | 3.5 | default |
 | sa_offset | sense_amp, sa_bias | under 0.15 min a sample | 40 samples at tt | 2.5 | default |
-| flow | the OpenROAD flow on ctrl | 1.9 min | 1 | 1.9 | default |
+| flow | the OpenROAD flow on ctrl | 1.8 min | 1 | 1.8 | default |
 | sa_startup, sa_loop, snm | sa_bias with 16 sense_amp; two bitcell_half | under 0.1 min | 5, 5, 25 | 0.8 | default |
 
 The standby bench's time is nearly all its operating point (8.8 of 10.5 minutes at ff in a run of
-the deck alone); its two reads add about a minute. The planted faults took about 50 CPU-minutes:
-cell_access_long reruns model_access at every corner (29.2 minutes), the regular-Vt load fault
-reruns sa_icmr at every corner (16.8), and the other two 3.9. The whole `bash .ci/run` took 142.8
-minutes of wall time and 536.4 CPU-minutes (`time`: user), against the 110 budgeted
-(signoff/pending, ci_time); run CI-c9c07d0 took 67.2 minutes and 249.1 CPU-minutes. The write
-bench's sweep, func_corners at steps of 0.1 ns and cell_write_phase's 40 samples are the largest
-parts. cell_write_phase took 3.2 times its time in CI-c9c07d0: its nominal run at ss took 101 s
-on this commit's netlists against 65 s on commit 06b08c7's, run side by side on one machine, so
-the write driver's new sizes make that bench slower to simulate as well.
+the deck alone); its two reads add about a minute. The planted faults took 44.6 CPU-minutes after
+the benches: cell_access_long reruns model_access at every corner (26.5 minutes), the regular-Vt
+load fault reruns sa_icmr at every corner (14.4), and the other two 3.7. The macro's benches ended
+84.4 minutes into the run and its faults at 99.0; the column configurations ended at 78.0. The
+whole `bash .ci/run` took 99.5 minutes of wall time and 518.7 CPU-minutes (`time`: user; run
+CI-c3e2a45, the same benches on the same machine, 87.5 and 442.2), against
+the 110 CPU-minutes budgeted (signoff/pending, ci_time); run CI-38a5881, with at most four
+simulations at once and the column's samples among the macro's, took 142.8 minutes and 536.4
+CPU-minutes, and run CI-c9c07d0 67.2 minutes and 249.1 CPU-minutes. The write bench's sweep and
+func_corners at steps of 0.1 ns are the largest parts of the macro's configuration.

@@ -51,7 +51,7 @@ DOUT load of one sky130_fd_sc_hd__inv_1 input and 10 fF of wire, with every inpu
 
 ## Timing
 
-Every figure in this table comes from the read bench of run CI-38a5881 on `jiaport_crit` with the
+Every figure in this table comes from the read bench of run CI-cce262b on `jiaport_crit` with the
 extracted column periphery in place (see Figures). The access time is the slowest of the bench's
 12 reads at each corner on the critical rows and columns: both ports reading one row on the same
 edge, one port reading while the other writes opposing data to another row of the same columns
@@ -62,7 +62,7 @@ at least that long.
 
 | Parameter | Symbol | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|---|
-| Clock edge to DOUT valid, ns | t_ACC | 2.69 | 3.92 | 2.04 | 3.11 | 3.35 | at most 5 |
+| Clock edge to DOUT valid, ns | t_ACC | 2.69 | 3.95 | 2.06 | 3.15 | 3.37 | at most 5 |
 | Previous DOUT held after the next read's edge, ns | t_OH | 1.96 | 3.02 | 1.54 | 2.37 | 2.45 | |
 
 Each port's clock period must be at least 10 ns (100 MHz), the rate at which every macro bench
@@ -73,7 +73,7 @@ A port may stay idle for any time. While it idles, its bitlines settle, over ten
 microseconds, at a level above the one that each read's precharge restores (1.71 V at ff), and
 the first read then starts from there. From that level, on the third edge after a reset's release,
 both ports' first reads take 1.85 to 3.29 ns over the five corners, and 2.04 to 2.44 ns at 1.98 V
-and 85 C on typical, slow and skewed devices (standby bench, extracted periphery, runs CI-38a5881
+and 85 C on typical, slow and skewed devices (standby bench, extracted periphery, runs CI-cce262b
 and sb_rest1; see Figures).
 
 The inputs are sampled on their port's rising clock edge. Their setup and hold times are those
@@ -145,21 +145,21 @@ during a write cannot move the wordline to another row.
 The release of `rst_n` passes through two flops on each port's own clock. After `rst_n` rises, the
 first access of a port may start on that port's third rising clock edge. The sense bias is not
 stopped by reset, so that access may be a read. In the read bench a read on the third edge after
-a 10 ns reset pulse takes 1.75 to 3.52 ns over the five corners (run CI-38a5881).
+a 10 ns reset pulse takes 1.75 to 3.56 ns over the five corners (run CI-cce262b).
 
 ## Power-up
 
 Hold `rst_n` low for at least 2 us after VDD reaches 90% of its level. The sense bias starts
 from zero at power-up, and its bias voltage (VBN) settles within 1% of its level 349 to 587 ns
 after VDD's 90% point when VDD rises from 0 in 100 ns (row bias_startup, schematic, run
-CI-38a5881). A slower supply ramp settles sooner after that point, since the bias follows the
+CI-cce262b). A slower supply ramp settles sooner after that point, since the bias follows the
 supply while it rises. Note that the macro benches start with the bias settled, so the power-up
 itself is shown on the sense bias with its 16 amplifiers alone.
 
 ## Figures
 
-Every figure below comes from run CI-38a5881, a `bash .ci/run` (which runs `make ci`) in a clean
-clone of commit 38a5881. The Netlist column says what the bench simulates:
+Every figure below comes from run CI-cce262b, a `bash .ci/run` (which runs `make ci`) in a clean
+clone of commit cce262b. The Netlist column says what the bench simulates:
 
 - extracted periphery: the whole macro (`jiaport`, `jiaport_crit` or `jiaport_e`) or one column,
   with the drawn column periphery's extracted netlist (capacitance) in place and every other block
@@ -173,42 +173,43 @@ missed. Empty cells are corners at which a row does not run.
 
 | Row | Limit | Margin | tt | ss | ff | sf | fs | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Read access, ns | at most 5 (stretch 3.5) | 1.08 (stretch -0.42) | 2.69 | 3.92 | 2.04 | 3.11 | 3.35 | extracted periphery | CI-38a5881 |
-| Bitline split at SAE, worst cell, other port reading the row, mV | at least 120 | 29 | 171 | 178 | 156 | 149 | 169 | extracted periphery | CI-38a5881 |
-| Read static noise margin, both wordlines high, mV | at least 120 | 187 | 403 | 413 | 340 | 307 | 442 | schematic | CI-38a5881 |
-| Write time after the wordline edge, the other port reading the row at every phase, ns | at most 2 | 0.50 | 0.63 | 1.50 | 0.52 | 0.75 | 0.79 | extracted periphery | CI-38a5881 |
-| Array standby leakage on VDDAR, uA | at most 5 | 4.60 | 0.0061 | 0.0038 | 0.397 | 0.0588 | 0.0037 | schematic (array, precharge, write drivers, wordline drivers) | CI-38a5881 |
-| Sense amplifier offset sigma, raw, 40 samples, mV | at most 8 (stretch 5) | 1.85 (stretch -1.15) | 6.15 | | | |  | schematic | CI-38a5881 |
-| Energy per 16-bit read, every DOUT toggling, pJ | at most 4 | -1.32 | 5.32 | | | |  | extracted periphery | CI-38a5881 |
-| Sense amplifier input common-mode margin, mV | at least 0 | 65.9 | 283 | 77.6 | 273 | 226 | 65.9 | schematic | CI-38a5881 |
-| Whole macro, full pattern at 100 MHz, bit errors of 1024 | 0 | met | 0 | | | |  | extracted periphery | CI-38a5881 |
-| Whole macro, checkerboard and inverse at 100 MHz, bit errors of 512 | 0 | met | 0 | 0 | 0 | 0 | 0 | extracted periphery | CI-38a5881 |
-| Sense bias start-up, VDD's 90% to VBN within 1%, ns | at most 1000 | 413 | 446 | 390 | 500 | 587 | 349 | schematic | CI-38a5881 |
-| Sense bias loop phase margin, degrees | at least 45 | 30.6 | 77.6 | 75.6 | 80.0 | 78.5 | 79.5 | schematic | CI-38a5881 |
-| Bitline pair's difference when an access starts, mV | at most 10 | -1.29 | 7.4 | 11.3 | 4.8 | 8.6 | 8.9 | extracted periphery | CI-38a5881 |
-| LE's capture after the last sense output settles, ns | at least 0 | 0.04 | 0.50 | 0.76 | 0.04 | 0.25 | 0.63 | extracted periphery | CI-38a5881 |
-| Higher sense input above the steered tail floor while SAE is high, read bench, mV | at least 0 | -59.4 | 250 | -59.4 | 578 | 258 | -54.1 | extracted periphery | CI-38a5881 |
-| One amplifier's tail charge while SAE is high, read bench, fC | at most 21 | -18.0 | 39.0 | | | |  | extracted periphery | CI-38a5881 |
-| SAE to the slowest sense output, read bench, ns | at most 0.8 | -0.41 | 1.21 | | | |  | extracted periphery | CI-38a5881 |
-| Sense window on the coming floorplan's line load, one column, mV | at least 0 | -82.2 | 195 | -80.4 | 513 | 233 | -82.2 | schematic (one column) | CI-38a5881 |
-| Highest common mode that reads a 120 mV split, less the lines' idle level, one column, mV | at least 0 | 99.8 | 247 | 455 | 99.8 | 116 | 454 | schematic (one column) | CI-38a5881 |
-| Read static noise margin with mismatch, least of 20 samples, mV | at least 120 | 155 |  | | | 275 |  | schematic | CI-38a5881 |
-| Write time with mismatch, reader's wordline held 4 ns, one column, worst of 20 samples, ns | at most 2 | -0.47 |  | 2.47 | | | 1.63 | extracted periphery (one column) | CI-38a5881 |
-| Write time with mismatch, reader at every phase, one column, worst of 20 samples, ns | at most 2 | 0.34 |  | 1.66 | | | 1.09 | extracted periphery (one column) | CI-38a5881 |
-| Wrong reads at a 120 mV split with mismatch, 20 samples | 0 | met |  | 0 | | | 0 | schematic (one column) | CI-38a5881 |
-| Array's leakage on VDDAR in the whole macro, settled, uA | at most 5 | 4.60 | 0.0061 | 0.0038 | 0.397 | 0.0588 | 0.0037 | extracted periphery | CI-38a5881 |
-| Bits read wrong by both ports' first reads from the bitlines' idle level and the next, of 64 | 0 | met | 0 | 0 | 0 | 0 | 0 | extracted periphery | CI-38a5881 |
-| Access of those reads, ns | at most 5 | 1.33 | 2.30 | 3.67 | 1.85 | 2.87 | 2.84 | extracted periphery | CI-38a5881 |
-| SAE to port A's sense output, drawn column periphery alone, ns | at most 1.0 | 0.036 | 0.659 | 0.856 | 0.723 | 0.964 | 0.673 | extracted periphery (col_periph alone) | CI-38a5881 |
-| SAE to port A's sense output on floating bitlines, drawn column periphery alone, ns | at most 1.2 | -0.497 | 1.254 | 1.697 | 0.963 | 1.370 | 1.520 | extracted periphery (col_periph alone) | CI-38a5881 |
+| Read access, ns | at most 5 (stretch 3.5) | 1.05 (stretch -0.45) | 2.69 | 3.95 | 2.06 | 3.15 | 3.37 | extracted periphery | CI-cce262b |
+| Bitline split at SAE, worst cell, other port reading the row, mV | at least 120 | 29 | 168 | 177 | 156 | 149 | 169 | extracted periphery | CI-cce262b |
+| Read static noise margin, both wordlines high, mV | at least 120 | 187 | 403 | 413 | 340 | 307 | 442 | schematic | CI-cce262b |
+| Write time after the wordline edge, the other port reading the row at every phase, ns | at most 2 | 0.56 | 0.63 | 1.44 | 0.43 | 0.72 | 0.73 | extracted periphery | CI-cce262b |
+| Array standby leakage on VDDAR, uA | at most 5 | 4.60 | 0.0061 | 0.0038 | 0.397 | 0.0588 | 0.0037 | schematic (array, precharge, write drivers, wordline drivers) | CI-cce262b |
+| Sense amplifier offset sigma, raw, 40 samples, mV | at most 8 (stretch 5) | 1.85 (stretch -1.15) | 6.15 | | | |  | schematic | CI-cce262b |
+| Energy per 16-bit read, every DOUT toggling, pJ | at most 4 | -1.33 | 5.33 | | | |  | extracted periphery | CI-cce262b |
+| Sense amplifier input common-mode margin, mV | at least 0 | 66.7 | 283 | 81.9 | 273 | 226 | 66.7 | schematic | CI-cce262b |
+| Whole macro, full pattern at 100 MHz, bit errors of 1024 | 0 | met | 0 | | | |  | extracted periphery | CI-cce262b |
+| Whole macro, checkerboard and inverse at 100 MHz, bit errors of 512 | 0 | met | 0 | 0 | 0 | 0 | 0 | extracted periphery | CI-cce262b |
+| Sense bias start-up, VDD's 90% to VBN within 1%, ns | at most 1000 | 413 | 446 | 390 | 500 | 587 | 349 | schematic | CI-cce262b |
+| Sense bias loop phase margin, degrees | at least 45 | 30.6 | 77.6 | 75.6 | 80.0 | 78.5 | 79.5 | schematic | CI-cce262b |
+| Bitline pair's difference when an access starts, mV | at most 10 | -1.33 | 7.5 | 11.3 | 4.9 | 8.8 | 9.0 | extracted periphery | CI-cce262b |
+| LE's capture after the last sense output settles, ns | at least 0 | 0.04 | 0.49 | 0.75 | 0.04 | 0.25 | 0.63 | extracted periphery | CI-cce262b |
+| Higher sense input above the steered tail floor while SAE is high, read bench, mV | at least 0 | -59.35 | 258 | -59.35 | 577 | 256 | -54.8 | extracted periphery | CI-cce262b |
+| One amplifier's tail charge while SAE is high, read bench, fC | at most 21 | -18.2 | 39.2 | | | |  | extracted periphery | CI-cce262b |
+| SAE to the slowest sense output, read bench, ns | at most 0.8 | -0.42 | 1.22 | | | |  | extracted periphery | CI-cce262b |
+| Sense window on the coming floorplan's line load, one column, mV | at least 0 | -81.5 | 195 | -77.5 | 515 | 233 | -81.5 | schematic (one column) | CI-cce262b |
+| Highest common mode that reads a 120 mV split, less the lines' idle level, one column, mV | at least 0 | 99.8 | 247 | 455 | 99.8 | 116 | 454 | schematic (one column) | CI-cce262b |
+| Read static noise margin with mismatch, least of 20 samples, mV | at least 120 | 155 |  | | | 275 |  | schematic | CI-cce262b |
+| Write time with mismatch, reader's wordline held 4 ns, one column, worst of 20 samples, ns | at most 2 | -0.38 |  | 2.38 | | | 1.64 | extracted periphery (one column) | CI-cce262b |
+| Write time with mismatch, reader at every phase, one column, worst of 20 samples, ns | at most 2 | 0.44 |  | 1.56 | | | 1.01 | extracted periphery (one column) | CI-cce262b |
+| Wrong reads at a 120 mV split with mismatch, 20 samples | 0 | met |  | 0 | | | 0 | schematic (one column) | CI-cce262b |
+| Array's leakage on VDDAR in the whole macro, settled, uA | at most 5 | 4.60 | 0.0061 | 0.0038 | 0.397 | 0.0588 | 0.0037 | extracted periphery | CI-cce262b |
+| Bits read wrong by both ports' first reads from the bitlines' idle level and the next, of 64 | 0 | met | 0 | 0 | 0 | 0 | 0 | extracted periphery | CI-cce262b |
+| Access of those reads, ns | at most 5 | 1.33 | 2.30 | 3.67 | 1.85 | 2.87 | 2.84 | extracted periphery | CI-cce262b |
+| SAE to port A's sense output, drawn column periphery alone, ns | at most 1.0 | 0.036 | 0.659 | 0.856 | 0.723 | 0.964 | 0.673 | extracted periphery (col_periph alone) | CI-cce262b |
+| SAE to port A's sense output on floating bitlines, drawn column periphery alone, ns | at most 1.2 | -0.546 | 1.284 | 1.746 | 0.988 | 1.398 | 1.557 | extracted periphery (col_periph alone) | CI-cce262b |
 
 The first eight rows and the two function rows are the specification's. The rows from the sense
-bias start-up on are the project's own, and the last two rows are judged in the column periphery's
-own configuration (`signoff/col_periph.toml`). The last row's bench, sense_float, puts the drawn
+bias start-up on are the project's own. The three one-column rows with mismatch on the write and
+the 120 mV split are judged in their own configuration (`signoff/column_mismatch.toml`), and the
+last two rows in the column periphery's (`signoff/col_periph.toml`). The last row's bench, sense_float, puts the drawn
 block on the macro's bitlines: a real cell reads a 1 one cycle after the port's opposing write,
 its wordline is killed as SAE rises, and both lines float while SAE is high, with the split at SAE
 and the SAE and REL high times of the read bench's slowest read at each corner. It agrees with the
-read bench's slowest sense output within 7% at every corner (the README compares them). The write
+read bench's slowest sense output within 7.1% at every corner (the README compares them). The write
 time row is specified at ss and held at every corner, and the leakage row is specified at ff and
 held at every corner. The common-mode row and the row after the sense window come from one
 column's precharge, write driver and sense amplifier (sa_icmr): the common-mode margin takes the
@@ -226,7 +227,7 @@ These figures are printed by the benches beside their rows and gate nothing:
 | its VDD part, uA | 11.32 | 10.43 | 42.88 | 9.94 | 12.52 | extracted periphery |
 | its VDDAR part, uA | 0.0061 | 0.0038 | 0.397 | 0.0588 | 0.0037 | extracted periphery |
 | Bitlines' idle level in the whole macro, V | 1.517 | 1.165 | 1.707 | 1.393 | 1.166 | extracted periphery |
-| SAE to the slowest sense output in the read bench, ns | 1.21 | 1.70 | 0.90 | 1.34 | 1.55 | extracted periphery |
+| SAE to the slowest sense output in the read bench, ns | 1.22 | 1.77 | 0.92 | 1.36 | 1.58 | extracted periphery |
 | Mean of the sense amplifier's offset over 40 samples, mV | 18.73 | | | | | schematic |
 
 The first supply current comes from the function bench at each corner (func_corners), 10 to
@@ -256,40 +257,40 @@ and every one of the 40 samples lies between 8.14 and 29.99 mV.
 bitlines BLA15 and BLAN15, and DOUTA15, with the access time marked](datasheet_read_ss.png)
 
 The slowest read of port A at ss (case a@81.0ns_row14 of the read bench, extracted periphery, run
-CI-38a5881). The wordline falls with SAE's rise, both lines then float, and LE opens the latch once
-the sense outputs have settled. The access time (3.63 ns) is that of the case's last DOUT bit, and
-the slowest read at ss (3.92 ns) is port B's.
+CI-cce262b). The wordline falls with SAE's rise, both lines then float, and LE opens the latch once
+the sense outputs have settled. The access time (3.72 ns) is that of the case's last DOUT bit, and
+the slowest read at ss (3.95 ns) is port B's.
 
 ![Read access with the DOUT hold, and the least bitline split, at the five corners with their
 limits](datasheet_access_split.png)
 
 Access time and bitline split at the five corners (read bench, extracted periphery, run
-CI-38a5881).
+CI-cce262b).
 
 ![Histogram of the sense amplifier's offset over 40 samples at tt, with the measured sigma and the
 8 mV limit](datasheet_sa_offset.png)
 
 The sense amplifier's raw input offset with its bias, 40 mismatch samples at tt (sa_offset,
-schematic, run CI-38a5881). The dashed curve has the limit's sigma, drawn about the measured mean.
+schematic, run CI-cce262b). The dashed curve has the limit's sigma, drawn about the measured mean.
 
 ![Energy per read at tt by block, with the 4 pJ limit on the total](datasheet_energy.png)
 
 The energy per 16-bit read at tt by block, each block on its own supply pin in `jiaport_e`
-(energy bench, extracted periphery, run CI-38a5881).
+(energy bench, extracted periphery, run CI-cce262b).
 
 ![Layout of the column periphery, cut into three strips turned on their side](col_periph_layout.png)
 
 The drawn column periphery, 3.6 um wide and 153.1 um tall, from its GDS by `scripts/layout_png.py`.
 
 The PNGs above, except the layout, are generated by `scripts/datasheet_plots.py` from the run's
-sign-off folder (`make datasheet-plots RUN=CI-38a5881` after `make ci`).
+sign-off folder (`make datasheet-plots RUN=CI-cce262b` after `make ci`).
 
 ## Open items
 
 These figures are unmet, pending or not yet measured. `signoff/pending` holds every binding and
 project item among them with its reason.
 
-- Energy per read is 5.32 pJ at tt against 4 pJ. Nine attempts are recorded in
+- Energy per read is 5.33 pJ at tt against 4 pJ. Nine attempts are recorded in
   `doc/failures.md`, and the energy ledger (`doc/energy_ledger.md`) takes the read apart net by
   net and agrees with the bench within 1%. With the loads of the coming floorplan (each port's
   periphery at its own end of the array) and every lever that the other rows allow, the ledger
@@ -297,20 +298,20 @@ project item among them with its reason.
 - The bitline pair's difference when an access starts is 11.3 mV at ss against 10 mV. On the
   extracted periphery the lines part while PRE falls, since the drawn precharge devices or their
   wiring kick the two lines unevenly (under 1 mV on the schematic).
-- The write time with mismatch misses 2 ns at ss (2.47 ns, the worst of 20 samples). In this
+- The write time with mismatch misses 2 ns at ss (2.38 ns, the worst of 20 samples). In this
   one-column bench the reading port's wordline stays high for 4 ns, so its floating bitline, with
   the drawn block's 33 fF of wiring, must drain through the cell. With the reading port's wordline
   up as long as in the macro's read, at every phase of the write, the same samples take at most
-  1.66 ns, and the macro's own write at ss takes 1.50 ns.
-- On floating bitlines, as the macro drives it, SAE to port A's sense output is 1.254 ns at tt,
-  1.697 ns at ss, 1.370 ns at sf and 1.520 ns at fs against 1.2 ns (0.963 ns at ff). Fully
+  1.56 ns, and the macro's own write at ss takes 1.44 ns.
+- On floating bitlines, as the macro drives it, SAE to port A's sense output is 1.284 ns at tt,
+  1.746 ns at ss, 1.398 ns at sf and 1.557 ns at fs against 1.2 ns (0.988 ns at ff). Fully
   steered, the amplifier slews its output node at its tail current over that node's capacitance,
   while both lines sag under the pair's kickback. In the read bench SAE to the slowest sense
-  output is 1.21 ns at tt against the 0.8 ns budgeted, and one amplifier's tail charge while SAE
-  is high is 39.0 fC against 21 fC. Both are worst in a read that follows its port's own write.
+  output is 1.22 ns at tt against the 0.8 ns budgeted, and one amplifier's tail charge while SAE
+  is high is 39.2 fC against 21 fC. Both are worst in a read that follows its port's own write.
 - In the read bench the higher sense input falls below the steered tail floor late in SAE's high
-  time at ss (by 59.4 mV) and fs (by 54.1 mV). The reads settle and are captured. The one-column
-  stand-in on the coming floorplan's lighter lines misses there too (-80.4 and -82.2 mV).
+  time at ss (by 59.35 mV) and fs (by 54.8 mV). The reads settle and are captured. The one-column
+  stand-in on the coming floorplan's lighter lines misses there too (-77.5 and -81.5 mV).
 - Port B's sense output is slower than port A's on the drawn block (1.05 ns at ss, 1.33 ns at sf),
   because its wire crosses port A's zone and carries 15 fF there. No row judges it.
 - At the crossings outside CI (`doc/crossings.md`, run on commit a207ec0, before the column
@@ -319,7 +320,7 @@ project item among them with its reason.
   misses 10 mV at ss at 85 C (11.68 mV) and at ss with low resistors (11.55 mV). The read bench
   gives no figure at ff and sf at -40 C, where its bias starts from the nearest corner's level,
   90 mV under the crossing's own.
-- Two stretch rows are missed. They gate nothing. The access time is 3.92 ns at ss against 3.5 ns,
+- Two stretch rows are missed. They gate nothing. The access time is 3.95 ns at ss against 3.5 ns,
   and the offset sigma is 6.15 mV against 5 mV.
 
 ## Model and logic
@@ -334,15 +335,15 @@ collision and reset rules above make a word undefined.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Model's read access, worst of the read bench's sequence, ns | at most 5 | 2.657 | 3.942 | 2.036 | 3.125 | 3.382 | model | CI-38a5881 |
-| Model's access against the transistors' read bench, % | at most 10 | 1.21 | | | | | model and extracted periphery | CI-38a5881 |
-| Logic bench, failed checks | 0 | 0 | | | | | model with the RTL logic | CI-38a5881 |
-| Reset test, unknown output bits of 156 | 0 | 0 | | | | | synthesised logic and model | CI-38a5881 |
-| Logic's worst setup slack, slow and fast corners, ns | at least 0 | 0.11 | | | | | routed logic | CI-38a5881 |
-| Logic's worst hold slack, slow and fast corners, ns | at least 0 | 0.20 | | | | | routed logic | CI-38a5881 |
-| Logic's routing and antenna violations | 0 | 0 | | | | | routed logic | CI-38a5881 |
+| Model's read access, worst of the read bench's sequence, ns | at most 5 | 2.674 | 4.019 | 2.045 | 3.141 | 3.392 | model | CI-cce262b |
+| Model's access against the transistors' read bench, % | at most 10 | 0.76 | | | | | model and extracted periphery | CI-cce262b |
+| Logic bench, failed checks | 0 | 0 | | | | | model with the RTL logic | CI-cce262b |
+| Reset test, unknown output bits of 156 | 0 | 0 | | | | | synthesised logic and model | CI-cce262b |
+| Logic's worst setup slack, slow and fast corners, ns | at least 0 | 0.11 | | | | | routed logic | CI-cce262b |
+| Logic's worst hold slack, slow and fast corners, ns | at least 0 | 0.20 | | | | | routed logic | CI-cce262b |
+| Logic's routing and antenna violations | 0 | 0 | | | | | routed logic | CI-cce262b |
 
-Run CI-38a5881 is `bash .ci/run` in a clean clone of commit 38a5881 (benches model_access, model,
+Run CI-cce262b is `bash .ci/run` in a clean clone of commit cce262b (benches model_access, model,
 logic and flow). The logic
 bench drives random traffic on both ports on unrelated clocks (10 ns and 10.3 ns) against a
 reference memory, with same-row collisions of every kind and four resets during a write, after

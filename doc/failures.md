@@ -35,11 +35,12 @@ while sizing; `signoff sim ...` runs are the project's benches.
   Fix: the write driver's pull-downs are lvt, and their leakage holds an idle line at 1.71 V at ff
   (1.72 and 1.70 V at tt and ss at 1.98 V, 85 C). Its header is at L 0.25, since at L 0.15 it
   lifted idle lines to 1.97 V at fs, 1.98 V, 85 C, and at W 1.26 for the L 0.15 header's current:
-  at W 0.84 cell_write's worst sample at ss took 2.47 against 2.37 ns (run CI-38a5881). Added lvt
-  leakers beside the old pull-downs did the same in a unit DC bench, and an output inverter with
-  its NMOS at L 0.5 lifted the amplifier's top by 0.12 V at ff, but neither was needed. The
-  standby bench now reads after its idle window, and sa_icmr prints the highest common mode at
-  which a split still resolves. Runs:
+  at W 0.84 cell_write's worst sample at ss took 2.47 ns (run CI-38a5881), at W 1.26 2.38 ns (run
+  CI-cce262b), and the macro's write at ss 1.503 and 1.440 ns. Added lvt leakers beside the old
+  pull-downs did the same in a unit DC bench, and an output inverter with its NMOS at L 0.5
+  lifted the amplifier's top by 0.12 V at ff, but neither was needed. The standby bench now reads
+  after its idle window, and sa_icmr prints the highest common mode at which a split still
+  resolves. Runs:
   `signoff sim signoff/jiaport.toml standby --corner ff` before and after the change (sb_ff_before:
   16 bits wrong; sb_ff_after1: right, 1.85 ns), then the other corners and the 1.98 V, 85 C
   crossings (sb_rest1); unit DC benches of one column (precharge, write drivers, 16 load cells)
@@ -637,4 +638,13 @@ every lever that the ledger supports the read comes to 4.81 pJ at tt, and the fl
   memory, five whole-macro runs of 4.43 GB at most on a 24 GB machine; the three one-column
   mismatch rows in a configuration of their own, signoff/column_mismatch.toml, beside the macro's
   on its own simulations after the column periphery's; the standby rows first among the
-  project's own rows, so no long run starts last. Run: CI-RUNID.
+  project's own rows, so no long run starts last. Run: CI-cce262b, 99.5 minutes of wall time and
+  518.7 CPU-minutes, the macro's benches ending at 84.4 minutes and its planted faults at 99.0.
+- **The column's mismatch rows failed in their own configuration.** In run CI-cce262b
+  `signoff/column_mismatch.toml`, of kind analog, failed write_phase_mismatch and
+  sense_split_floor, which met their limits: there a row whose bench holds a leaf cell that is not
+  laid out (the bit cell, the bias, the latch) fails, where the macro's configuration, of its
+  limits' kind models, notes it. Fix: the configuration is of kind models too, so the rows are
+  judged as before they moved. Run: the configuration with 2 samples a row (SIGNOFF FAIL only on
+  write_time_mismatch, whose pending row names the full configuration), then CI-c3e2a45 (all
+  three configurations SIGNOFF OPEN, 87.5 minutes).
